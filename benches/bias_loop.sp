@@ -1,6 +1,7 @@
 elbalun_pa replica loop of the gate bias: loop gain and step response
 
 .include spice/elbalun_pa.sp
+.include spice/leaves.inc
 .include board/board.sp
 .include benches/trim.inc
 

@@ -1,6 +1,7 @@
 elbalun_pa small-signal gain between the 50 ohm board ports
 
 .include spice/elbalun_pa.sp
+.include spice/leaves.inc
 .include board/board.sp
 .include benches/trim.inc
 

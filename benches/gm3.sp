@@ -1,6 +1,7 @@
 elbalun_pa gm3 zero crossing of one output device against the trimmed bias
 
 .include spice/elbalun_pa.sp
+.include spice/leaves.inc
 .include board/board.sp
 .include benches/trim.inc
 

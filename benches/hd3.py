@@ -21,6 +21,7 @@ from elbalun.wrdata import read_wrdata  # noqa: E402
 
 BACKOFF_DB = 5.0
 TOP = ".include spice/elbalun_pa.sp"
+LEAVES = ".include spice/leaves.inc"
 NETLISTS = {"trap": "spice/elbalun_pa.sp", "notrap": "build/notrap/elbalun_pa.sp"}
 SETTLE_CYCLES = 60
 WINDOW_CYCLES = 16
@@ -41,12 +42,30 @@ def signoff_file(variable):
     return Path(value).resolve()
 
 
+def leaf_includes(netlist):
+    """Includes of the leaf blocks that signoff's netlist does not already hold."""
+    given = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+    lines = []
+    for line in (ROOT / LEAVES.split()[1]).read_text().splitlines():
+        if not line.startswith(".include "):
+            continue
+        path = ROOT / line.split()[1]
+        names = re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.MULTILINE | re.IGNORECASE)
+        if not set(names) & given:
+            lines.append(f".include {path}")
+    return lines
+
+
 def deck(template, top, header, netlist, drive=None):
     lines = (ROOT / template).read_text().splitlines()
-    if lines.count(TOP) != 1:
-        raise SimulationError(f"{template} must include the top level exactly once as '{TOP}'")
+    for required in (TOP, LEAVES):
+        if lines.count(required) != 1:
+            raise SimulationError(f"{template} must hold '{required}' exactly once")
     text = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
+        if line == LEAVES:
+            text += leaf_includes(netlist)
+            continue
         if line == TOP:
             line = f".include {ROOT / top}"
         elif line.startswith(".include ") and not line.split()[1].startswith(("/", "$")):

@@ -1,6 +1,7 @@
 elbalun_pa third harmonic at back-off, one tone at 2.45 GHz
 
 .include spice/elbalun_pa.sp
+.include spice/leaves.inc
 .include board/board.sp
 .include benches/trim.inc
 

@@ -1,6 +1,7 @@
 elbalun_pa quiescent supply current after trim
 
 .include spice/elbalun_pa.sp
+.include spice/leaves.inc
 .include board/board.sp
 .include benches/trim.inc
 

@@ -1,6 +1,7 @@
 elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ctrl in d_cosim
 
 .include spice/elbalun_pa.sp
+.include spice/leaves.inc
 .include board/board.sp
 
 * the nominal code is written and not searched, because after a reset d_cosim keeps

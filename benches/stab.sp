@@ -1,6 +1,7 @@
 elbalun_pa stability, four-port S-parameters and common-mode kick
 
 .include spice/elbalun_pa.sp
+.include spice/leaves.inc
 .include board/board.sp
 .include benches/trim.inc
 
