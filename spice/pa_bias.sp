@@ -23,7 +23,7 @@ xmpd pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 nf=4 l=1 ad=5.8 as=8.7 pd=
 xpoff pgate EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 525 uA, of which 25 uA leaves through the level shift
 xmprep repd pgate VDD VDD sky130_fd_pr__pfet_01v8 w=420 nf=42 l=1 ad=60.9 as=63.8 pd=432.2 ps=452.8
-* 75 uA, which sets the driver pair near 2.5 mA
+* 75 uA, which sets the driver pair near 3.1 mA
 xmpdrv drvg pgate VDD VDD sky130_fd_pr__pfet_01v8 w=60 nf=6 l=1 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * output replica

@@ -11,13 +11,15 @@ xcinp INP GDP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn INN GDN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * class-A pair
-* 1.25 mA a side at 31 uA/um, past the gm3 zero crossing and away from the gm2 peak
-xmp sp GDP VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.4
-xmn sn GDN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.4
+* 1.55 mA a side at 31 uA/um, past the gm3 zero crossing and away from the gm2 peak
+* a wider pair lowers the gate swing at P1dB but raises the common-mode gain, so K_cm sets the width
+xmp sp GDP VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=25 ad=6.96 as=7.83 pd=55.8 ps=62.9
+xmn sn GDN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=25 ad=6.96 as=7.83 pd=55.8 ps=62.9
 
 * cascodes on VCAS
-xmcp DP VCAS sp VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
-xmcn DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
+* 200 um keeps their vgs low enough at ss, 1.62 V, that the thin drain stays above 0.3 V at P1dB
+xmcp DP VCAS sp VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xmcn DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * drain-to-gate RC feedback
 xrfp DP FBP VSS sky130_fd_pr__res_high_po_1p41 l=4 mult=1
