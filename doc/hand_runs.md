@@ -4,19 +4,19 @@ These runs are made by hand on a copy of the tree with one change, through `sign
 
 ## Trap wire coupling
 
-The board couples the CSN and TRAP bond wires with k = 0.2, and the trap capacitor is tuned with that coupling in place. The hd3 bench was run at tt with the coupling set to 0 and to 0.4 in `board/board.sp`.
+The board couples the CSN and TRAP bond wires with k = 0.2, and the trap capacitor is tuned with that coupling in place. The hd3 bench was run at tt with the coupling set to 0 and to 0.4 in `board/board.sp`, on the schematic at commit c5b746b. The k = 0.2 row is from the run of every bench at the five corners on the same commit.
 
 | Coupling k | improvement_db | hd3_trap_dbc | hd3_notrap_dbc | cm2_csn_mv |
 |---|---|---|---|---|
-| 0 | 4.73 | -32.82 | -28.09 | 4.70 |
-| 0.2 (as in CI) | 5.37 | -33.47 | -28.10 | 3.86 |
-| 0.4 | 4.37 | -32.47 | -28.09 | 30.80 |
+| 0 | 4.48 | -32.07 | -27.60 | 4.88 |
+| 0.2 (as in CI) | 5.26 | -32.86 | -27.60 | 4.00 |
+| 0.4 | 5.97 | -33.53 | -27.56 | 32.13 |
 
-The improvement stays above the specification's 3 dB in both cases. At k = 0.4 the trap null moves up, and the 2f0 voltage at CSN grows eightfold, yet HD3 moves by only 1 dB. This suggests that much of the third harmonic comes from the output devices' own nonlinearity rather than from 2f0 mixing at CSN.
+The improvement stays above the specification's 3 dB in both cases. At k = 0.4 the trap null moves up and the 2f0 voltage at CSN grows eightfold, yet HD3 with the trap improves by 0.7 dB. Much of the third harmonic therefore comes from the output devices' own nonlinearity rather than from 2f0 mixing at CSN, and the phase of the remaining 2f0 decides whether its mixing adds to it or cancels part of it.
 
 ## Crossings
 
-The benches of the blocks (iq and bias_loop for pa_bias, gain and pcomp for the signal path, stab, and main for the whole chain with pa_ctrl) were run once at four crossings that CI does not run, on a copy of the tree whose limits file had these corners added. The runs were repeated after the replica's base and LSB changed, and the table gives the second set. Every row that these benches feed was met.
+The benches of the blocks (iq and bias_loop for pa_bias, gain and pcomp for the signal path, stab, and main for the whole chain with pa_ctrl) were run once at four crossings that CI does not run, on a copy of the tree whose limits file had these corners added. They were last run on the schematic at commit c5b746b, after the driver cascodes were widened (see the note on compression with slow devices and low passives). The fifth crossing, slow devices with low passives, missed P1dB and PAE on the earlier driver and is now the CI corner ss_hot_lowrc. Its column is from the run of every bench at the five corners on the same commit. Every row that these benches feed was met.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -24,26 +24,28 @@ The benches of the blocks (iq and bias_loop for pa_bias, gain and pcomp for the 
 | x_ff_hot_lowv | ff | 1.62 V | 85 C | low |
 | x_ff_cold_highrc | ff | 1.98 V | -20 C | high |
 | x_ss_hot_highv | ss | 1.98 V | 85 C | high |
+| ss_hot_lowrc (CI) | ss | 1.62 V | 85 C | low |
 
-| Figure | x_ss_cold_lowrc | x_ff_hot_lowv | x_ff_cold_highrc | x_ss_hot_highv |
-|---|---|---|---|---|
-| iq.trim_code | 3 | 4 | 4 | 5 |
-| iq.idd_ma | 7.37 | 7.35 | 7.79 | 7.91 |
-| iq.trim_residual_pct | 1.1 | -1.4 | -0.1 | -2.2 |
-| bias_loop.pm_deg | 78.9 | 77.3 | 73.5 | 76.2 |
-| gain.s21_db | 18.04 | 16.56 | 22.74 | 18.61 |
-| pcomp.op1db_dbm | 6.80 | 7.59 | 9.50 | 9.43 |
-| pcomp.pae_pct | 23.0 | 24.4 | 27.4 | 25.7 |
-| pcomp.vmax_lv_v | 1.18 | 1.13 | 1.19 | 1.28 |
-| pcomp.vmax_hv_v | 2.62 | 2.54 | 3.12 | 3.07 |
-| stab.k_dm_min | 14.5 | 14.0 | 7.09 | 14.7 |
-| stab.delta_dm_max | 0.838 | 0.843 | 0.866 | 0.870 |
-| stab.k_cm_min | 7.82 | 8.18 | 3.02 | 8.14 |
-| stab.delta_cm_max | 0.832 | 0.837 | 0.861 | 0.867 |
-| main.gain_db | 17.98 | 16.92 | 22.50 | 18.50 |
-| main.settle_us | 0.327 | 0.276 | 0.434 | 0.403 |
+| Figure | x_ss_cold_lowrc | x_ff_hot_lowv | x_ff_cold_highrc | x_ss_hot_highv | ss_hot_lowrc |
+|---|---|---|---|---|---|
+| iq.trim_code | 3 | 4 | 4 | 5 | 4 |
+| iq.idd_ma | 8.04 | 8.08 | 8.60 | 8.77 | 8.23 |
+| iq.trim_residual_pct | 1.1 | -1.4 | -0.1 | -2.2 | -1.4 |
+| bias_loop.pm_deg | 78.9 | 77.3 | 73.5 | 76.2 | 79.1 |
+| gain.s21_db | 20.49 | 19.13 | 23.72 | 19.62 | 17.82 |
+| pcomp.op1db_dbm | 8.00 | 8.16 | 9.60 | 9.66 | 7.19 |
+| pcomp.pae_pct | 26.5 | 25.3 | 26.3 | 25.1 | 22.1 |
+| pcomp.vmax_lv_v | 1.23 | 1.19 | 1.17 | 1.35 | 1.21 |
+| pcomp.vmax_hv_v | 2.63 | 2.54 | 3.11 | 3.08 | 2.57 |
+| pcomp.driver_vds_min_v | 0.345 | 0.445 | 0.749 | 0.626 | 0.365 |
+| stab.k_dm_min | 12.7 | 12.1 | 6.41 | 13.0 | 17.6 |
+| stab.delta_dm_max | 0.838 | 0.844 | 0.867 | 0.870 | 0.843 |
+| stab.k_cm_min | 4.35 | 4.47 | 1.55 | 4.68 | 6.79 |
+| stab.delta_cm_max | 0.832 | 0.837 | 0.861 | 0.867 | 0.839 |
+| main.gain_db | 20.23 | 19.29 | 23.51 | 19.54 | 18.03 |
+| main.settle_us | 0.327 | 0.276 | 0.437 | 0.405 | 0.268 |
 
-The lowest gain (16.6 dB) is at ff, 85 C and 1.62 V, where the low supply and the high temperature meet. The lowest P1dB (6.80 dBm) is at ss, -20 C and 1.62 V with low resistance and capacitance. The slowest settling (0.434 us) stays below the 0.490 us at ss_cold that sets SETTLE. The main bench writes the nominal code 4 at every crossing, so its gain at x_ss_cold_lowrc and x_ss_hot_highv is taken one code away from the searched one. hd3 was not run at the crossings, because its row is held at tt only. These runs are on the schematic and are repeated once the core is drawn.
+The lowest P1dB is 7.19 dBm at ss_hot_lowrc, and the lowest K_cm is 1.55 at ff, -20 C and 1.98 V with high passives, where the driver's gain is highest. The slowest settling (0.437 us) stays below the 0.499 us at ss_cold that sets SETTLE. The main bench writes the nominal code 4 at every crossing, so its gain at x_ss_cold_lowrc and x_ss_hot_highv is taken one code away from the searched one. hd3 was not run at the crossings, because its row is held at tt only. These runs are on the schematic, and the drawn core was not run at the crossings.
 
 ## Trim neighbours at ss_hot
 
