@@ -4,7 +4,7 @@ PACKAGES := numpy scipy scikit-rf pytest matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all netlists rtl venv test main signoff results clean
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: build/notrap/elbalun_pa.sp
 

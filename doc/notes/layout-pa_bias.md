@@ -1,0 +1,61 @@
+# pa_bias layout
+
+`layout/pa_bias.py` draws the gate bias as `$PYTHON_EXE layout/pa_bias.py build/layout/pa_bias.gds`. Every device island sits in its own guard ring, with met1 strips from the sources and drains down to met2 buses below the island and from the gate bars up to met2 buses above it. The buses run sideways to a column of vertical met3 trunks, one a net, in the middle of the block. Blocks left of the trunks cross them on met2. Blocks right of them step up to met4 at their edge and cross on met4, so that buses from the two sides never meet at the same height.
+
+| Place | Contents | Ring |
+|---|---|---|
+| left, bottom | the six res_high_po_0p35, laid flat at the kit's 0.83 um pitch in one rpm and psdm | none |
+| left | pfet mirror: dummy, xmprep 20, xmpd 2, xmpdrv 6, xmpd 2, xmprep 22, dummy, then xpoff | n-tap on VDD |
+| left | nfet mirror: dummy, xmref 4, xmfeed 2, xmref 4, dummy, xmsink | p-tap on VSS |
+| left | thick pull-downs xinvn, xnoff, xrdoff, xrgoff, xdoff | p-tap on VSS, hvi |
+| left, top | xppass in its own n-well | n-tap on IREF |
+| left, over the above | xccomp and xccas, lower plates joined to the VSS trunk on met3 | |
+| right, bottom | cascode xmcas, 22 fingers of 10/0.5 um | p-tap on VSS, hvi |
+| right | replica row and xmdrv | p-tap on VSS |
+| right | switches xsw1, xsw4, xsw2, in the order of their legs above | p-tap on VSS, hvi |
+| right, top | xinvp in a thick-oxide n-well | n-tap on VDD, hvi |
+
+The replica row holds every finger of xmbase and the three legs at 2/0.15 um in one diffusion: dummy, leg 1, base 6, leg 4, base 6, leg 2, dummy. Because leg 1 has a single finger, the row ends on s1 at one side and on repx at the other, so each end dummy has its gate and both diffusions on that end's net and LVS drops it. The pfet and nfet mirrors are each one row of one orientation, with xmpd and xmpdrv near the centroid of xmprep and xmfeed at the centroid of xmref. xmsink ends the nfet row on its drain without a dummy there, because a dummy tied to repg would load the replica loop's second pole.
+
+Every finger count and width is a constant at the top of the script. Rows that share sources need an even finger count for every device but the last, and the script stops with an error otherwise.
+
+## Ports and probed nets
+
+The ports and the nets that the benches probe are labelled on metal in the top cell.
+
+| Net | Layer | Where |
+|---|---|---|
+| VDD VSS IREF EN VCAS | met3 | trunks |
+| enb ngate pgate repd repg repx drvg s1 s2 s4 | met3 | trunks |
+| TRIM0 TRIM1 TRIM2 | met2 | switch gate buses |
+| GOP GON GDP GDN | met1 | far ends of the gate feed resistors |
+
+All of them appear by name in `build/extracted/pa_bias.spice` after `signoff extract signoff/pa_bias.toml pa_bias`.
+
+## Results
+
+`signoff run signoff/pa_bias.toml -j 2` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex, and the bias_loop_pm row on the extracted netlist. The drawn area is 6463 um2 (109.1 by 59.3 um) against the 0.003 mm2 budget, set by the 70 um pfet mirror row. Magic extracts 723 fF of wiring, of which 214 fF is on repd and 26 fF on repg.
+
+| Corner | bias_loop.pm_deg |
+|---|---|
+| tt | 75.77 |
+| ss_hot | 80.24 |
+| ss_cold | 81.54 |
+| ff_cold | 76.43 |
+| ss_hot_lowrc | 78.49 |
+
+## Traps met
+
+**Buses from both sides shorted in the trunk column.** At first every bus crossed the trunks on met2. A bus from the right column and a via stack from the left column met at the same height, which shorted VSS to repg. Buses from the right now cross on met4 from a via stack at the block edge, the stacks alternate between two columns because their met3 pads need 0.3 um between them, and the bus pitch is 0.65 um so that met4 buses keep their own spacing. The met4 straps from the capacitor top plates take a height that no right bus uses.
+
+**Drains of diode-connected devices left floating.** A net that is both a drain and a gate in one ring (IREF, pgate, drvg, enb) got only its gate bus, because both buses were kept under the net's name. The drains then extracted as unnamed nets. Each bus is now kept as its own entry.
+
+**Dummy gates left floating.** The li from a dummy's gate pad to its neighbour diffusion stopped 0.1 um into the finger, but on a 4 um finger the contact column starts 0.215 um in, so the two li shapes did not touch. The li now reaches the middle of the finger.
+
+**Contacts at guard ring corners.** Licons and mcons of a horizontal side and an upright side came closer than 0.17 um (licon.2) and 0.19 um (ct.2) at the corners, and a corner licon had neither 0.12 um of tap (licon.7) nor 0.08 um of li (li.5) in any direction. The upright sides now keep their cuts 0.3 um from their ends, and the horizontal sides 0.15 um.
+
+**Mcon outside li on wide fingers.** The mcon column was centred on the diffusion, while the li covers only the licon column, which on some widths starts higher. The mcons are now placed within the li (ct.4).
+
+**Poly contact too close to p diffusion.** Magic asks 0.235 um from a poly licon to p diffusion (licon.9 with psdm.5a), more than the 0.19 um for n diffusion. The gate bars now start 0.16 um above the diffusion, so their licons sit 0.24 um from it.
+
+**Small met3 pads.** The met3 pad of a via2 and via3 stack was 0.38 um square, under the 0.24 um2 minimum area (m3.6). The pads are 0.7 by 0.38 um.
