@@ -1,7 +1,7 @@
 * trim target and pin drive of elbalun_pa
 
 * typical output quiescent current at the nominal code
-.param trim_target=4.29m
+.param trim_target=3.80m
 .param trim_code=4
 .csparam trim_target={trim_target}
 

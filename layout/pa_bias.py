@@ -15,12 +15,12 @@ MIRROR_N_FEED_FINGERS = 2
 MIRROR_N_SINK_FINGERS = 1
 REPLICA_WIDTH = 2.0
 REPLICA_LENGTH = 0.15
-REPLICA_BASE_FINGERS = 12
+REPLICA_BASE_FINGERS = 14
 REPLICA_LEG_FINGERS = {"s1": 1, "s2": 2, "s4": 4}
 DRIVER_DIODE_WIDTH = 2.0
 THICK_LENGTH = 0.5
 CASCODE_WIDTH = 10.0
-CASCODE_FINGERS = 22
+CASCODE_FINGERS = 24
 SWITCH_WIDTH = 10.0
 SWITCH_FINGERS = {"s1": 2, "s2": 4, "s4": 8}
 SWITCH_GATES = {"s1": "TRIM0", "s2": "TRIM1", "s4": "TRIM2"}
@@ -329,7 +329,7 @@ def replica():
     # the single finger of leg 1 puts s1 at one end and repx at the other, so each
     # end dummy is tied to its own diffusion
     assert REPLICA_LEG_FINGERS["s1"] == 1
-    half = REPLICA_BASE_FINGERS // 2
+    half = REPLICA_BASE_FINGERS // 4 * 2
     sources = ["VSS"] * half + ["s4"] * REPLICA_LEG_FINGERS["s4"] + ["VSS"] * (REPLICA_BASE_FINGERS - half) + ["s2"] * REPLICA_LEG_FINGERS["s2"]
     diffs = ["s1", "s1"] + shared("repx", sources) + ["repx"]
     gates = ["s1"] + ["repg"] * (len(sources) + 1) + ["repx"]

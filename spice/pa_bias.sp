@@ -33,12 +33,12 @@ xmpdrv drvg pgate VDD VDD sky130_fd_pr__pfet_01v8 w=60 nf=6 l=1 ad=8.7 as=11.6 p
 xrshift repd repg VSS sky130_fd_pr__res_high_po_0p35 l=16
 * dominant pole of the replica loop
 xccomp repd VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mult=1
-* 6.9 um of cascode per um of thin oxide at the nominal code, as in the output stack
-xmcas repd VCAS repx VSS sky130_fd_pr__nfet_g5v0d10v5 w=220 nf=22 l=0.5 ad=31.9 as=34.8 pd=226.38 ps=246.96
-* base of 12 fingers and legs of 1, 2 and 4, every finger 2/0.15 um as in the output stage
+* 6.7 um of cascode per um of thin oxide at the nominal code, near the output stack's 6.9
+xmcas repd VCAS repx VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 nf=24 l=0.5 ad=34.8 as=37.7 pd=246.96 ps=267.54
+* base of 14 fingers and legs of 1, 2 and 4, every finger 2/0.15 um as in the output stage
 * the base has no switch, so three quarters of the replica sits on VSS as the output pair sits on CSN
 * the legs' switches are thick oxide, since supply ripple at 1.98 V would overstress thin oxide
-xmbase repx repg VSS VSS sky130_fd_pr__nfet_01v8 w=24 nf=12 l=0.15 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xmbase repx repg VSS VSS sky130_fd_pr__nfet_01v8 w=28 nf=14 l=0.15 ad=4.06 as=4.64 pd=32.06 ps=36.64
 xmleg1 repx repg s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1 s1 TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 nf=2 l=0.5 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmleg2 repx repg s2 VSS sky130_fd_pr__nfet_01v8 w=4 nf=2 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16

@@ -15,7 +15,7 @@
 | right | switches xsw1, xsw4, xsw2, in the order of their legs above | p-tap on VSS, hvi |
 | right, top | xinvp in a thick-oxide n-well | n-tap on VDD, hvi |
 
-The replica row holds every finger of xmbase and the three legs at 2/0.15 um in one diffusion: dummy, leg 1, base 6, leg 4, base 6, leg 2, dummy. Because leg 1 has a single finger, the row ends on s1 at one side and on repx at the other, so each end dummy has its gate and both diffusions on that end's net and LVS drops it. The pfet and nfet mirrors are each one row of one orientation, with xmpd and xmpdrv near the centroid of xmprep and xmfeed at the centroid of xmref. xmsink ends the nfet row on its drain without a dummy there, because a dummy tied to repg would load the replica loop's second pole.
+The replica row holds every finger of xmbase and the three legs at 2/0.15 um in one diffusion: dummy, leg 1, base 6, leg 4, base 8, leg 2, dummy. Each base half must hold an even number of fingers, because two neighbouring fingers share one source. Because leg 1 has a single finger, the row ends on s1 at one side and on repx at the other, so each end dummy has its gate and both diffusions on that end's net and LVS drops it. The pfet and nfet mirrors are each one row of one orientation, with xmpd and xmpdrv near the centroid of xmprep and xmfeed at the centroid of xmref. xmsink ends the nfet row on its drain without a dummy there, because a dummy tied to repg would load the replica loop's second pole.
 
 Every finger count and width is a constant at the top of the script. Rows that share sources need an even finger count for every device but the last, and the script stops with an error otherwise.
 
