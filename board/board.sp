@@ -30,7 +30,8 @@ k3 lsa lsb {kb}
 .ends board_balun
 
 * output transformer, primary centre tap on the supply
-.subckt board_xfmr outp outn ct rfout gnd lp=8.5n ls=4.25n kx=0.9
+* 6.5 nH of primary resonates the drawn output stage's drain capacitance, snubbers included
+.subckt board_xfmr outp outn ct rfout gnd lp=6.5n ls=3.25n kx=0.9
 lpa outp mpa {lp/2}
 rpa mpa ct {2*3.14159265*2.45e9*lp/2/15}
 lpb ct mpb {lp/2}

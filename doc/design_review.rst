@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios).
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The CSN and TRAP wires couple. At k = 0.3 the trap null moves to 5.13 GHz and the 2f0 suppression falls from 32 dB to 13 dB.
      - low
      - The board model couples the two wires with k = 0.2, and the trap capacitor is tuned with that coupling in place.
-     - hd3 at tt in CI. The runs at k = 0 and k = 0.4 have not been made yet.
+     - hd3 at tt in CI, and by hand at k = 0 and k = 0.4 (``doc/hand_runs.md``), both above 3 dB.
    * - R11
      - With 50 uA of IREF the replica was 2.5 to 10 um, and 16 mismatch samples reached code 0 or 7 with a probability of 51 to 92%.
      - medium
@@ -76,12 +76,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The replica's diode loop is a feedback amplifier that no bench checked. Uncompensated, it had 42.8 degrees of phase margin at code 7 at tt and 22% overshoot.
      - medium
      - A 1 pF MIM at the replica drain sets the dominant pole. A source follower does not fit at 1.62 V, so a res_high_po carrying a mirrored 25 uA closes the loop instead.
-     - bias_loop at every corner, held by the project row ``bias_loop_pm`` (at least 45 degrees).
+     - bias_loop at every corner, held by the locked row ``bias_loop_pm`` (at least 45 degrees), and with pa_bias extracted in its own configuration.
    * - S2
      - The common-mode ring-down had no row, so CI could pass with an internal mode that grows while K and delta still pass.
      - medium
      - No circuit change was needed, because the ring decays at every corner.
-     - Project row ``cm_decay``: ``stab.cm_decay_db`` at least 20 dB from the first peak to 20 ns after the kick, at every corner.
+     - Locked row ``cm_decay``: ``stab.cm_decay_db`` at least 20 dB from the first peak to 20 ns after the kick, at every corner.
    * - S3
      - At ss_hot the output pair runs above its gm3 zero crossing, so P1dB falls as the bias rises. One LSB was 12% of the output current, and every replica finger sat on a source switch drop that the output pair does not have, so the trim residual alone could take 0.2 to 0.5 dB of the 0.6 dB margin at ss_hot.
      - medium
@@ -92,3 +92,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - The pull-up is a pfet_g5v0d10v5 of 0.5 um length.
      - No row covers it, because the specification's stress row names nfet_01v8 and g5v0d10v5 only. The netlist carries the fix.
+   * - F1
+     - At ss, 1.62 V, 85 C with low resistors and capacitors the schematic gave P1dB 4.02 dBm and PAE 13.7%. The interstage tuned high, the driver's gate swing grew, and its thin-oxide drain sat 0.25 V from ground at P1dB behind 80 um cascodes.
+     - high
+     - Driver cascodes of 200 um and a pair of 50 um at the same current density. P1dB there is 7.19 dBm on the schematic. The attempts are in the note on compression with slow devices and low passives.
+     - The locked corner ``ss_hot_lowrc`` carries every row in CI. The other crossings were run again by hand (``doc/hand_runs.md``).
+   * - F2
+     - The replica loop's phase margin and the common-mode ring-down were project rows, which a change could drop.
+     - medium
+     - Both are locked rows now, and the project rows of the same names are gone.
+     - Locked rows ``bias_loop_pm`` and ``cm_decay`` at every corner.
+   * - F3
+     - The least P1dB margin was 0.77 dB at ss_hot on the schematic, before any layout parasitic.
+     - medium
+     - The driver change of F1 raised the least schematic margin to 1.19 dB. The drawn core is simulated extracted at every corner.
+     - ``p1db`` with pa_output, pa_trap and pa_bias extracted at every corner.

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import tomllib
@@ -11,6 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
+BLOCKS = ("pa_output", "pa_trap", "pa_bias")
+# signoff's words for the netlist that made a figure
+NETLISTS = {"layout": "extracted layout", "schematic": "schematic"}
 
 
 def rows(config):
@@ -41,8 +45,24 @@ def read_values(path):
             value = float(record["value"])
             if not math.isfinite(value):
                 raise ValueError(f"{path}: row {record['row']} at {record['where']} is not finite")
-            values.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
+            if record["netlist"] not in NETLISTS:
+                raise ValueError(f"{path}: row {record['row']} names an unknown netlist {record['netlist']!r}")
+            values.setdefault(record["row"], []).append((value, record["where"], NETLISTS[record["netlist"]]))
     return values
+
+
+def read_areas(folder):
+    """Drawn area of each block from its own configuration's report."""
+    areas = {}
+    for block in BLOCKS:
+        report = folder / block / "report.json"
+        if not report.is_file():
+            raise FileNotFoundError(f"{report} is missing, run signoff on signoff/{block}.toml first")
+        figure = json.loads(report.read_text())["figures"].get(f"{block}.area_um2")
+        if figure is None:
+            raise ValueError(f"{report} has no {block}.area_um2")
+        areas[block] = float(figure)
+    return areas
 
 
 def worst(row, measured):
@@ -56,7 +76,14 @@ def worst(row, measured):
     return max(measured, key=lambda item: item[0])
 
 
-def table(config, values, run):
+def area_table(areas):
+    lines = ["", "| Block | Drawn area (um2) |", "|---|---|"]
+    lines += [f"| {block} | {area:.0f} |" for block, area in areas.items()]
+    lines.append(f"| core, the three drawn blocks | {sum(areas.values()):.0f} |")
+    return lines
+
+
+def table(config, values, run, areas):
     lines = [BEGIN,
              f"Worst value of each row over its corners and samples, from {run}.",
              "",
@@ -70,6 +97,7 @@ def table(config, values, run):
             continue
         value, where, netlist = worst(row, measured)
         lines.append(f"| {row['name']} | `{row['figure']}` | {limit_text(row)} | {value:.4g} | {where} | {netlist} |")
+    lines += area_table(areas)
     lines.append(END)
     return "\n".join(lines)
 
@@ -78,6 +106,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", default="build/signoff/elbalun_pa/spec/values.csv")
     parser.add_argument("--config", default="signoff/elbalun_pa.toml")
+    parser.add_argument("--reports", default="build/signoff", help="folder of the drawn blocks' sign-off runs")
     parser.add_argument("--run", required=True, help="words naming the run that made the values")
     arguments = parser.parse_args()
 
@@ -86,7 +115,8 @@ def main():
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(text):
         raise SystemExit("README.md has no results section to replace")
-    new = table(ROOT / arguments.config, read_values(ROOT / arguments.values), arguments.run)
+    new = table(ROOT / arguments.config, read_values(ROOT / arguments.values), arguments.run,
+                read_areas(ROOT / arguments.reports))
     readme.write_text(pattern.sub(lambda _: new, text))
 
 

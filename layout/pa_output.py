@@ -7,6 +7,7 @@ HVI, HVNTM, POLY, NPC = (75, 20), (125, 20), (66, 20), (95, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
 VIA3, MET4, CAPM = (70, 44), (71, 20), (89, 44)
+RPM, POLYRES = (86, 20), (66, 13)
 TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 CUT_SIZE = {LICON: 0.17, MCON: 0.17, VIA1: 0.15, VIA2: 0.2, VIA3: 0.2}
@@ -21,7 +22,14 @@ THIN_LENGTH, THIN_WIDTH, THIN_PITCH, THIN_PAIRS = 0.15, 2.0, 0.48, 36
 THICK_LENGTH, THICK_WIDTH, THICK_PITCH, THICK_FINGERS = 0.5, 10.0, 0.79, 50
 RING = 0.6
 STRAP = 1.2
+NECK = 0.5
 MIM_SIDE = 70.0
+SNUBBER_SIDE = 9.5
+# the body is drawn 0.01 um over the 0.5 um of the schematic, because Magic reads 0.08 um
+# of each end into the contact heads and would find a 0.34 um body (P+ poly.1a)
+RESISTOR_WIDTH, RESISTOR_LENGTH = 5.73, 0.51
+# res_high_po contact head, from the poly end to the body
+HEAD = 2.08
 
 # heights: the CSN bus is centred on y = 0, the cascodes sit above and the MIM below
 CSN_EDGE = 1.3
@@ -30,6 +38,8 @@ THICK_BOTTOM = 7.6
 THICK_ROWS = (9.15, 21.65)
 THICK_TOP = 33.2
 OUTPUT_BUS = (33.6, 36.6)
+SNUBBER_BOTTOM = 32.75
+RESISTOR_BOTTOM = 34.0
 CAPM_TOP = -7.2
 
 # widths: the cascode islands sit either side of a 2 um gap
@@ -39,6 +49,8 @@ THICK_RING_SIDE = 43.5
 VCAS_STRAP = (41.2, 42.4)
 GATE_STRAP = (19.8, 21.0)
 CSN_REACH = 23.0
+SNUBBER_OUTER = 36.4
+RESISTOR_CENTRE = 40.2
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -98,6 +110,15 @@ def crossing(layer, first, second):
     via_cuts(layer, x0, y0, x1, y1)
 
 
+def necked(layer, strap, neck):
+    """A strap narrowed to NECK between the heights in neck."""
+    x0, y0, x1, y1 = strap
+    centre = (x0 + x1) / 2
+    box(layer, x0, y0, x1, neck[0])
+    box(layer, centre - NECK / 2, neck[0], centre + NECK / 2, neck[1])
+    box(layer, x0, neck[1], x1, y1)
+
+
 def tap_strip(x0, y0, x1, y1, clear=(0, 0)):
     """Tap contacted up to metal1. Contacts keep clear of the ends where strips meet."""
     for layer in (TAP, LI, MET1):
@@ -118,6 +139,40 @@ def guard_ring(x0, y0, x1, y1, thick):
         box(HVI, x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
 
 
+def mim(x0, y0, x1, y1):
+    """cap_mim_m3_1 on the capm rectangle, with its metal3 bottom plate and metal4 top plate."""
+    x0, x1 = sorted((x0, x1))
+    box(CAPM, x0, y0, x1, y1)
+    box(MET3, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    box(MET4, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
+    cuts(VIA3, x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3)
+
+
+def resistor(x, y0):
+    """res_high_po_5p73 upright from y0, as the kit draws it. Returns the metal1 of both heads."""
+    half = RESISTOR_WIDTH / 2
+    y1 = y0 + 2 * HEAD + RESISTOR_LENGTH
+    box(POLY, x - half, y0, x + half, y1)
+    box(POLYRES, x - half, y0 + HEAD, x + half, y1 - HEAD)
+    box(NPC, x - half - 0.095, y0 - 0.095, x + half + 0.095, y1 + 0.095)
+    box(PSDM, x - half - 0.11, y0 - 0.11, x + half + 0.11, y1 + 0.11)
+    box(RPM, x - half - 0.2, y0 - 0.2, x + half + 0.2, y1 + 0.2)
+    heads = []
+    for end, inward in ((y0, 1), (y1, -1)):
+        def y(offset):
+            return end + inward * offset
+        slots = int((RESISTOR_WIDTH - 0.19) / 0.71 + 1e-6) + 1
+        left = x - ((slots - 1) * 0.71 + 0.19) / 2
+        for i in range(slots):
+            box(LICON, left + i * 0.71, y(0.08), left + i * 0.71 + 0.19, y(HEAD))
+        box(LI, x - half, y(0), x + half, y(HEAD + 0.08))
+        cuts(MCON, x - half + 0.08, y(0.09), x + half - 0.08, y(HEAD))
+        low, high = sorted((y(0.06), y(HEAD + 0.025)))
+        heads.append((x - half + 0.02, low, x + half - 0.02, high))
+        box(MET1, *heads[-1])
+    return heads
+
+
 def diffusion(columns, bottom, width, thick):
     """n+ diffusion under a row of source and drain columns, each contacted up to metal1."""
     left, right = columns[0] - 0.145, columns[-1] + 0.145
@@ -128,12 +183,20 @@ def diffusion(columns, bottom, width, thick):
     count = int((width - 0.12 + 0.17) / 0.34)
     start = bottom + snap((width - count * 0.34 + 0.17) / 2)
     end = start + count * 0.34 - 0.17
-    for x in columns:
+    middle = bottom + width / 2
+    for index, x in enumerate(columns):
         for j in range(count):
             box(LICON, x - 0.085, start + j * 0.34, x + 0.085, start + j * 0.34 + 0.17)
         box(LI, x - 0.085, start - 0.08, x + 0.085, end + 0.08)
-        cuts(MCON, x - 0.085, start - 0.05, x + 0.085, end + 0.05)
-        box(MET1, x - 0.13, bottom - 0.045, x + 0.13, bottom + width + 0.045)
+        # cascode sources keep their metal1 to the lower half of the finger and drains to
+        # the upper half, over their own metal2 strips, to halve the drain-to-source coupling
+        metal, contacts = (bottom - 0.045, bottom + width + 0.045), (start - 0.05, end + 0.05)
+        if thick and index % 2 == 0:
+            metal, contacts = (metal[0], middle - 0.05), (contacts[0], middle - 0.1)
+        elif thick:
+            metal, contacts = (middle + 0.05, metal[1]), (middle + 0.1, contacts[1])
+        cuts(MCON, x - 0.085, contacts[0], x + 0.085, contacts[1])
+        box(MET1, x - 0.13, metal[0], x + 0.13, metal[1])
 
 
 def tie(columns, y0, y1):
@@ -267,6 +330,8 @@ tap_strip(-THICK_RING_SIDE, middle[0], THICK_RING_SIDE, middle[1], clear=(RING +
 box(MET1, -THIN_RING_SIDE, THIN_RING - RING, THIN_RING_SIDE, THICK_BOTTOM + RING)
 
 # dp and dn straps on metal3, from the thin drains to the cascode sources
+# the straps here and the output straps below narrow where they cross the other
+# terminal's strips, which cuts the drain-to-source coupling
 for sign, name in ((-1, "dp"), (1, "dn")):
     side = "P" if sign < 0 else "N"
     for k in range(10):
@@ -275,7 +340,7 @@ for sign, name in ((-1, "dp"), (1, "dn")):
         thin = [upper_strips[side], lower_strips[side]] if reaches_thin else []
         spans = thin + [row[0] for row in rows]
         strap = (centre - STRAP / 2, min(min(s) for s in spans), centre + STRAP / 2, max(max(s) for s in spans))
-        box(MET3, *strap)
+        necked(MET3, strap, (rows[0][0][1], rows[1][0][0]))
         for span in spans:
             crossing(VIA2, strap, (strap[0], span[0], strap[2], span[1]))
     label(MET3, name, sign * 2.0, 0)
@@ -285,7 +350,7 @@ for sign, name in ((-1, "OUTP"), (1, "OUTN")):
     for k in range(9):
         centre = sign * (4.0 + 4 * k)
         strap = (centre - STRAP / 2, rows[0][1][0], centre + STRAP / 2, OUTPUT_BUS[1])
-        box(MET4, *strap)
+        necked(MET4, strap, (rows[0][1][1], rows[1][1][0]))
         for row in rows:
             pad = (strap[0], row[1][0], strap[2], row[1][1])
             box(MET3, *pad)
@@ -295,14 +360,24 @@ for sign, name in ((-1, "OUTP"), (1, "OUTN")):
     box(MET4, *bus)
     label(MET4, name, sign * 18.0, sum(OUTPUT_BUS) / 2)
 
+# drain snubbers
+# each mim sits under the outer end of its output bus, which is its top plate, with the
+# bottom plate 1.2 um above the drain pads on metal3. The resistor stands in the corner
+# beyond, its lower head on the cascode ring.
+for sign, name in ((-1, "snp"), (1, "snn")):
+    mim(sign * SNUBBER_OUTER, SNUBBER_BOTTOM, sign * (SNUBBER_OUTER - SNUBBER_SIDE), SNUBBER_BOTTOM + SNUBBER_SIDE)
+    ground, node = resistor(sign * RESISTOR_CENTRE, RESISTOR_BOTTOM)
+    # a head-wide join would make the ring wide metal1, too close to the VCAS pads below
+    box(MET1, sign * RESISTOR_CENTRE - 1.0, THICK_TOP - RING / 2, sign * RESISTOR_CENTRE + 1.0, ground[3])
+    stack(MET1, MET3, *node)
+    box(MET3, sign * (SNUBBER_OUTER + 0.2), node[1], sign * RESISTOR_CENTRE, node[3])
+    label(MET3, name, sign * (SNUBBER_OUTER - SNUBBER_SIDE / 2), SNUBBER_BOTTOM + SNUBBER_SIDE / 2)
+
 # cascode gate decoupling
 # the bottom plate reaches the thin ring on a metal3 tab kept 2.8 um from the GOP and GON
 # straps, because other metal3 must stay 1.2 um from a bottom plate
 capm = (-MIM_SIDE / 2, CAPM_TOP - MIM_SIDE, MIM_SIDE / 2, CAPM_TOP)
-box(CAPM, *capm)
-box(MET3, capm[0] - 0.2, capm[1] - 0.2, capm[2] + 0.2, capm[3] + 0.2)
-box(MET4, capm[0] + 0.2, capm[1] + 0.2, capm[2] - 0.2, capm[3] - 0.2)
-cuts(VIA3, capm[0] + 0.3, capm[1] + 0.3, capm[2] - 0.3, capm[3] - 0.3)
+mim(*capm)
 tab = (-17.0, capm[3], 17.0, -THIN_RING + RING)
 box(MET3, *tab)
 stack(MET1, MET3, tab[0], -THIN_RING, tab[2], -THIN_RING + RING)

@@ -11,6 +11,15 @@ xmn dn GON CSN VSS sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=72 ad=20.88 as=21.46 
 xmcp OUTP VCAS dp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6
 xmcn OUTN VCAS dn VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6
 
+* drain snubbers
+* the drawn cascodes couple drain to source by about 80 fF, which with the source node's
+* capacitance gives the drains a negative conductance rising as f^2 from 0.5 GHz on;
+* a series rc of the same f^2 law damps it, at about 0.7 mS a side in band
+xcsnp OUTP snp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+xrsnp snp VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xcsnn OUTN snn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+xrsnn snn VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+
 * cascode gate decoupling
 * 10 pF is 6.5 ohm at 2.45 GHz, well below the 1.5 pF of each cascode's gate
 xcdec VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70

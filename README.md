@@ -24,7 +24,7 @@ input balun 1:2                  +--------------- elbalun_pa ---------------+ ou
 
 ## Results
 
-Every figure below is from the schematic of the five analog blocks with estimated wire loads, at the corners of the table after it. No block is drawn yet, so no figure is from an extracted layout. The bench of each row is the part of its figure name before the dot.
+The output stage, the trap and the bias block are drawn, and every row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics with estimated wire loads. The Netlist column says "extracted layout" for those runs. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations.
 
 <!-- results: written by doc/results.py -->
 Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 9da3ce6, schematic netlists.
@@ -66,22 +66,25 @@ Worst value of each row over its corners and samples, from the whole signoff run
 | ss_hot | slow | 1.62 V | 85 C | high |
 | ss_cold | slow | 1.62 V | -20 C | high |
 | ff_cold | fast | 1.98 V | -20 C | low |
+| ss_hot_lowrc | slow | 1.62 V | 85 C | low |
 
-The mismatch run is 16 fixed-seed samples at tt. Figures are after trim: every bench first searches the code whose output quiescent current is nearest the typical value. Rows `trim_code`, `trim_code_mismatch`, `bias_loop_pm`, `cm_decay` and `gm3_offset` are the project's own. What is not met or not built yet is listed in `signoff/pending`.
+The mismatch run is 16 fixed-seed samples at tt. Figures are after trim: every bench first searches the code whose output quiescent current is nearest the typical value (3.80 mA at code 4 at tt). Rows `trim_code`, `trim_code_mismatch` and `gm3_offset` are the project's own. What is not met or not built yet is listed in `signoff/pending`.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| elbalun_pa | `spice/elbalun_pa.sp` | top level: the leaf blocks, estimated wire loads, 24 pF of damped VDD decoupling |
-| pa_bias | `spice/pa_bias.sp` | master diode for IREF, pfet_01v8 mirror, trimmed output replica with its own cascode, class-A driver bias leg, VCAS feed, enable, 20 kohm gate feeds |
+| elbalun_pa | `spice/elbalun_pa.sp` | top level: the leaf blocks, estimated wire loads of the nets that run through schematic blocks, 24 pF of damped VDD decoupling |
+| pa_bias | `spice/pa_bias.sp`, `layout/pa_bias.py` | master diode for IREF, pfet_01v8 mirror, trimmed output replica with its own cascode, class-A driver bias leg, VCAS feed, enable, 20 kohm gate feeds |
 | pa_driver | `spice/pa_driver.sp` | input termination and coupling, nfet_01v8 pair under g5v0d10v5 cascodes, drain-to-gate RC feedback |
 | pa_match | `spice/pa_match.sp` | kit centre-tapped inductor on VDD, tuning capacitance to VSS, series MIM to the output gates |
-| pa_output | `spice/pa_output.sp` | nfet_01v8 pair under 1 mm g5v0d10v5 cascodes, cascode gate decoupling |
-| pa_trap | `spice/pa_trap.sp` | 1.1 pF MIM from CSN to the TRAP pad |
+| pa_output | `spice/pa_output.sp`, `layout/pa_output.py` | nfet_01v8 pair under 1 mm g5v0d10v5 cascodes, drain snubbers, cascode gate decoupling |
+| pa_trap | `spice/pa_trap.sp`, `layout/pa_trap.py` | 1.1 pF MIM from CSN to the TRAP pad |
 | pa_ctrl | `rtl/pa_ctrl.sv` | trim register and enable sequencer |
 
-The evaluation board in `board/board.sp` is never part of the IP. It holds the balun and transformer as coupled inductors of Q 15, every bond wire as 1.0 nH per mm of Q 20, the CSN and TRAP wires coupled with k = 0.2, and the supply with its decoupling.
+The three drawn blocks are written by klayout.db scripts into `build/layout/` by `make layout`, and signed off each in its own configuration (`signoff/pa_output.toml`, `signoff/pa_trap.toml`, `signoff/pa_bias.toml`). Their plots are in `doc/plots/`, written from the GDS by `make plots` (`layout/plot.py`).
+
+The evaluation board in `board/board.sp` is never part of the IP. It holds the balun and transformer as coupled inductors of Q 15, every bond wire as 1.0 nH per mm of Q 20, the CSN and TRAP wires coupled with k = 0.2, and the supply with its decoupling. The transformer's primary resonates the drawn output stage's drain capacitance at 2.45 GHz.
 
 ## Pins
 
@@ -101,7 +104,7 @@ RF must be removed before EN falls. pa_ctrl clears ready 8 clock cycles before i
 
 ## Use
 
-The project needs these tools on the machine: ngspice 45, Icarus Verilog, GNU make, Python 3.11 with venv, and `signoff`, the sign-off command that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The Python packages are installed into `build/venv` by the make targets.
+The project needs these tools on the machine: ngspice 45, Icarus Verilog, GNU make, Python 3.11 with venv, Magic, Netgen, KLayout with a Python that has its `klayout` module (named by `PYTHON_EXE`), and `signoff`, the sign-off command that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The Python packages are installed into `build/venv` by the make targets.
 
 Run the whole-chain bench at tt, which powers the chip up under pa_ctrl, writes the trim code, enables it and prints its gain (`gain_db`):
 
@@ -111,7 +114,7 @@ Pass the tests of the measurement code and the control logic:
 
     make test
 
-`make signoff` runs every check of `signoff/elbalun_pa.toml`. `signoff sim signoff/elbalun_pa.toml BENCH --corner CORNER` runs one bench at one corner. The results table above is rewritten from a run's `build/signoff/elbalun_pa/spec/values.csv` by `make results RUN="words naming the run"`.
+`make layout` draws the three blocks, and `make signoff` runs every check of `signoff/elbalun_pa.toml`. `signoff sim signoff/elbalun_pa.toml BENCH --corner CORNER` runs one bench at one corner. The results table above is rewritten from a run's `build/signoff/elbalun_pa/spec/values.csv` and the drawn areas in `build/signoff/pa_*/report.json` by `make results RUN="words naming the run"`.
 
 ## Documents
 

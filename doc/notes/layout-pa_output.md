@@ -2,7 +2,9 @@
 
 The common-source pair is two rows of 2 um by 0.15 um fingers, 36 two-finger cells a row, with the CSN source bus between the rows. Each cell shares its drain between its two fingers, and neighbouring cells share a CSN source. P and N cells alternate along a row and the lower row starts with N, so both devices have their centroid at the centre and each half of the block mirrors the other about the vertical centre line. A dummy finger closes each end of both rows. One p+ tap ring on VSS surrounds the pair.
 
-The g5v0d10v5 cascodes sit above in two rows of 10 um by 0.5 um fingers, with the P cascode's 50 fingers a row on the left and the N cascode's on the right, under one hvi and one tap ring with a middle tap strip. Gate rails above and below each row carry VCAS to met4 rails at both sides, which come down to the 70 by 70 um MIM below the pair. Drains and sources of every row collect on met2 strips over the diffusion. Ten 1.2 um met3 straps a side join the cascode source strips, and the four nearest the centre also reach the thin drain strips (dp or dn). Nine 1.2 um met4 straps a side carry the cascode drains to the OUTP and OUTN buses at the top. `layout/pa_output.py` draws it as `$PYTHON_EXE layout/pa_output.py build/layout/pa_output.gds`.
+The g5v0d10v5 cascodes sit above in two rows of 10 um by 0.5 um fingers, with the P cascode's 50 fingers a row on the left and the N cascode's on the right, under one hvi and one tap ring with a middle tap strip. Gate rails above and below each row carry VCAS to met4 rails at both sides, which come down to the 70 by 70 um MIM below the pair. Drains and sources of every row collect on met2 strips over the diffusion, the sources on the lower half of the finger and the drains on the upper half. The met1 column of each cascode source runs over the lower half of its finger only, and that of each drain over the upper half only, so that the two never face each other along the finger. The li columns still run the whole finger. Ten 1.2 um met3 straps a side join the cascode source strips, and the four nearest the centre also reach the thin drain strips (dp or dn). Nine 1.2 um met4 straps a side carry the cascode drains to the OUTP and OUTN buses at the top. Each met3 strap narrows to 0.5 um where it crosses the drain strip of the lower row, and each met4 strap narrows to 0.5 um where it crosses the source strip of the upper row.
+
+The drain snubbers sit at the outer ends of the output buses. Each 9.5 by 9.5 um MIM lies under its bus, which is its top plate, with its met3 bottom plate (snp or snn) 1.2 um above the met3 drain pads of the upper row. Its res_high_po_5p73 stands upright in the corner beyond, inside its own rpm and outside the hvi. The upper head steps up to met3 and joins the bottom plate, and the lower head reaches the cascode ring on a 2 um met1 strap. `layout/pa_output.py` draws it as `$PYTHON_EXE layout/pa_output.py build/layout/pa_output.gds`.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -12,20 +14,37 @@ The g5v0d10v5 cascodes sit above in two rows of 10 um by 0.5 um fingers, with th
 | VCAS | met4 | rails down both sides |
 | VSS | met1 | thin ring |
 | dp, dn | met3 | straps over the thin rows |
+| snp, snn | met3 | snubber bottom plates |
 
-The drawn area is 9960 um2 against the 0.02 mm2 budget. The extracted wiring is 1259 fF, of which 523 fF is VCAS to VSS beside the MIM and 173 fF a side is drain to source of the cascodes. Both sides extract the same to within 0.4 fF, except GOP to VSS (14.7 fF) against GON to VSS (12.6 fF).
+The drawn area is 10471 um2 against the 0.02 mm2 budget, 5.85 um taller than before the snubbers. The extracted wiring is 1082 fF, of which 523 fF is VCAS to VSS beside the MIM. Both sides extract the same to within 0.4 fF, except GOP to VSS (14.7 fF) against GON to VSS (12.6 fF).
+
+| Coupling | Full-length columns (fF) | Now (fF) |
+|---|---|---|
+| OUTP to dp, OUTN to dn | 172.7 | 77.1 |
+| OUTP to VSS | 5.1 | 5.3 |
+| OUTP to VCAS | 51.0 | 47.5 |
+
+Shortening the met1 columns took the drain-to-source coupling to 84.0 fF, and the necks in the straps took off another 6.9 fF.
 
 ## Gain with the extracted stage
 
-Figures are from `signoff run signoff/pa_output.toml`, with pa_output extracted and the rest of the chain on its schematic, and from `signoff sim ... --schematic` for comparison.
+Figures are from `signoff run` with pa_output extracted and the rest of the chain on its schematic. They were taken with the two snubber resistors at l=0.51 in the schematic (see the first trap below). The schematic gain was not simulated again after the snubbers were added.
 
-| Corner | Extracted (dB) | Schematic (dB) |
-|---|---|---|
-| tt | 22.54 | 21.91 |
-| ss_hot | 18.98 | 18.63 |
-| ss_cold | 21.38 | not run |
-| ff_cold | 23.99 | not run |
-| ss_hot_lowrc | 19.22 | not run |
+| Corner | Gain (dB) |
+|---|---|
+| tt | 19.42 |
+| ss_hot | 15.34 |
+| ss_cold | 18.19 |
+| ff_cold | 21.38 |
+| ss_hot_lowrc | 16.62 |
+
+## Snubber resistor body read short by Magic
+
+The res_high_po_5p73 was first drawn with a 0.5 um body, as the kit's generator draws it at its minimum length. Magic's full rules reported 'xhrpoly resistor width < 0.35um (P+ poly.1a)' on both resistors, and on the generator's own GDS too. When Magic reads a GDS it grows each contact head 0.08 um into the body, so a 0.5 um body is read as 0.34 um. The body is now drawn 0.51 um long, which Magic extracts as l=0.51. LVS compares resistor lengths, so the schematic must carry l=0.51 for xrsnp and xrsnn.
+
+## Wide metal1 at the snubber resistor
+
+The lower head was first joined to the cascode ring by met1 as wide as the head. The head and the ring then formed one met1 shape over 3 um wide, which needs 0.28 um to other met1, and the VCAS pads 0.15 um below the ring broke that (m1.3ab, met1.3b). The join is now a 2 um strap, so the ring stays narrow metal.
 
 ## Dummy fingers kept by LVS
 
