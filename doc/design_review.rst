@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a 6.5 nH transformer primary and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The driver change of F1 raised the least schematic margin to 1.19 dB. The drawn core is simulated extracted at every corner.
      - ``p1db`` with pa_output, pa_trap and pa_bias extracted at every corner.
+   * - G1
+     - At ss_hot the search keeps code 3 for any output current within about 3% of the target, about 3 mV of gate voltage. At roughly 0.23 dB per mV, estimated from the project's own ss_hot runs, that is 0.7 dB of P1dB, more than the 0.6 dB margin there.
+     - medium
+     - No fix taken. A 16-finger base (3.43 mA at code 4) gave 7.09 dBm at ss_hot but put the pair 19 mV below its zero crossing at tt and 23 mV at ff_cold, and hd3_trap fell to 2.86 dB. A finer LSB needs a larger replica and is left for the next change of pa_bias.
+     - pcomp at ss_hot in CI. The run with the 16-finger base is recorded in the note on the extracted core. A run with the code held at 3 and IREF moved by 3% has not been made.
+   * - G2
+     - The kit scales a device's corner threshold shift by its instance width. The schematic driver pair was one 50 um instance of 25 fingers, its drawn bias leg a 2 um finger, so at the slow corners the schematic driver drew about 6% more current than drawn fingers would.
+     - medium
+     - The driver pair is written as 25 copies of a 2 um finger with the mismatch scaled to the whole width. P1dB at ss_hot moved from 6.58 to 6.46 dBm in a run of both.
+     - pcomp and stab at every corner with the new netlist.
+   * - G3
+     - Removing the estimated wire loads of the drawn nets also removed the routes between blocks, which no layout holds, for example CSN from the output stage to the trap and VCAS from the bias block to the stages.
+     - low
+     - CSN and VCAS keep their estimates for the routes between blocks. OUTP and OUTN end on the output stage's own buses and have none. The inductance of the CSN route is not modelled, because Magic extracts none.
+     - hd3 at tt and pcomp at every corner with the estimates in place.
+   * - G4
+     - Capacitance-only extraction leaves out the poly resistance of the cascode gates, about 5 ohm a side with the VCAS bus. Cascode gate resistance of 100 ohm cost 3 dB of P1dB in a schematic test, so 5 ohm could cost about 0.2 dB at ss_hot.
+     - low
+     - No fix taken. The configuration extracts capacitance only, and the estimate is recorded here.
+     - None. An extraction with resistance of pa_output has not been run.

@@ -8,14 +8,16 @@ xoutput GOP GON VCAS OUTP OUTN CSN VSS pa_output
 xtrap CSN TRAP VSS pa_trap
 
 * wire loads
-* estimates from the planned floorplan at 0.1 fF/um to substrate on met3/met4, for the nets
-* that run through the schematic blocks; OUTP, OUTN, CSN and VCAS lie wholly in drawn blocks
+* estimates from the planned floorplan at 0.1 fF/um to substrate on met3/met4, for the routes
+* between blocks; OUTP and OUTN end on the drawn output stage's own buses, so they have none
 cwinp INP VSS 30f
 cwinn INN VSS 30f
 cwdp DP VSS 20f
 cwdn DN VSS 20f
 cwgop GOP VSS 20f
 cwgon GON VSS 20f
+cwcsn CSN VSS 30f
+cwvcas VCAS VSS 50f
 
 * supply decoupling
 * 24 pF of MIM, half of it behind about 7 ohm of poly to damp the bond-wire resonance

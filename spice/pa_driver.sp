@@ -13,8 +13,10 @@ xcinn INN GDN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * class-A pair
 * 1.55 mA a side at 31 uA/um, past the gm3 zero crossing and away from the gm2 peak
 * a wider pair lowers the gate swing at P1dB but raises the common-mode gain, so K_cm sets the width
-xmp sp GDP VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=25 ad=6.96 as=7.83 pd=55.8 ps=62.9
-xmn sn GDN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=25 ad=6.96 as=7.83 pd=55.8 ps=62.9
+* 25 fingers of 2 um as m copies, so the corner shifts are those of the drawn bias leg's 2 um finger;
+* mult scales the shared mismatch draw to the whole width
+xmp sp GDP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=25 mult=25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn sn GDN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=25 mult=25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascodes on VCAS
 * 200 um keeps their vgs low enough at ss, 1.62 V, that the thin drain stays above 0.3 V at P1dB

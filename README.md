@@ -24,7 +24,7 @@ input balun 1:2                  +--------------- elbalun_pa ---------------+ ou
 
 ## Results
 
-The output stage, the trap and the bias block are drawn, and every row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics with estimated wire loads. The Netlist column says "extracted layout" for those runs. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations.
+The output stage, the trap and the bias block are drawn, and every row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics. The routes between blocks keep their estimated wire loads. The Netlist column says "extracted layout" for those runs. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations.
 
 <!-- results: written by doc/results.py -->
 Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 9da3ce6, schematic netlists.
@@ -74,7 +74,7 @@ The mismatch run is 16 fixed-seed samples at tt. Figures are after trim: every b
 
 | Block | File | Contents |
 |---|---|---|
-| elbalun_pa | `spice/elbalun_pa.sp` | top level: the leaf blocks, estimated wire loads of the nets that run through schematic blocks, 24 pF of damped VDD decoupling |
+| elbalun_pa | `spice/elbalun_pa.sp` | top level: the leaf blocks, estimated wire loads of the routes between blocks, 24 pF of damped VDD decoupling |
 | pa_bias | `spice/pa_bias.sp`, `layout/pa_bias.py` | master diode for IREF, pfet_01v8 mirror, trimmed output replica with its own cascode, class-A driver bias leg, VCAS feed, enable, 20 kohm gate feeds |
 | pa_driver | `spice/pa_driver.sp` | input termination and coupling, nfet_01v8 pair under g5v0d10v5 cascodes, drain-to-gate RC feedback |
 | pa_match | `spice/pa_match.sp` | kit centre-tapped inductor on VDD, tuning capacitance to VSS, series MIM to the output gates |
