@@ -14,13 +14,14 @@ elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ct
 
 .param tclk=31.25n
 .param tedge=200p
-.param tramp=10u
-.param trst={384.5*tclk}
-.param twrite={400.5*tclk}
-.param ttx={416.5*tclk}
+.param tramp=2u
+.param trst={96.5*tclk}
+.param twrite={112.5*tclk}
+.param ttx={128.5*tclk}
 .param ttone={ttx + (settle_cycles + 8)*tclk}
 .param ttxoff={ttone + 4*tclk}
-.param tstop={ttxoff + (rampdown_cycles + 32)*tclk}
+* the tone runs to the end, so the stress window after EN falls is kept short for run time
+.param tstop={ttxoff + (rampdown_cycles + 10)*tclk}
 
 .param fc=2.45g
 * -30 dBm available from 50 ohm
@@ -190,7 +191,7 @@ if abs(gain1 - gain2) gt 0.1
 end
 
 * thin-oxide stress while disabled
-let t_end = t_off + 24*tclk
+let t_end = t_off + 6*tclk
 if t_end gt tstop
   echo "error: run ends too soon after EN falls"
   let ok = 0

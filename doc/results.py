@@ -13,8 +13,15 @@ ROOT = Path(__file__).resolve().parents[1]
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
 BLOCKS = ("pa_output", "pa_trap", "pa_bias")
-# signoff's words for the netlist that made a figure
+# signoff's words for the netlist that made a figure; a run with some blocks drawn and
+# others not is called schematic by signoff, and is named here by what was extracted
 NETLISTS = {"layout": "extracted layout", "schematic": "schematic"}
+
+
+def drawn_cells(config):
+    """Blocks that the configuration simulates from their extracted layout."""
+    data = tomllib.loads(config.read_text())
+    return sorted(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
 
 
 def rows(config):
@@ -36,7 +43,7 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def read_values(path):
+def read_values(path, drawn=()):
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -47,7 +54,10 @@ def read_values(path):
                 raise ValueError(f"{path}: row {record['row']} at {record['where']} is not finite")
             if record["netlist"] not in NETLISTS:
                 raise ValueError(f"{path}: row {record['row']} names an unknown netlist {record['netlist']!r}")
-            values.setdefault(record["row"], []).append((value, record["where"], NETLISTS[record["netlist"]]))
+            netlist = NETLISTS[record["netlist"]]
+            if record["netlist"] == "schematic" and drawn:
+                netlist = f"{', '.join(drawn)} extracted"
+            values.setdefault(record["row"], []).append((value, record["where"], netlist))
     return values
 
 
@@ -115,7 +125,8 @@ def main():
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(text):
         raise SystemExit("README.md has no results section to replace")
-    new = table(ROOT / arguments.config, read_values(ROOT / arguments.values), arguments.run,
+    config = ROOT / arguments.config
+    new = table(config, read_values(ROOT / arguments.values, drawn_cells(config)), arguments.run,
                 read_areas(ROOT / arguments.reports))
     readme.write_text(pattern.sub(lambda _: new, text))
 

@@ -6,7 +6,7 @@ The first extracted runs put pa_output, pa_trap and pa_bias in from their layout
 
 Every drawn finger extracts as its own 2 um instance, while the schematic has one instance of 72 fingers. At tt the two give the same current and the same gm3 zero crossing to five digits. At the ss corners they do not, because ngspice picks the model bin from the instance width and the slow corner's shifts differ from bin to bin. The extracted output pair needs a higher gate voltage for the trimmed current, the search moved from code 4 to code 2 or 3 at ss_hot, and the pair sat 17.7 mV above its gm3 zero crossing (12.6 mV on the schematic). P1dB at ss_hot fell to 3.5 dBm, with the gain drooping from the lowest level.
 
-The replica base went from 12 to 14 fingers and its cascode from 220 to 240 um, and the trim target from 4.29 to 3.80 mA, the current at code 4 at tt. The pair now sits 10.4 mV below its zero crossing at tt, 5.7 mV above it at ss_hot and 12.6 mV below it at ff_cold (`gm3.offset_mv`, extracted). A target of 3.5 mA, tried by letting the search pick codes 5 and 6, gave 0.55 dB more P1dB at ss_hot (7.13 dBm) but put the pair 18 mV below its zero crossing at tt, so it was not taken. The extracted finger instances are the more faithful model, so the schematic's ss figures are the ones that flattered.
+The replica base went from 12 to 14 fingers and its cascode from 220 to 240 um, and the trim target from 4.29 to 3.80 mA, the current at code 4 at tt. The pair now sits 10.4 mV below its zero crossing at tt, 5.7 mV above it at ss_hot and 12.6 mV below it at ff_cold (`gm3.offset_mv`, extracted). A target of 3.5 mA, tried by letting the search pick codes 5 and 6, gave 0.55 dB more P1dB at ss_hot (7.13 dBm) but put the pair 18 mV below its zero crossing at tt, so it was not taken. A 16-finger base (3.43 mA at code 4) was then run in full. It gave 7.09 dBm at ss_hot, but the pair sat 18.9 mV below its zero crossing at tt and 23.1 mV at ff_cold, and hd3_trap fell to 2.86 dB against its 3 dB limit. The extracted finger instances are the more faithful model, so the schematic's ss figures are the ones that flattered.
 
 ## Drain capacitance
 
