@@ -27,24 +27,26 @@ input balun 1:2                  +--------------- elbalun_pa ---------------+ ou
 The output stage, the trap and the bias block are drawn, and every row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics. The routes between blocks keep their estimated wire loads. The Netlist column says "extracted layout" for those runs. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations.
 
 <!-- results: written by doc/results.py -->
-Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 9da3ce6, schematic netlists.
+Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit bcaedc7.
 
 | Row | Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|---|
-| main_tt | `main.gain_db` | at least 12 dB | 20.39 | tt | schematic |
-| main | `main.gain_db` | at least 12 dB | 17.01 | ss_hot | schematic |
-| gain | `gain.s21_db` | at least 12 dB | 17.47 | ss_hot | schematic |
-| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 6.768 | ss_hot | schematic |
-| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 8.905 | tt sample 3 | schematic |
-| pae | `pcomp.pae_pct` | at least 15 % | 22.25 | ss_hot | schematic |
-| hd3_trap | `hd3.improvement_db` | at least 3 dB | 5.33 | tt | schematic |
-| k_dm | `stab.k_dm_min` | at least 1 | 8.457 | ff_cold | schematic |
-| delta_dm | `stab.delta_dm_max` | at most 1 | 0.8696 | ss_hot | schematic |
-| k_cm | `stab.k_cm_min` | at least 1 | 3.874 | ff_cold | schematic |
-| delta_cm | `stab.delta_cm_max` | at most 1 | 0.866 | ss_hot | schematic |
-| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.24 | tt | schematic |
-| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.045 | ff_cold | schematic |
-| iq | `iq.idd_ma` | at most 12 mA | 7.606 | tt | schematic |
+| main_tt | `main.gain_db` | at least 12 dB | 19.78 | tt | pa_bias, pa_output, pa_trap extracted |
+| main | `main.gain_db` | at least 12 dB | 15.05 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 73.83 | tt | pa_bias, pa_output, pa_trap extracted |
+| cm_decay | `stab.cm_decay_db` | at least 20 dB | 117.4 | ss_hot_lowrc | pa_bias, pa_output, pa_trap extracted |
+| gain | `gain.s21_db` | at least 12 dB | 15.88 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 6.456 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.457 | tt sample 6 | pa_bias, pa_output, pa_trap extracted |
+| pae | `pcomp.pae_pct` | at least 15 % | 17.81 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| hd3_trap | `hd3.improvement_db` | at least 3 dB | 5.074 | tt | pa_bias, pa_output, pa_trap extracted |
+| k_dm | `stab.k_dm_min` | at least 1 | 6.885 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| delta_dm | `stab.delta_dm_max` | at most 1 | 0.8699 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| k_cm | `stab.k_cm_min` | at least 1 | 2.817 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8659 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.28 | tt | pa_bias, pa_output, pa_trap extracted |
+| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.125 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| iq | `iq.idd_ma` | at most 12 mA | 7.907 | tt | pa_bias, pa_output, pa_trap extracted |
 | imd3 | `model.imd3_dbc` | at most -30 dBc | stretch, not measured yet | | |
 | imd5 | `model.imd5_dbc` | at most -42 dBc | stretch, not measured yet | | |
 | model_p1db | `model.p1db_error_db` | at most 1 dB | not measured yet | | |
@@ -53,11 +55,16 @@ Worst value of each row over its corners and samples, from the whole signoff run
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | not measured yet | | |
 | flow_hold | `flow.hold_slack_ns` | at least 0 ns | not measured yet | | |
 | flow_route | `flow.route_violations` | at most 0 | not measured yet | | |
-| cm_decay | `stab.cm_decay_db` | at least 20 dB | 120.4 | tt | schematic |
-| trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_cold | schematic |
-| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 10 | schematic |
-| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 74.89 | ff_cold | schematic |
-| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | 12.55 | ss_hot | schematic |
+| trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 9 | pa_bias, pa_output, pa_trap extracted |
+| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.62 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+
+| Block | Drawn area (um2) |
+|---|---|
+| pa_output | 10471 |
+| pa_trap | 1090 |
+| pa_bias | 6557 |
+| core, the three drawn blocks | 18118 |
 <!-- end of results -->
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |

@@ -45,7 +45,7 @@ The benches of the blocks (iq and bias_loop for pa_bias, gain and pcomp for the 
 | main.gain_db | 20.23 | 19.29 | 23.51 | 19.54 | 18.03 |
 | main.settle_us | 0.327 | 0.276 | 0.437 | 0.405 | 0.268 |
 
-The lowest P1dB is 7.19 dBm at ss_hot_lowrc, and the lowest K_cm is 1.55 at ff, -20 C and 1.98 V with high passives, where the driver's gain is highest. The slowest settling (0.437 us) stays below the 0.499 us at ss_cold that sets SETTLE. The main bench writes the nominal code 4 at every crossing, so its gain at x_ss_cold_lowrc and x_ss_hot_highv is taken one code away from the searched one. hd3 was not run at the crossings, because its row is held at tt only. These runs are on the schematic, and the drawn core was not run at the crossings.
+The lowest P1dB is 7.19 dBm at ss_hot_lowrc, and the lowest K_cm is 1.55 at ff, -20 C and 1.98 V with high passives, where the driver's gain is highest. The slowest settling (0.437 us) stays below the 0.530 us at ss_cold, extracted, that sets SETTLE. The main bench writes the nominal code 4 at every crossing, so its gain at x_ss_cold_lowrc and x_ss_hot_highv is taken one code away from the searched one. hd3 was not run at the crossings, because its row is held at tt only. These runs are on the schematic, and the drawn core was not run at the crossings.
 
 ## Trim neighbours at ss_hot
 

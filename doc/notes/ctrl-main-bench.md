@@ -18,13 +18,13 @@ The clock period is 31.25 ns. Every stimulus changes half a period after a risin
 | 3.016 us | `rst_n` released |
 | 3.516 us | `trim_we` high for one cycle with the code on `trim_wdata` |
 | 4.016 us | `tx_on` rises, EN rises at the next edge |
-| EN + 32 cycles | `ready` rises |
-| 5.266 us | 2.45 GHz tone starts at -30 dBm available from 50 ohm |
+| EN + 34 cycles | `ready` rises |
+| 5.328 us | 2.45 GHz tone starts at -30 dBm available from 50 ohm |
 | tone + 40 to 80 ns | two DFT windows of 49 cycles |
-| 5.391 us | `tx_on` falls with the tone on, `ready` falls at the next edge |
+| 5.453 us | `tx_on` falls with the tone on, `ready` falls at the next edge |
 | `ready` + 8 cycles | EN falls |
 | EN fall + 6 cycles | end of the stress window |
-| 5.953 us | end of run |
+| 6.016 us | end of run |
 
 The supply ramp was 10 us and the stress window 24 cycles until the core was drawn. With the core extracted the bench then ran past 10 minutes a corner, almost all of it in the clocked power-up and in the tone after EN falls, so both were cut. The window still spans the fall of EN with the tone on, which is the case that `vmax_disable_lv_v` is for.
 
