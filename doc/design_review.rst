@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Extracted, every finger is one BSIM4 instance, and twenty separate transients for each P1dB sweep would push CI to 40 to 95 minutes.
      - high
      - pcomp is one stepped transient. Fingers are as wide as gate resistance allows. Faults are aimed at short benches.
-     - Time of pcomp on the extracted core, recorded when the core is drawn. On the schematic pcomp takes 13 to 15 s a corner in the whole sign-off run.
+     - One pcomp run at ss_hot with the core extracted took 3 min 2 s alone on an idle machine (``doc/hand_runs.md``). The whole .ci/run of commit 01ebbb6 took 26 min 37 s on 8 cores, of which the sign-off of the whole chain took 24 min. The main bench, about 14 min a corner extracted, sets the length.
    * - R3
      - Below its series resonance the trap branch resonates in parallel with the CSN wire near 3.5 GHz, and the output gates see a negative common-mode resistance. K and delta from the ports cannot see a pole inside the circuit.
      - medium

@@ -49,4 +49,15 @@ The lowest P1dB is 7.19 dBm at ss_hot_lowrc, and the lowest K_cm is 1.55 at ff, 
 
 ## Trim neighbours at ss_hot
 
-Output P1dB at ss_hot depends on the output bias, so pcomp was run at ss_hot with the code forced to the neighbours of the one the search picks (4). It gave 6.51 dBm at code 3, 6.77 dBm at code 4 and 7.03 dBm at code 5.
+Output P1dB at ss_hot depends on the output bias, so pcomp was run at ss_hot with the code forced to the neighbours of the one the search picks (4). It gave 6.51 dBm at code 3, 6.77 dBm at code 4 and 7.03 dBm at code 5. These runs are on the schematic before the core was drawn. With the core extracted the search picks code 3 at ss_hot, and the neighbours have not been run.
+
+## Run times with the core extracted
+
+Each bench was run alone with `signoff sim ... --samples 0 -j 1` on an otherwise idle 8-core machine, with pa_bias, pa_output and pa_trap extracted.
+
+| Bench | Corner | Commit | Wall time |
+|---|---|---|---|
+| pcomp | ss_hot | 01ebbb6 | 3 min 2 s |
+| main | tt | bcaedc7 | 13 min 41 s |
+
+The whole .ci/run of commit 01ebbb6 on a fresh clone took 26 min 37 s, of which 24 min went to the sign-off of the whole chain, where the five main runs set the length.

@@ -10,7 +10,7 @@
 | left | thick pull-downs xinvn, xnoff, xrdoff, xrgoff, xdoff | p-tap on VSS, hvi |
 | left, top | xppass in its own n-well | n-tap on IREF |
 | left, over the above | xccomp and xccas, lower plates joined to the VSS trunk on met3 | |
-| right, bottom | cascode xmcas, 22 fingers of 10/0.5 um | p-tap on VSS, hvi |
+| right, bottom | cascode xmcas, 24 fingers of 10/0.5 um | p-tap on VSS, hvi |
 | right | replica row and xmdrv | p-tap on VSS |
 | right | switches xsw1, xsw4, xsw2, in the order of their legs above | p-tap on VSS, hvi |
 | right, top | xinvp in a thick-oxide n-well | n-tap on VDD, hvi |
@@ -34,15 +34,15 @@ All of them appear by name in `build/extracted/pa_bias.spice` after `signoff ext
 
 ## Results
 
-`signoff run signoff/pa_bias.toml -j 2` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex, and the bias_loop_pm row on the extracted netlist. The drawn area is 6463 um2 (109.1 by 59.3 um) against the 0.003 mm2 budget, set by the 70 um pfet mirror row. Magic extracts 723 fF of wiring, of which 214 fF is on repd and 26 fF on repg.
+`signoff run signoff/pa_bias.toml` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex, and the bias_loop_pm row on the extracted netlist. The figures below are from the sign-off run that .ci/run made on a fresh clone of commit bcaedc7, with the 14-finger replica base. The drawn area is 6557 um2 against the 0.003 mm2 budget, set by the 70 um pfet mirror row. Magic extracts 729 fF of wiring.
 
 | Corner | bias_loop.pm_deg |
 |---|---|
-| tt | 75.77 |
-| ss_hot | 80.24 |
-| ss_cold | 81.54 |
-| ff_cold | 76.43 |
-| ss_hot_lowrc | 78.49 |
+| tt | 73.82 |
+| ss_hot | 77.74 |
+| ss_cold | 79.07 |
+| ff_cold | 74.56 |
+| ss_hot_lowrc | 76.52 |
 
 ## Traps met
 

@@ -28,15 +28,15 @@ Shortening the met1 columns took the drain-to-source coupling to 84.0 fF, and th
 
 ## Gain with the extracted stage
 
-Figures are from `signoff run` with pa_output extracted and the rest of the chain on its schematic. They were taken with the two snubber resistors at l=0.51 in the schematic (see the first trap below). The schematic gain was not simulated again after the snubbers were added.
+Figures are from the sign-off run of `signoff/pa_output.toml` that .ci/run made on a fresh clone of commit bcaedc7, with pa_output extracted and the rest of the chain on its schematic, and the 6.5 nH transformer primary. The whole-chain figures with all three blocks extracted are in the README.
 
 | Corner | Gain (dB) |
 |---|---|
-| tt | 19.42 |
-| ss_hot | 15.34 |
-| ss_cold | 18.19 |
-| ff_cold | 21.38 |
-| ss_hot_lowrc | 16.62 |
+| tt | 20.01 |
+| ss_hot | 15.80 |
+| ss_cold | 18.58 |
+| ff_cold | 22.05 |
+| ss_hot_lowrc | 17.09 |
 
 ## Snubber resistor body read short by Magic
 
