@@ -2,7 +2,7 @@
 .subckt pa_output GOP GON VCAS OUTP OUTN CSN VSS
 
 * common-source pair
-* 72 fingers of 2 um carry 2.15 mA a side at the gm3 zero crossing (15 uA/um at tt)
+* 72 fingers of 2 um carry 1.9 mA a side at tt (13 uA/um), about 10 mV below the gm3 zero crossing
 xmp dp GOP CSN VSS sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=72 ad=20.88 as=21.46 pd=164.9 ps=169.5
 xmn dn GON CSN VSS sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=72 ad=20.88 as=21.46 pd=164.9 ps=169.5
 
