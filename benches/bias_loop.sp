@@ -1,13 +1,7 @@
 elbalun_pa replica loop of the gate bias: loop gain and step response
 
-.include spice/elbalun_pa.sp
-.include spice/leaves.inc
-.include board/board.sp
+.include benches/chip.inc
 .include benches/trim.inc
-
-* chip on the board
-xdut VDD 0 CSN TRAP INP INN OUTP OUTN IREF EN TRIM2 TRIM1 TRIM0 elbalun_pa
-xboard rfin rfout vbat vct 0 INP INN OUTP OUTN VDD CSN TRAP board
 
 * supply and reference
 vbat vbat 0 {vdd}

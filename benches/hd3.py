@@ -20,6 +20,7 @@ from elbalun.spectrum import harmonics, hd3_dbc, tone  # noqa: E402
 from elbalun.wrdata import read_wrdata  # noqa: E402
 
 BACKOFF_DB = 5.0
+CHIP = ".include benches/chip.inc"
 TOP = ".include spice/elbalun_pa.sp"
 LEAVES = ".include spice/leaves.inc"
 NETLISTS = {"trap": "spice/elbalun_pa.sp", "notrap": "build/notrap/elbalun_pa.sp"}
@@ -58,9 +59,17 @@ def leaf_includes(netlist):
 
 def deck(template, top, header, netlist, drive=None):
     lines = (ROOT / template).read_text().splitlines()
+    if lines.count(CHIP) != 1:
+        raise SimulationError(f"{template} must hold '{CHIP}' exactly once")
+
+    # the chip goes in inline, so that its top level can be swapped
+    chip = (ROOT / CHIP.split()[1]).read_text().splitlines()
     for required in (TOP, LEAVES):
-        if lines.count(required) != 1:
-            raise SimulationError(f"{template} must hold '{required}' exactly once")
+        if chip.count(required) != 1:
+            raise SimulationError(f"{CHIP.split()[1]} must hold '{required}' exactly once")
+    at = lines.index(CHIP)
+    lines = lines[:at] + chip + lines[at + 1:]
+
     text = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
         if line == LEAVES:

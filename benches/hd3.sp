@@ -1,18 +1,12 @@
 elbalun_pa third harmonic at back-off, one tone at 2.45 GHz
 
-.include spice/elbalun_pa.sp
-.include spice/leaves.inc
-.include board/board.sp
+.include benches/chip.inc
 .include benches/trim.inc
 
 * open-circuit peak of the 50 ohm source, set for each run
 * rf stays off through the trim search and is switched on with alterparam after it
 .param drive=0
 .param rf=0
-
-* chip on the board
-xdut VDD 0 CSN TRAP INP INN OUTP OUTN IREF EN TRIM2 TRIM1 TRIM0 elbalun_pa
-xboard rfin rfout vbat vct 0 INP INN OUTP OUTN VDD CSN TRAP board
 
 * supply and reference
 vbat vbat 0 {vdd}

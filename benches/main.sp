@@ -1,8 +1,6 @@
 elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ctrl in d_cosim
 
-.include spice/elbalun_pa.sp
-.include spice/leaves.inc
-.include board/board.sp
+.include benches/chip.inc
 
 * the nominal code is written and not searched, because after a reset d_cosim keeps
 * Icarus at the end of the previous transient and pa_ctrl no longer answers
@@ -26,10 +24,6 @@ elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ct
 .param fc=2.45g
 * -30 dBm available from 50 ohm
 .param vsrc=0.02
-
-* chip on the board
-xdut VDD 0 CSN TRAP INP INN OUTP OUTN IREF EN TRIM2 TRIM1 TRIM0 elbalun_pa
-xboard rfin rfout vbat vct 0 INP INN OUTP OUTN VDD CSN TRAP board
 
 * supply and reference
 vbat vbat 0 pwl(0 0 {tramp} {vdd})
