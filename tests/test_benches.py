@@ -44,7 +44,7 @@ def subcircuits(path):
 def bench_devices(kind):
     """Terminals of every device of a kind on the chip, named as a bench sees them."""
     top = subcircuits(ROOT / "spice/elbalun_pa.sp")["elbalun_pa"]
-    xdut = next(words for words in map(str.split, spice_lines(ROOT / "benches/pcomp.sp"))
+    xdut = next(words for words in map(str.split, spice_lines(ROOT / "benches/chip.inc"))
                 if words[0].lower() == "xdut")
     outside = dict(zip(top["ports"], [word.lower() for word in xdut[1:-1]]))
 
