@@ -1,0 +1,3 @@
+.PHONY: logic
+logic:
+	bash benches/logic.sh
