@@ -115,7 +115,7 @@ The first mismatch is `en` at 187.5 ns, one cycle after the release of the reset
 | Run | Wall time |
 |---|---|
 | `benches/logic.sh`, clean, both compiles and runs | 1.0 s |
-| `benches/logic.sh` with the fault | 0.9 s |
+| `benches/logic.sh` with the fault | 1.2 s |
 | `signoff sim signoff/elbalun_pa.toml logic --corner tt --samples 0` | 2.3 s |
 
 The testbench simulates 639.6 us and the reset test 399 ns. The sign-off configuration gives the bench 5 minutes.
