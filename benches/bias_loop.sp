@@ -2,6 +2,7 @@ elbalun_pa replica loop of the gate bias: loop gain and step response
 
 .include benches/chip.inc
 .include benches/trim.inc
+.include benches/pins.inc
 
 * supply and reference
 vbat vbat 0 {vdd}

@@ -2,6 +2,7 @@ elbalun_pa small-signal gain between the 50 ohm board ports
 
 .include benches/chip.inc
 .include benches/trim.inc
+.include benches/pins.inc
 
 * supply and reference
 vbat vbat 0 {vdd}

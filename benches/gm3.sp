@@ -2,6 +2,7 @@ elbalun_pa gm3 zero crossing of one output device against the trimmed bias
 
 .include benches/chip.inc
 .include benches/trim.inc
+.include benches/pins.inc
 
 * supply and reference
 vbat vbat 0 {vdd}

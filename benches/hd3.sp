@@ -2,6 +2,7 @@ elbalun_pa third harmonic at back-off, one tone at 2.45 GHz
 
 .include benches/chip.inc
 .include benches/trim.inc
+.include benches/pins.inc
 
 * open-circuit peak of the 50 ohm source, set for each run
 * rf stays off through the trim search and is switched on with alterparam after it

@@ -2,6 +2,7 @@ elbalun_pa quiescent supply current after trim
 
 .include benches/chip.inc
 .include benches/trim.inc
+.include benches/pins.inc
 
 * supply and reference
 vbat vbat 0 {vdd}

@@ -1,10 +1,7 @@
 elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ctrl in d_cosim
 
 .include benches/chip.inc
-
-* the nominal code is written and not searched, because after a reset d_cosim keeps
-* Icarus at the end of the previous transient and pa_ctrl no longer answers
-.param trim_code=4
+.include benches/trim.inc
 
 * these must equal SETTLE and RAMPDOWN of pa_ctrl, which the sequence checks enforce
 .param settle_cycles=34
@@ -14,8 +11,26 @@ elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ct
 .param tedge=200p
 .param tramp=2u
 .param trst={96.5*tclk}
-.param twrite={112.5*tclk}
-.param ttx={128.5*tclk}
+
+* trim probes
+* each probe writes a code, raises tx_on for 27 cycles and reads the output current over
+* the last 4 of them, then drops tx_on before ready, so en falls 8 cycles later
+* the search runs in one transient, because after a reset d_cosim keeps Icarus at the
+* end of the previous transient and pa_ctrl no longer answers
+.param probes=4
+.param probe_cycles=42
+.param tprobe={112.5*tclk}
+.param tp0={tprobe}
+.param tp1={tprobe + probe_cycles*tclk}
+.param tp2={tprobe + 2*probe_cycles*tclk}
+.param tp3={tprobe + 3*probe_cycles*tclk}
+.param probe_on=4
+.param probe_read=27
+.param probe_off=31
+
+* the chosen code, with a gap of about 1 us after the last probe so the bias starts from rest
+.param twrite={tprobe + (probes*probe_cycles + 16)*tclk}
+.param ttx={twrite + 16*tclk}
 .param ttone={ttx + (settle_cycles + 8)*tclk}
 .param ttxoff={ttone + 4*tclk}
 * the tone runs to the end, so the stress window after EN falls is kept short for run time
@@ -39,11 +54,22 @@ rload rfout 0 50
 * every input changes half a period away from the rising clock edge
 vclk clk_a 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2 - tedge} {tclk})
 vrst rst_a 0 pwl(0 0 {trst} 0 {trst + tedge} {vdd})
-vtx tx_a 0 pwl(0 0 {ttx} 0 {ttx + tedge} {vdd} {ttxoff} {vdd} {ttxoff + tedge} 0)
-vwe we_a 0 pwl(0 0 {twrite} 0 {twrite + tedge} {vdd} {twrite + tclk} {vdd} {twrite + tclk + tedge} 0)
-vwd2 wd2_a 0 {vdd*floor(trim_code/4)}
-vwd1 wd1_a 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vwd0 wd0_a 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+vtx tx_a 0 pwl(0 0
++ {tp0 + probe_on*tclk} 0 {tp0 + probe_on*tclk + tedge} {vdd} {tp0 + probe_off*tclk} {vdd} {tp0 + probe_off*tclk + tedge} 0
++ {tp1 + probe_on*tclk} 0 {tp1 + probe_on*tclk + tedge} {vdd} {tp1 + probe_off*tclk} {vdd} {tp1 + probe_off*tclk + tedge} 0
++ {tp2 + probe_on*tclk} 0 {tp2 + probe_on*tclk + tedge} {vdd} {tp2 + probe_off*tclk} {vdd} {tp2 + probe_off*tclk + tedge} 0
++ {tp3 + probe_on*tclk} 0 {tp3 + probe_on*tclk + tedge} {vdd} {tp3 + probe_off*tclk} {vdd} {tp3 + probe_off*tclk + tedge} 0
++ {ttx} 0 {ttx + tedge} {vdd} {ttxoff} {vdd} {ttxoff + tedge} 0)
+vwe we_a 0 pwl(0 0
++ {tp0} 0 {tp0 + tedge} {vdd} {tp0 + tclk} {vdd} {tp0 + tclk + tedge} 0
++ {tp1} 0 {tp1 + tedge} {vdd} {tp1 + tclk} {vdd} {tp1 + tclk + tedge} 0
++ {tp2} 0 {tp2 + tedge} {vdd} {tp2 + tclk} {vdd} {tp2 + tclk + tedge} 0
++ {tp3} 0 {tp3 + tedge} {vdd} {tp3 + tclk} {vdd} {tp3 + tclk + tedge} 0
++ {twrite} 0 {twrite + tedge} {vdd} {twrite + tclk} {vdd} {twrite + tclk + tedge} 0)
+* the data pins are set between probes by the search
+vwd2 wd2_a 0 0
+vwd1 wd1_a 0 0
+vwd0 wd0_a 0 0
 
 * pa_ctrl in Icarus
 * single thresholds, because a bridge output that passes through x gives Verilog a second clock edge
@@ -71,29 +97,127 @@ ren en_a EN 1k
 .csparam vsrc={vsrc}
 .csparam settle_cycles={settle_cycles}
 .csparam rampdown_cycles={rampdown_cycles}
-.csparam code={trim_code}
+.csparam probes={probes}
+.csparam probe_cycles={probe_cycles}
+.csparam tprobe={tprobe}
+.csparam probe_read={probe_read}
+.csparam probe_off={probe_off}
+.csparam twrite={twrite}
 
 .control
 set num_threads=1
 save v(EN) v(TRIM2) v(TRIM1) v(TRIM0) v(ready_a) i(vict) v(rfout) v(CSN)
 save v(xdut.GDP) v(xdut.GDN) v(xdut.xdriver.sp) v(xdut.xdriver.sn)
 save v(xdut.GOP) v(xdut.GON) v(xdut.xoutput.dp) v(xdut.xoutput.dn)
-* the bridges lower trtol to 1, which keeps about 20 points a cycle during the tone
-* without a fine maximum step, and a 5 ps step moves the gain by less than 0.01 dB
-tran 1n $&tstop 0 2n
 
 let ok = 1
 let half = vdd/2
+
+* trim search
+* bisects the eight codes as the other benches do, with one probe for each code read,
+* and stops the transient after each probe to set the next code on trim_wdata
+let probe_iq = vector(8)*0 - 1
+let low = 0
+let high = 7
+let probe = -1
+let slot = 0
+let step = 0
+while step lt 5
+  if high - low gt 1
+    let probe = floor((low + high)/2)
+  else
+    if probe_iq[low] lt 0
+      let probe = low
+    else
+      let probe = high
+    end
+  end
+  if probe_iq[probe] lt 0
+    if slot ge probes
+      echo "error: trim search needs more than $&probes probes"
+      quit 1
+    end
+    let wd2 = vdd*floor(probe/4)
+    let wd1 = vdd*(floor(probe/2) - 2*floor(probe/4))
+    let wd0 = vdd*(probe - 2*floor(probe/2))
+    alter vwd2 dc = $&wd2
+    alter vwd1 dc = $&wd1
+    alter vwd0 dc = $&wd0
+    let t_read = tprobe + (slot*probe_cycles + probe_read)*tclk
+    let t_done = tprobe + (slot*probe_cycles + probe_off)*tclk
+    stop when time > $&t_done
+    if slot eq 0
+      * the bridges lower trtol to 1, which keeps about 20 points a cycle during the tone
+      * without a fine maximum step, and a 5 ps step moves the gain by less than 0.01 dB
+      tran 1n $&tstop 0 2n
+    else
+      resume
+    end
+    delete all
+
+    * the probe must have its code on the pins and EN high
+    let probe_i = -1
+    let probe_en = -1
+    let probe_pin2 = -1
+    let probe_pin1 = -1
+    let probe_pin0 = -1
+    meas tran probe_i avg i(vict) from=$&t_read to=$&t_done
+    meas tran probe_en min v(EN) from=$&t_read to=$&t_done
+    meas tran probe_pin2 find v(TRIM2) at=$&t_done
+    meas tran probe_pin1 find v(TRIM1) at=$&t_done
+    meas tran probe_pin0 find v(TRIM0) at=$&t_done
+    let probe_pins = 4*(probe_pin2 gt half) + 2*(probe_pin1 gt half) + (probe_pin0 gt half)
+    if probe_en lt 0.9*vdd or probe_pin2 lt 0 or probe_pins ne probe
+      echo "error: probe of code $&probe did not reach the pins with EN high"
+      quit 1
+    end
+    if probe_i le 0
+      echo "error: trim search read no output current at code $&probe"
+      quit 1
+    end
+    let probe_ma = probe_i*1e3
+    echo "trim probe $&slot: code $&probe, output current $&probe_ma mA"
+    let probe_iq[probe] = probe_i
+    let slot = slot + 1
+  end
+  if high - low gt 1
+    if probe_iq[probe] gt trim_target
+      let low = probe
+    else
+      let high = probe
+    end
+  end
+  let step = step + 1
+end
+if probe_iq[low] lt 0 or probe_iq[high] lt 0
+  echo "error: trim search left a code unread"
+  quit 1
+end
+if abs(probe_iq[low] - trim_target) le abs(probe_iq[high] - trim_target)
+  let code = low
+else
+  let code = high
+end
+
+* chosen code, which also fills any probe left unused
+let wd2 = vdd*floor(code/4)
+let wd1 = vdd*(floor(code/2) - 2*floor(code/4))
+let wd0 = vdd*(code - 2*floor(code/2))
+alter vwd2 dc = $&wd2
+alter vwd1 dc = $&wd1
+alter vwd0 dc = $&wd0
+resume
 
 * sequence
 let t_en = -1
 let t_ready = -1
 let t_unready = -1
 let t_off = -1
-meas tran t_en when v(EN)=$&half rise=1
-meas tran t_ready when v(ready_a)=$&half rise=1
-meas tran t_unready when v(ready_a)=$&half fall=1
-meas tran t_off when v(EN)=$&half fall=1
+let t_final = twrite + tclk
+meas tran t_en when v(EN)=$&half rise=1 td=$&t_final
+meas tran t_ready when v(ready_a)=$&half rise=1 td=$&t_final
+meas tran t_unready when v(ready_a)=$&half fall=1 td=$&t_final
+meas tran t_off when v(EN)=$&half fall=1 td=$&t_final
 if t_en lt ttx or t_en gt ttx + 2*tclk
   echo "error: EN did not rise on the clock edge after tx_on"
   let ok = 0
@@ -131,9 +255,9 @@ end
 * output quiescent current
 let iq_final = -1
 let i_off = -1
-let t_final = ttone - 6*tclk
+let t_steady = ttone - 6*tclk
 let t_before = ttx - 4*tclk
-meas tran iq_final avg i(vict) from=$&t_final to=$&ttone
+meas tran iq_final avg i(vict) from=$&t_steady to=$&ttone
 meas tran i_off avg i(vict) from=$&t_before to=$&ttx
 if iq_final lt 1m or iq_final gt 20m
   echo "error: output quiescent current out of range"
@@ -146,10 +270,10 @@ end
 
 * settling to 2%
 * the last sample outside the band, so a run that never overshoots needs no failing meas
-let inside = (time ge t_en)*(time le t_final)
+let inside = (time ge t_en)*(time le t_steady)
 let away = abs(i(vict) - iq_final) gt 0.02*iq_final
 let t_settled = vecmax(away*inside*time)
-if t_settled lt t_en or t_settled gt t_final - 2*tclk
+if t_settled lt t_en or t_settled gt t_steady - 2*tclk
   echo "error: output current did not settle into the 2% band before ready"
   let ok = 0
 end
@@ -221,8 +345,10 @@ if vmax le 0
 end
 
 let iq_ma = iq_final*1e3
+let trim_residual_pct = 100*(iq_final - trim_target)/trim_target
 if ok
   echo "trim_code = $&code"
+  echo "trim_residual_pct = $&trim_residual_pct"
   echo "iq_out_ma = $&iq_ma"
   echo "gain_db = $&gain2"
   echo "settle_us = $&settle_us"

@@ -2,6 +2,7 @@ elbalun_pa output compression, one stepped transient at 2.45 GHz
 
 .include benches/chip.inc
 .include benches/trim.inc
+.include benches/pins.inc
 
 * supply and reference
 vbat vbat 0 {vdd}

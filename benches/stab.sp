@@ -4,6 +4,7 @@ elbalun_pa stability, four-port S-parameters and common-mode kick
 .include spice/leaves.inc
 .include board/board.sp
 .include benches/trim.inc
+.include benches/pins.inc
 
 .param tkick=10n
 

@@ -1,16 +1,6 @@
-* trim target and pin drive of elbalun_pa
+* trim target of elbalun_pa
 
 * typical output quiescent current at the nominal code
 .param trim_target=3.80m
 .param trim_code=4
 .csparam trim_target={trim_target}
-
-* enable and trim pins from the supply through 1 kohm
-vpen pen 0 {vdd}
-ren pen EN 1k
-vptrim2 ptrim2 0 {vdd*floor(trim_code/4)}
-rtrim2 ptrim2 TRIM2 1k
-vptrim1 ptrim1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-rtrim1 ptrim1 TRIM1 1k
-vptrim0 ptrim0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
-rtrim0 ptrim0 TRIM0 1k

@@ -16,17 +16,18 @@ The clock period is 31.25 ns. Every stimulus changes half a period after a risin
 |---|---|
 | 0 to 2 us | supply ramps from 0 V to VDD, IREF from 0 to 200 uA, `rst_n` low |
 | 3.016 us | `rst_n` released |
-| 3.516 us | `trim_we` high for one cycle with the code on `trim_wdata` |
-| 4.016 us | `tx_on` rises, EN rises at the next edge |
+| 3.516 us, then every 42 cycles | four trim probes, each a write of one code, `tx_on` high for 27 cycles and a read of the output current over the last 4 of them |
+| 9.266 us | the chosen code is written |
+| 9.766 us | `tx_on` rises, EN rises at the next edge |
 | EN + 34 cycles | `ready` rises |
-| 5.328 us | 2.45 GHz tone starts at -30 dBm available from 50 ohm |
+| 11.078 us | 2.45 GHz tone starts at -30 dBm available from 50 ohm |
 | tone + 40 to 80 ns | two DFT windows of 49 cycles |
-| 5.453 us | `tx_on` falls with the tone on, `ready` falls at the next edge |
+| 11.203 us | `tx_on` falls with the tone on, `ready` falls at the next edge |
 | `ready` + 8 cycles | EN falls |
 | EN fall + 6 cycles | end of the stress window |
-| 6.016 us | end of run |
+| 11.766 us | end of run |
 
-The supply ramp was 10 us and the stress window 24 cycles until the core was drawn. With the core extracted the bench then ran past 10 minutes a corner, almost all of it in the clocked power-up and in the tone after EN falls, so both were cut. The window still spans the fall of EN with the tone on, which is the case that `vmax_disable_lv_v` is for.
+A probe drops `tx_on` before `ready` can rise, so EN falls 8 cycles later and the next write finds EN low. The last probe ends about 1.1 us before the chosen code is enabled, so the bias starts from rest and `settle_us` is the settling from a cold start. With the core extracted, almost all of the run time is the tone, which runs from 11.078 us to the end. The clocked part before it costs about 15 s of CPU time a microsecond at tt.
 
 The bench checks the sequence before it prints any figure. EN must rise on the edge after `tx_on`, `ready` must rise SETTLE cycles later and before the tone, `ready` must fall on the edge after `tx_on` falls, EN must fall RAMPDOWN cycles after `ready`, and the TRIM pins must carry the written code. The bench parameters `settle_cycles` and `rampdown_cycles` must equal SETTLE and RAMPDOWN of the RTL, and a mismatch fails these checks.
 
@@ -34,7 +35,8 @@ The bench checks the sequence before it prints any figure. EN must rise on the e
 
 | Figure | Definition |
 |---|---|
-| `trim_code` | code written over `trim_we` |
+| `trim_code` | code chosen by the search and written over `trim_we` |
+| `trim_residual_pct` | `iq_out_ma` against `trim_target`, percent |
 | `iq_out_ma` | output stage quiescent current i(vict), averaged over the 6 cycles before the tone |
 | `gain_db` | output power into the 50 ohm load over the available input power, from a single-bin DFT of the load voltage over the second window |
 | `settle_us` | time from EN crossing VDD/2 until i(vict) stays within 2% of `iq_out_ma` |
@@ -44,16 +46,14 @@ The two DFT windows must agree within 0.1 dB, or the tone is taken as unsettled 
 
 ## Results
 
-Schematic netlists, run with `signoff sim signoff/elbalun_pa.toml main --corner CORNER`. Run time is the wall time of one signoff run, two runs at a time on a shared machine.
+One run at tt with pa_bias, pa_output and pa_trap extracted and pa_driver and pa_match on their schematics, `signoff sim signoff/elbalun_pa.toml main --corner tt`, with the bench of this section on top of commit bd89cf1, beside the bench that wrote the nominal code. Run time is the wall time of one run on a machine shared with other simulations.
 
-| Corner | gain_db | settle_us | vmax_disable_lv_v | iq_out_ma | trim_code | Run time |
+| Bench | trim_code | trim_residual_pct | gain_db | settle_us | vmax_disable_lv_v | Run time |
 |---|---|---|---|---|---|---|
-| tt | 21.79 | 0.326 | 1.227 | 4.292 | 4 | 45 s |
-| ss_cold | 20.91 | 0.447 | 0.951 | 4.103 | 4 | 43 s |
-| ss_hot | 18.47 | 0.439 | 1.145 | 4.301 | 4 | 44 s |
-| ff_cold | 22.54 | 0.254 | 1.333 | 4.269 | 4 | 65 s |
+| nominal code written | 4 | | 19.776 | 0.352 | 1.147 | 14 min 6 s |
+| trim search through pa_ctrl | 4 | -0.04 | 19.784 | 0.352 | 1.147 | 15 min 8 s |
 
-These runs were made before the enable pass device of pa_bias changed and SETTLE became 32 cycles, and the results table of the README holds the current figures. The main rows need at least 12 dB. No mismatch samples and no extracted netlist were run with this bench.
+The results table of the README holds every corner from the last sign-off run. The main rows need at least 12 dB. No mismatch samples were run with this bench.
 
 ## Time step
 
@@ -61,7 +61,11 @@ The run uses a 2 ns maximum step. The XSPICE bridges make ngspice lower `trtol` 
 
 ## Trim code
 
-The bench writes the nominal code 4 and does not search. A `reset` followed by a second transient leaves the Icarus instance at the time where the first run ended, so pa_ctrl no longer answers, and the short transients of `benches/trim.ctl` cannot run ahead of the main transient in the same deck. The iq bench's search picks code 4 at tt, ss_cold, ss_hot and ff_cold, and its output current there equals `iq_out_ma` above. Over the mismatch samples it picks codes 3 to 5, which this bench does not cover.
+The bench picks the code itself, as the other benches do, and writes each probe through pa_ctrl. The search bisects the eight codes towards the one whose output current is nearest `trim_target` of `benches/trim.inc`, with the current falling as the code rises, and reads each code once. It needs at most four probes. The transient stops at the end of every probe (`stop when time > ...`), the control script reads the probe's mean current, sets the next code on the three `trim_wdata` sources with `alter` and resumes. After the last probe it sets the chosen code and resumes to the end. Probes that the search did not need write the chosen code.
+
+The search runs inside one transient, because a `reset` followed by a second transient leaves the Icarus instance at the time where the first run ended, so pa_ctrl no longer answers. Before this change the bench wrote the nominal code 4, while the iq bench's search picked 3 at ss_hot and ss_cold.
+
+Each probe must show EN high over its read window and its own code on the TRIM pins, or the run stops with an error. The probe reads the current 22 to 26 cycles after EN rises (0.69 to 0.81 us), later than the slowest settling time of 0.53 us. The iq bench reads its current 1.5 to 2 us into a transient with static pins. At tt the two agree: the probes read 3.996, 3.621 and 3.799 mA at codes 3, 5 and 4, where the iq bench reads 3.995, 3.620 and 3.799 mA (schematic of pa_driver and pa_match, the core extracted, commit of this change).
 
 ## Problems met
 
@@ -71,6 +75,7 @@ The bench writes the nominal code 4 and does not search. A `reset` followed by a
 | EN and TRIM pins reached 3.27 V | the digital nodes `en` and `t2` were the analog pins `EN` and `T2` | `d_` prefix on every digital node |
 | "ambiguous output redirect" from an `if` in `.control` | `<` and `>` are read as redirections | `lt`, `gt`, `le`, `ge` |
 | `meas ... cross=last` failed on a current that never overshoots, which voids the run under signoff | no crossing of the upper band edge | settle time taken from the last sample outside the band, by vector operations |
-| second transient after `reset` gave no EN | Icarus keeps its time from the first transient | one transient per run, nominal code written |
+| second transient after `reset` gave no EN | Icarus keeps its time from the first transient | one transient per run, with the trim search inside it between `stop` and `resume` |
+| a second `stop when` stopped again at once after `resume` | the first stop condition stays armed | `delete all` after every stop |
 | "timestep too small" at a `dac_bridge` output with an 8 ps maximum step | cause not found | the bench keeps the 2 ns maximum step, checked against a fine step as above |
 | flops stayed x until the first clock in a Verilog harness | `rst_n` initialised low in its declaration makes no negative edge | the harness drives `rst_n` low at time zero. The main bench holds `rst_n` low for 12 us, over hundreds of clock edges, so every flop is reset either way. |
