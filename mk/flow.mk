@@ -1,0 +1,3 @@
+.PHONY: flow
+flow:
+	bash benches/flow.sh
