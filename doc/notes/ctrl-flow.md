@@ -77,7 +77,7 @@ Results of `make flow` on the inputs above. `signoff sim signoff/elbalun_pa.toml
 
 Of the repair buffers, 11 buffer the ports and were sized by the hold repair as delay buffers, 9 add hold delay on the input paths, the synchronizer and the internal reset, and 1 splits the fanout of the internal reset. The register setup slack is large at 32 MHz, so the setup figure is set by the `rst_n` bound at both corners. The least hold slack lies close to HOLD_SLACK_MARGIN because the flow repairs hold up to that margin.
 
-The whole script took 143 s of wall time under `make flow` and 158 s under `signoff sim`, on two threads of a shared machine. Global and detailed routing take about 30 s each. The signoff bench allows 15 minutes.
+The whole script took from 143 s to 179 s of wall time over five runs, under `make flow` and under `signoff sim`, on two threads of a shared machine. Global and detailed routing take about 30 s each. The signoff bench allows 15 minutes.
 
 ## Problems met
 
