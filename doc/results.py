@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from a sign-off run's spec/values.csv."""
+"""Writes the results tables of README.md and doc/datasheet.md from one sign-off run."""
 
 import argparse
 import csv
@@ -12,10 +12,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
+CORNERS_BEGIN = "<!-- corners: written by doc/results.py -->"
+CORNERS_END = "<!-- end of corners -->"
 BLOCKS = ("pa_output", "pa_trap", "pa_bias")
 # signoff's words for the netlist that made a figure; a run with some blocks drawn and
 # others not is called schematic by signoff, and is named here by what was extracted
 NETLISTS = {"layout": "extracted layout", "schematic": "schematic"}
+# benches with no netlist of the chip, which signoff calls configured
+NO_NETLIST = {"logic": ("RTL in Icarus", "no corner"),
+              "flow": ("routed pa_ctrl, OpenROAD on sky130hd", "slow and fast libraries")}
+DOCUMENTS = ("README.md", "doc/datasheet.md")
 
 
 def drawn_cells(config):
@@ -43,7 +49,8 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def read_values(path, drawn=()):
+def read_values(path, figures, drawn=()):
+    """Values of each row with where they were made and their source."""
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -52,12 +59,21 @@ def read_values(path, drawn=()):
             value = float(record["value"])
             if not math.isfinite(value):
                 raise ValueError(f"{path}: row {record['row']} at {record['where']} is not finite")
-            if record["netlist"] not in NETLISTS:
+            if record["row"] not in figures:
+                raise ValueError(f"{path}: row {record['row']} is not in the configuration")
+            bench = figures[record["row"]].split(".")[0]
+            where = record["where"]
+            if record["netlist"] == "configured" and bench in NO_NETLIST:
+                source, where = NO_NETLIST[bench]
+            elif record["netlist"] in NETLISTS:
+                source = NETLISTS[record["netlist"]]
+                if record["netlist"] == "schematic" and drawn:
+                    source = f"{', '.join(drawn)} extracted"
+                if bench == "model":
+                    source = f"model fitted on {source}"
+            else:
                 raise ValueError(f"{path}: row {record['row']} names an unknown netlist {record['netlist']!r}")
-            netlist = NETLISTS[record["netlist"]]
-            if record["netlist"] == "schematic" and drawn:
-                netlist = f"{', '.join(drawn)} extracted"
-            values.setdefault(record["row"], []).append((value, record["where"], netlist))
+            values.setdefault(record["row"], []).append((value, where, source))
     return values
 
 
@@ -97,7 +113,7 @@ def table(config, values, run, areas):
     lines = [BEGIN,
              f"Worst value of each row over its corners and samples, from {run}.",
              "",
-             "| Row | Figure | Limit | Worst | Where | Netlist |",
+             "| Row | Figure | Limit | Worst | Where | Source |",
              "|---|---|---|---|---|---|"]
     for row in rows(config):
         measured = values.get(row["name"])
@@ -112,6 +128,38 @@ def table(config, values, run, areas):
     return "\n".join(lines)
 
 
+def corners(config):
+    data = tomllib.loads(config.read_text())
+    found = corners(ROOT / data["include"]) if "include" in data else []
+    return found + [corner["name"] for corner in data.get("corner", [])]
+
+
+def corner_table(config, values, run):
+    """Every row that runs at the corners, one column a corner."""
+    names = corners(config)
+    lines = [CORNERS_BEGIN,
+             f"Value of each row at each corner, from {run}.",
+             "",
+             "| Row | Limit | " + " | ".join(names) + " |",
+             "|---|---|" + "---|" * len(names)]
+    for row in rows(config):
+        measured = {where: value for value, where, _ in values.get(row["name"], [])}
+        if row.get("samples") or not set(measured) & set(names):
+            continue
+        cells = [f"{measured[name]:.4g}" if name in measured else "" for name in names]
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + " |")
+    lines.append(CORNERS_END)
+    return "\n".join(lines)
+
+
+def replace(document, begin, end, new):
+    text = document.read_text()
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        raise SystemExit(f"{document.name} has no section {begin} to replace")
+    document.write_text(pattern.sub(lambda _: new, text))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", default="build/signoff/elbalun_pa/spec/values.csv")
@@ -120,15 +168,15 @@ def main():
     parser.add_argument("--run", required=True, help="words naming the run that made the values")
     arguments = parser.parse_args()
 
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    if not pattern.search(text):
-        raise SystemExit("README.md has no results section to replace")
     config = ROOT / arguments.config
-    new = table(config, read_values(ROOT / arguments.values, drawn_cells(config)), arguments.run,
-                read_areas(ROOT / arguments.reports))
-    readme.write_text(pattern.sub(lambda _: new, text))
+    figures = {row["name"]: row["figure"] for row in rows(config)}
+    values = read_values(ROOT / arguments.values, figures, drawn_cells(config))
+    new = table(config, values, arguments.run, read_areas(ROOT / arguments.reports))
+
+    # the same table in every document, so they cannot come from different runs
+    for name in DOCUMENTS:
+        replace(ROOT / name, BEGIN, END, new)
+    replace(ROOT / DOCUMENTS[1], CORNERS_BEGIN, CORNERS_END, corner_table(config, values, arguments.run))
 
 
 if __name__ == "__main__":

@@ -24,12 +24,12 @@ input balun 1:2                  +--------------- elbalun_pa ---------------+ ou
 
 ## Results
 
-The output stage, the trap and the bias block are drawn, and every row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics. The routes between blocks keep their estimated wire loads. The Netlist column names the blocks that were extracted. signoff itself labels such a run "schematic", because the driver and interstage have no layout. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations.
+The output stage, the trap and the bias block are drawn, and every row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics. The routes between blocks keep their estimated wire loads. The Source column names the blocks that were extracted. signoff itself labels such a run "schematic", because the driver and interstage have no layout. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations.
 
 <!-- results: written by doc/results.py -->
 Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 01ebbb6.
 
-| Row | Figure | Limit | Worst | Where | Netlist |
+| Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
 | main_tt | `main.gain_db` | at least 12 dB | 19.78 | tt | pa_bias, pa_output, pa_trap extracted |
 | main | `main.gain_db` | at least 12 dB | 15.04 | ss_hot | pa_bias, pa_output, pa_trap extracted |

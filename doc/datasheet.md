@@ -1,0 +1,106 @@
+# elbalun_pa datasheet
+
+elbalun_pa is a 2.45 GHz fully differential class-AB power amplifier on SKY130 for the 2.4 GHz radio of a wearable patient monitor. It delivers at least 6 dBm at 1 dB compression into 50 ohm from a 1.62 to 1.98 V supply, over -20 to 85 C. A cascoded common-source driver with RC feedback drives a cascoded output stage through a high-pass match. The output gates are biased near the gm3 zero crossing of the output devices by a trimmed replica of the output stack, and a series-resonant trap at 4.9 GHz shorts the second-harmonic current at the output stage's common-source node. A small logic block, pa_ctrl, holds the trim code and sequences the enable.
+
+The IP is the analog core in `spice/` (five leaf blocks under the top level `elbalun_pa`) and pa_ctrl in `rtl/pa_ctrl.sv`. The input balun, output transformer, bond wires and supply decoupling belong to the evaluation board (`board/board.sp`) and are not part of the IP.
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate, driver source and bias ground |
+| CSN | ground | output stage common-source node, one bond wire of 1.0 nH to board ground |
+| TRAP | passive | lower plate of the trap capacitor, a second bond wire of 1.0 nH to board ground |
+| INP, INN | RF input | from the input balun's secondary |
+| OUTP, OUTN | RF output | output cascode drains, fed from VDD through the transformer's primary |
+| IREF | analog input | 200 uA sunk into the master diode |
+| EN | digital input | enables the bias, active high, 0 V or VDD |
+| TRIM2, TRIM1, TRIM0 | digital input | output replica trim code, 0 V or VDD |
+
+### pa_ctrl
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 32 MHz system clock |
+| rst_n | input | reset, asserted asynchronously, released through a two-flop synchronizer |
+| tx_on | input | transmit request, synchronous to clk |
+| trim_we, trim_wdata[2:0] | input | trim write, accepted only while en is low |
+| trim[2:0] | output | drives TRIM2 to TRIM0 |
+| en | output | drives EN |
+| ready | output | RF may be applied |
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -20 | 27 | 85 | C |
+| reference current into IREF | | 200 | | uA |
+| carrier frequency | | 2.45 | | GHz |
+| source and load, at the board's ports | | 50 | | ohm |
+| pa_ctrl clock | | 32 | | MHz |
+
+The board's input balun (1:2) and output transformer (1.41:1) are lumped models of Q 15, and every bond wire is 1.0 nH per mm of Q 20. The CSN and TRAP wires are bonded apart and couple with k = 0.2, and the trap capacitor is tuned with that coupling in place. The transformer's primary (6.5 nH) resonates the output stage's drain capacitance at 2.45 GHz.
+
+Every figure is taken after trim. At each corner the code is chosen whose output quiescent current is nearest its typical value of 3.80 mA (code 4 at tt).
+
+## Operation
+
+After reset pa_ctrl holds the nominal trim code 4, with en and ready low. A write over `trim_we` while en is low loads a new code. A rise of `tx_on` asserts en at the next clock edge, and ready rises 34 cycles (1.06 us) later, twice the slowest bias settling time. A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles. A reset is the only exception. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
+
+With EN low the gate feeds are pulled to VSS and every stage is off. The driver and output thin-oxide devices stay below 1.98 V while EN falls with a small tone still applied.
+
+## Electrical characteristics
+
+Each row is held at every corner of the table below, unless it names fewer, and `p1db_mismatch` and `trim_code_mismatch` over 16 fixed-seed mismatch samples at tt. The Source column says whether a figure comes from the model, from the schematic or from an extracted layout. The output stage, the trap and the bias block are drawn and simulated from their extracted layout (capacitance only), and the driver and interstage from their schematics with estimated wire loads. Rows `trim_code`, `trim_code_mismatch` and `gm3_offset` are the project's own. The imd3 and imd5 rows are stretch goals, which are reported and gate nothing.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_hot | slow | 1.62 V | 85 C | high |
+| ss_cold | slow | 1.62 V | -20 C | high |
+| ff_cold | fast | 1.98 V | -20 C | low |
+| ss_hot_lowrc | slow | 1.62 V | 85 C | low |
+
+<!-- results: written by doc/results.py -->
+<!-- end of results -->
+
+### Figures at each corner
+
+<!-- corners: written by doc/results.py -->
+<!-- end of corners -->
+
+### Curves
+
+Output power, gain and power-added efficiency against the available input power at tt and at ss_hot, the corner of least P1dB. PAE counts the VDD pin, the transformer's centre tap and IREF times VDD.
+
+![Output power, gain and PAE against input power](plots/power_sweep.png)
+
+Rollett K and |delta| from 0.1 to 10 GHz in differential and common mode, at tt and at ff_cold, the corner of least common-mode K.
+
+![K and delta against frequency](plots/stability.png)
+
+## Behavioural model
+
+The model is a memory polynomial on the complex envelopes of the source drive and the load voltage at the carrier, with complex coefficients, so it carries both AM-AM and AM-PM. It is fitted at each corner to the stepped transient of the whole chain that the `model` bench runs on the same netlists as the other rows. The row `model_p1db` compares the model's output P1dB with the transistors' P1dB from the same run. Two-tone IMD3 and IMD5 at 2 MHz spacing at back-off (input power 5 dB below the input P1dB, total for two tones) are taken from the model, because a transistor record of that length is too long for CI. The model and its fit are described in `doc/notes/model.md`.
+
+## Control logic
+
+pa_ctrl goes through the stock OpenROAD flow on sky130hd at 32 MHz (`benches/flow.sh`) and is timed after routing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate. Its self-checking testbench compares it cycle by cycle with a reference model of its sequences, and a reset test in Icarus fails on any unknown output. The rows `flow_setup`, `flow_hold`, `flow_route`, `logic_bench` and `logic_reset` above hold their results. The flow's cell count and area are in `doc/notes/ctrl-flow.md`.
+
+## Layout
+
+The output stage, trap and bias block are drawn by klayout.db scripts in `layout/`, checked by DRC and LVS in their own sign-off configurations, and extracted. Their areas are in the table of electrical characteristics. The driver, the interstage and the routes between blocks are not drawn yet, so no layout of the whole core exists.
+
+| pa_output | pa_trap | pa_bias |
+|---|---|---|
+| ![pa_output](plots/pa_output.png) | ![pa_trap](plots/pa_trap.png) | ![pa_bias](plots/pa_bias.png) |
+
+## Limitations
+
+- The least margin is P1dB at ss_hot. One trim step moves P1dB there by about 0.7 dB, which is more than the margin.
+- The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot.
+- The driver, the interstage and the routes between blocks are simulated from schematics with estimated wire loads.
+- The noise of the amplifier is not characterised. ngspice has no periodic noise analysis.
+- An output-power step for a low-power mode is not provided.
