@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from elbalun import MeasurementError  # noqa: E402
 from elbalun.picks import largest, least  # noqa: E402
 from elbalun.spectrum import average  # noqa: E402
-from elbalun.stability import mixed_mode, rollett  # noqa: E402
+from elbalun.stability import SP_VECTORS, four_port, mixed_mode, rollett  # noqa: E402
 from elbalun.wrdata import read_wrdata  # noqa: E402
 
 BAND_HZ = (0.1e9, 10e9)
@@ -21,25 +21,10 @@ BASELINE = 2e-9
 FIRST_PEAK = 2e-9
 LATER = 20e-9
 LATER_WINDOW = 2e-9
-PORTS = 4
-
-
-def s_matrix(data):
-    frequency = data["frequency"].real
-    if frequency.min() > BAND_HZ[0] * (1 + 1e-6) or frequency.max() < BAND_HZ[1] * (1 - 1e-6):
-        raise MeasurementError(f"the sweep covers {frequency.min():.4g} to {frequency.max():.4g} Hz only")
-    s = np.empty((frequency.size, PORTS, PORTS), dtype=complex)
-    for row in range(PORTS):
-        for column in range(PORTS):
-            name = f"s_{row + 1}_{column + 1}"
-            if name not in data:
-                raise MeasurementError(f"{name} is missing")
-            s[:, row, column] = data[name]
-    return frequency, s
 
 
 def stability_figures(data):
-    frequency, s = s_matrix(data)
+    frequency, s = four_port(data, BAND_HZ)
     differential, common = mixed_mode(frequency, s)
     k_dm, delta_dm = rollett(differential)
     k_cm, delta_cm = rollett(common)
@@ -78,9 +63,7 @@ def ring_down_db(time, signal):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    worst, where = stability_figures(read_wrdata(
-        folder / "stab_sp.txt",
-        ["frequency"] + [f"s_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]))
+    worst, where = stability_figures(read_wrdata(folder / "stab_sp.txt", SP_VECTORS))
 
     kick = read_wrdata(folder / "stab_kick.txt", ["time", "v(csn)", "v(xdut.gop)", "v(xdut.gon)"])
     time = kick["time"]

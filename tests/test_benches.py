@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pcomp  # noqa: E402
 import stab  # noqa: E402
 from elbalun import MeasurementError  # noqa: E402
+from elbalun.stability import four_port  # noqa: E402
 
 THIN = "sky130_fd_pr__nfet_01v8"
 THICK = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -125,11 +126,11 @@ def test_missing_s_parameter_fails():
     data.update({f"s_{row}_{column}": np.zeros(2) for row in range(1, 5) for column in range(1, 5)})
     del data["s_3_2"]
     with pytest.raises(MeasurementError):
-        stab.s_matrix(data)
+        four_port(data, stab.BAND_HZ)
     data["s_3_2"] = np.zeros(2)
     data["frequency"] = np.array([1e9, 10e9])
     with pytest.raises(MeasurementError):
-        stab.s_matrix(data)
+        four_port(data, stab.BAND_HZ)
 
 
 def test_kick_time_is_the_deck_one():

@@ -5,6 +5,24 @@ import skrf
 
 from . import MeasurementError
 
+PORTS = 4
+SP_VECTORS = ["frequency"] + [f"s_{row}_{column}" for row in range(1, PORTS + 1) for column in range(1, PORTS + 1)]
+
+
+def four_port(data, band_hz):
+    """Frequencies and the (n, 4, 4) S-matrix stack of an S-parameter record that spans the band."""
+    frequency = data["frequency"].real
+    if frequency.min() > band_hz[0] * (1 + 1e-6) or frequency.max() < band_hz[1] * (1 - 1e-6):
+        raise MeasurementError(f"the sweep covers {frequency.min():.4g} to {frequency.max():.4g} Hz only")
+    s = np.empty((frequency.size, PORTS, PORTS), dtype=complex)
+    for row in range(PORTS):
+        for column in range(PORTS):
+            name = f"s_{row + 1}_{column + 1}"
+            if name not in data:
+                raise MeasurementError(f"{name} is missing")
+            s[:, row, column] = data[name]
+    return frequency, s
+
 
 def rollett(s):
     """K and |delta| at each frequency of a stack of two-port S-matrices."""
