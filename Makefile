@@ -31,8 +31,11 @@ main: all
 signoff: all venv
 	signoff run signoff/elbalun_pa.toml
 
+# tables and curves of the README and datasheet, all from one sign-off run
+RUNS ?= build/signoff
 results: venv
-	$(PYTHON) doc/results.py --run "$(RUN)"
+	$(PYTHON) doc/results.py --run "$(RUN)" --values $(RUNS)/elbalun_pa/spec/values.csv --reports $(RUNS)
+	$(PYTHON) doc/curves.py --runs $(RUNS)/elbalun_pa/spec
 
 clean:
 	rm -rf build
