@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A reset during transmit with tx_on held re-enabled the PA at the first edge, and rst_n was released with no synchronizer.
      - low
      - The tx_on history flop resets to 1, and rst_n is released through two flops.
-     - Not built yet: the self-checking logic bench. The main bench runs the release sequence once.
+     - The self-checking logic bench asserts reset in every state and holds tx_on high through reset, against a reference model (row ``logic_bench``), and the planted fault ``ctrl_history_reset`` (the history flop reset to 0) must fail it. The main bench runs the release sequence once.
    * - R9
      - Biased at the output's gm3 zero crossing, the driver's gm2 peak put common-mode 2f0 on the output gates, where the trap no longer cancels it. HD3 could worsen by 3.7 dB with the trap.
      - medium
