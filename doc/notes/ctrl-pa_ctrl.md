@@ -21,7 +21,7 @@ The port order is fixed. The main bench connects pa_ctrl to ngspice by position 
 
 | Parameter | Value | Basis |
 |---|---|---|
-| NOMINAL_TRIM | 4 | nominal code of the output replica, the code that the trim search picks at tt, ss_cold, ss_hot and ff_cold |
+| NOMINAL_TRIM | 4 | nominal code of the output replica, the code that the trim search picks at tt (3 at ss_hot and ss_cold, 4 at ff_cold and ss_hot_lowrc in the sign-off run of 01ebbb6) |
 | SETTLE | 34 cycles (1.06 us) | twice the bias settling time at ss_cold with the core extracted (0.530 us), rounded up to a whole cycle |
 | RAMPDOWN | 8 cycles (250 ns) | placeholder for the radio's ramp-down time |
 
