@@ -34,7 +34,7 @@ elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ct
 .param ttone={ttx + (settle_cycles + 8)*tclk}
 .param ttxoff={ttone + 4*tclk}
 * the tone runs to the end, so the stress window after EN falls is kept short for run time
-.param tstop={ttxoff + (rampdown_cycles + 10)*tclk}
+.param tstop={ttxoff + (rampdown_cycles + 7)*tclk}
 
 .param fc=2.45g
 * -30 dBm available from 50 ohm
@@ -178,6 +178,9 @@ while step lt 5
     let probe_ma = probe_i*1e3
     echo "trim probe $&slot: code $&probe, output current $&probe_ma mA"
     let probe_iq[probe] = probe_i
+    if slot eq 0
+      let first_code = probe
+    end
     let slot = slot + 1
   end
   if high - low gt 1
@@ -277,7 +280,33 @@ if t_settled lt t_en or t_settled gt t_steady - 2*tclk
   echo "error: output current did not settle into the 2% band before ready"
   let ok = 0
 end
-let settle_us = (t_settled - t_en)*1e6
+let settle_final_us = (t_settled - t_en)*1e6
+
+* the first probe starts from power-up, the final enable about 1 us after the last probe
+let t_en_first = -1
+meas tran t_en_first when v(EN)=$&half rise=1
+let t_read_first = tprobe + probe_read*tclk
+let i_first = probe_iq[first_code]
+let inside = (time ge t_en_first)*(time le t_read_first)
+let away = abs(i(vict) - i_first) gt 0.02*i_first
+let t_settled = vecmax(away*inside*time)
+if t_en_first lt tprobe or t_settled lt t_en_first or t_settled gt t_read_first - tclk
+  echo "error: the first probe did not settle into the 2% band before its read"
+  let ok = 0
+end
+let settle_first_us = (t_settled - t_en_first)*1e6
+let settle_us = settle_final_us
+if settle_first_us gt settle_us
+  let settle_us = settle_first_us
+end
+
+* a probe drops tx_on before the settle count ends, so ready must stay low through the search
+let ready_probes = 2*vdd
+meas tran ready_probes max v(ready_a) from=$&tprobe to=$&twrite
+if ready_probes gt half
+  echo "error: ready rose during the trim search"
+  let ok = 0
+end
 
 * gain by single-bin dft
 * two adjacent windows of 49 cycles must agree, so the tone is known to have settled
@@ -352,6 +381,8 @@ if ok
   echo "iq_out_ma = $&iq_ma"
   echo "gain_db = $&gain2"
   echo "settle_us = $&settle_us"
+  echo "settle_first_us = $&settle_first_us"
+  echo "settle_final_us = $&settle_final_us"
   echo "vmax_disable_lv_v = $&vmax"
 else
   echo "error: main bench failed, no figures"

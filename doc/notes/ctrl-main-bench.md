@@ -25,9 +25,9 @@ The clock period is 31.25 ns. Every stimulus changes half a period after a risin
 | 11.203 us | `tx_on` falls with the tone on, `ready` falls at the next edge |
 | `ready` + 8 cycles | EN falls |
 | EN fall + 6 cycles | end of the stress window |
-| 11.766 us | end of run |
+| 11.672 us | end of run |
 
-A probe drops `tx_on` before `ready` can rise, so EN falls 8 cycles later and the next write finds EN low. The last probe ends about 1.1 us before the chosen code is enabled, so the bias starts from rest and `settle_us` is the settling from a cold start. With the core extracted, almost all of the run time is the tone, which runs from 11.078 us to the end. The clocked part before it costs about 15 s of CPU time a microsecond at tt.
+A probe drops `tx_on` before `ready` can rise, so EN falls 8 cycles later and the next write finds EN low, and `ready` must stay low through the search. The last probe ends about 1.1 us before the chosen code is enabled. The first probe is the only enable from power-up, so the settling time is taken at both and `settle_us` is the longer of the two. With the core extracted, almost all of the run time is the tone, which runs from 11.078 us to the end. The clocked part before it costs about 15 s of CPU time a microsecond at tt.
 
 The bench checks the sequence before it prints any figure. EN must rise on the edge after `tx_on`, `ready` must rise SETTLE cycles later and before the tone, `ready` must fall on the edge after `tx_on` falls, EN must fall RAMPDOWN cycles after `ready`, and the TRIM pins must carry the written code. The bench parameters `settle_cycles` and `rampdown_cycles` must equal SETTLE and RAMPDOWN of the RTL, and a mismatch fails these checks.
 
@@ -39,7 +39,9 @@ The bench checks the sequence before it prints any figure. EN must rise on the e
 | `trim_residual_pct` | `iq_out_ma` against `trim_target`, percent |
 | `iq_out_ma` | output stage quiescent current i(vict), averaged over the 6 cycles before the tone |
 | `gain_db` | output power into the 50 ohm load over the available input power, from a single-bin DFT of the load voltage over the second window |
-| `settle_us` | time from EN crossing VDD/2 until i(vict) stays within 2% of `iq_out_ma` |
+| `settle_final_us` | time from EN crossing VDD/2 until i(vict) stays within 2% of `iq_out_ma`, at the final enable |
+| `settle_first_us` | the same at the first probe, from power-up, against that probe's mean current, which must be reached a cycle before the probe's read window |
+| `settle_us` | the longer of `settle_first_us` and `settle_final_us` |
 | `vmax_disable_lv_v` | largest voltage between any two terminals of the four nfet_01v8 of the driver and output stages, from the fall of `tx_on` to the end of the stress window |
 
 The two DFT windows must agree within 0.1 dB, or the tone is taken as unsettled and nothing is printed. The output current must be below 2% of its final value before EN rises, and the final value must lie between 1 and 20 mA.
