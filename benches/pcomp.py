@@ -5,202 +5,22 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from elbalun import MeasurementError  # noqa: E402
-from elbalun.compression import compression  # noqa: E402
-from elbalun.picks import largest, least  # noqa: E402
-from elbalun.power import load_power_dbm, pae_pct, source_amplitude  # noqa: E402
-from elbalun.spectrum import average, tone  # noqa: E402
+from elbalun import stepped  # noqa: E402
 from elbalun.wrdata import read_wrdata  # noqa: E402
-
-FREQUENCY = 2.45e9
-PERIOD = 1.0 / FREQUENCY
-LEVELS_DBM = [-24.0 + 1.5 * step for step in range(18)]
-QUIET_CYCLES = 4
-LEVEL_CYCLES = 30
-# the first level also waits for the tanks and the balun to ring up from rest
-FIRST_LEVEL_EXTRA_CYCLES = 24
-MEASURE_CYCLES = 12
-RAMP = 0.2e-9
-SETTLED_DB = 0.1
-SOURCE_OHMS = 50.0
-LOAD_OHMS = 50.0
-
-# drain, gate, source, body as the deck saves them, "0" for ground
-THIN_DEVICES = {
-    "driver p": ("xdut.xdriver.sp", "xdut.gdp", "0", "0"),
-    "driver n": ("xdut.xdriver.sn", "xdut.gdn", "0", "0"),
-    "output p": ("xdut.xoutput.dp", "xdut.gop", "csn", "0"),
-    "output n": ("xdut.xoutput.dn", "xdut.gon", "csn", "0"),
-    "bias master": ("iref", "iref", "0", "0"),
-    "bias pmos feed": ("xdut.xbias.pgate", "xdut.xbias.ngate", "0", "0"),
-    "bias shift sink": ("xdut.xbias.repg", "xdut.xbias.ngate", "0", "0"),
-    "replica base": ("xdut.xbias.repx", "xdut.xbias.repg", "0", "0"),
-    "replica leg 1": ("xdut.xbias.repx", "xdut.xbias.repg", "xdut.xbias.s1", "0"),
-    "replica leg 2": ("xdut.xbias.repx", "xdut.xbias.repg", "xdut.xbias.s2", "0"),
-    "replica leg 4": ("xdut.xbias.repx", "xdut.xbias.repg", "xdut.xbias.s4", "0"),
-    "driver bias diode": ("xdut.xbias.drvg", "xdut.xbias.drvg", "0", "0"),
-}
-THICK_DEVICES = {
-    "driver cascode p": ("xdut.dp", "xdut.vcas", "xdut.xdriver.sp", "0"),
-    "driver cascode n": ("xdut.dn", "xdut.vcas", "xdut.xdriver.sn", "0"),
-    "output cascode p": ("outp", "xdut.vcas", "xdut.xoutput.dp", "0"),
-    "output cascode n": ("outn", "xdut.vcas", "xdut.xoutput.dn", "0"),
-    "replica cascode": ("xdut.xbias.repd", "xdut.vcas", "xdut.xbias.repx", "0"),
-    "bias enable inverter": ("xdut.xbias.enb", "en", "0", "0"),
-    "bias mirror off": ("xdut.xbias.ngate", "xdut.xbias.enb", "0", "0"),
-    "replica switch 1": ("xdut.xbias.s1", "trim0", "0", "0"),
-    "replica switch 2": ("xdut.xbias.s2", "trim1", "0", "0"),
-    "replica switch 4": ("xdut.xbias.s4", "trim2", "0", "0"),
-    "replica drain off": ("xdut.xbias.repd", "xdut.xbias.enb", "0", "0"),
-    "replica gate off": ("xdut.xbias.repg", "xdut.xbias.enb", "0", "0"),
-    "driver bias off": ("xdut.xbias.drvg", "xdut.xbias.enb", "0", "0"),
-}
-DRIVERS = ("driver p", "driver n")
-SUPPLY_CURRENTS = ("i(l.xboard.xsupply.xw1.lw)", "i(l.xboard.xsupply.xw2.lw)", "i(vict)", "i(viref)")
-
-
-def level_start(index):
-    lead = FIRST_LEVEL_EXTRA_CYCLES if index > 0 else 0
-    return (QUIET_CYCLES + index * LEVEL_CYCLES + lead) * PERIOD
-
-
-def stop_time():
-    return level_start(len(LEVELS_DBM))
-
-
-def envelope_pwl():
-    """Points of the source envelope, open-circuit peak volts, for the deck's PWL."""
-    points = [(0.0, 0.0)]
-    previous = 0.0
-    for index, level in enumerate(LEVELS_DBM):
-        start = level_start(index)
-        amplitude = float(source_amplitude(level, SOURCE_OHMS))
-        points += [(start, previous), (start + RAMP, amplitude)]
-        previous = amplitude
-    points.append((stop_time(), previous))
-    return points
-
-
-def signal_names(devices):
-    return sorted({node for terminals in devices.values() for node in terminals if node != "0"})
-
-
-def vectors():
-    nodes = signal_names(THIN_DEVICES) + signal_names(THICK_DEVICES) + ["rfout", "env", "vbat"]
-    return ["time"] + [f"v({node})" for node in sorted(set(nodes))] + list(SUPPLY_CURRENTS)
-
-
-def _voltage(data, node):
-    return np.zeros_like(data["time"]) if node == "0" else data[f"v({node})"]
-
-
-def _window(time, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 4:
-        raise MeasurementError(f"too few samples between {start:.4g} and {stop:.4g} s")
-    return inside
-
-
-def terminal_stress(data, devices, start, stop):
-    """Largest voltage between any two terminals of any device in a window."""
-    inside = _window(data["time"], start, stop)
-    worst = []
-    for terminals in devices.values():
-        waves = [_voltage(data, node)[inside] for node in terminals]
-        for first in range(len(waves)):
-            for second in range(first + 1, len(waves)):
-                worst.append(np.max(np.abs(waves[first] - waves[second])))
-    return largest(worst)
-
-
-def least_vds(data, devices, start, stop):
-    inside = _window(data["time"], start, stop)
-    return least([np.min(_voltage(data, drain)[inside] - _voltage(data, source)[inside])
-                  for drain, _, source, _ in devices.values()])
-
-
-def measure_levels(data):
-    """Drive, output power, supply power and stress of every level."""
-    time = data["time"]
-    if time[-1] < stop_time() * (1 - 1e-9):
-        raise MeasurementError(f"the run ends at {time[-1]:.4g} s before the sweep does at {stop_time():.4g} s")
-
-    supply = data["v(vbat)"] * sum(data[name] for name in SUPPLY_CURRENTS)
-    levels = {name: [] for name in ("pin_dbm", "pout_dbm", "pdc_w", "vmax_lv_v", "vmax_hv_v", "driver_vds_min_v")}
-    for index, level in enumerate(LEVELS_DBM):
-        start, stop = level_start(index), level_start(index + 1)
-        window = stop - MEASURE_CYCLES * PERIOD
-
-        # the applied drive must be the planned one
-        drive = average(time, data["v(env)"], window, stop)
-        planned = float(source_amplitude(level, SOURCE_OHMS))
-        if not np.isclose(drive, planned, rtol=1e-3):
-            raise MeasurementError(f"level {index} drives {drive:.5g} V instead of {planned:.5g} V")
-
-        # the tone must hold still over the last two windows of the level
-        amplitude = tone(time, data["v(rfout)"], FREQUENCY, window, MEASURE_CYCLES)
-        earlier = tone(time, data["v(rfout)"], FREQUENCY, window - MEASURE_CYCLES * PERIOD, MEASURE_CYCLES)
-        drift = abs(20 * np.log10(abs(amplitude) / abs(earlier)))
-        if drift > SETTLED_DB:
-            raise MeasurementError(f"level {index} still moves by {drift:.3f} dB at its end")
-
-        levels["pin_dbm"].append(level)
-        levels["pout_dbm"].append(float(load_power_dbm(amplitude, LOAD_OHMS)))
-        levels["pdc_w"].append(average(time, supply, window, stop))
-        levels["vmax_lv_v"].append(terminal_stress(data, THIN_DEVICES, start, stop))
-        levels["vmax_hv_v"].append(terminal_stress(data, THICK_DEVICES, start, stop))
-        levels["driver_vds_min_v"].append(
-            least_vds(data, {name: THIN_DEVICES[name] for name in DRIVERS}, start, stop))
-    return levels
-
-
-def figures(levels):
-    result = compression(levels["pin_dbm"], levels["pout_dbm"])
-    supply_w = result.at_p1db(levels["pdc_w"])
-    return result, {
-        "op1db_dbm": result.op1db_dbm,
-        "ip1db_dbm": result.ip1db_dbm,
-        "gain_db": result.gain_db,
-        "pae_pct": pae_pct(result.op1db_dbm, result.ip1db_dbm, supply_w),
-        "pdc_mw": 1e3 * supply_w,
-        "vmax_lv_v": result.largest(levels["vmax_lv_v"]),
-        "vmax_hv_v": result.largest(levels["vmax_hv_v"]),
-        "driver_vds_min_v": result.least(levels["driver_vds_min_v"]),
-    }
-
-
-def table(levels, stream=sys.stdout):
-    print("level  pin_dbm  pout_dbm  gain_db  pdc_mw  vmax_lv_v  vmax_hv_v  driver_vds_min_v", file=stream)
-    for index, (pin, pout) in enumerate(zip(levels["pin_dbm"], levels["pout_dbm"])):
-        print(f"{index:5d}  {pin:7.2f}  {pout:8.3f}  {pout - pin:7.3f}  {1e3 * levels['pdc_w'][index]:6.2f}"
-              f"  {levels['vmax_lv_v'][index]:9.4f}  {levels['vmax_hv_v'][index]:9.4f}"
-              f"  {levels['driver_vds_min_v'][index]:16.4f}", file=stream)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    levels = measure_levels(read_wrdata(folder / "pcomp.txt", vectors()))
-    table(levels)
-    for name, value in figures(levels)[1].items():
+    levels = stepped.measure_levels(read_wrdata(folder / "pcomp.txt", stepped.vectors()))
+    stepped.table(levels)
+    for name, value in stepped.figures(levels)[1].items():
         print(f"{name} = {value:.6g}")
-
-
-def deck_pwl():
-    """The envelope source as it is written in pcomp.sp."""
-    points = envelope_pwl()
-    lines = ["venv env 0 pwl(0 0"]
-    for (first, low), (second, high) in zip(points[1:-1:2], points[2:-1:2]):
-        lines.append(f"+ {first * 1e9:.5f}n {low:.6g} {second * 1e9:.5f}n {high:.6g}")
-    lines.append(f"+ {points[-1][0] * 1e9:.5f}n {points[-1][1]:.6g})")
-    return "\n".join(lines)
 
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["--pwl"]:
-        print(deck_pwl())
+        print(stepped.deck_pwl())
     else:
         main()

@@ -8,9 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import pcomp  # noqa: E402
 import stab  # noqa: E402
-from elbalun import MeasurementError  # noqa: E402
+from elbalun import MeasurementError, stepped  # noqa: E402
 
 THIN = "sky130_fd_pr__nfet_01v8"
 THICK = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -67,28 +66,28 @@ def bench_devices(kind):
 
 
 def test_stress_covers_every_device_of_the_chip():
-    assert set(pcomp.THIN_DEVICES.values()) == bench_devices(THIN)
-    assert set(pcomp.THICK_DEVICES.values()) == bench_devices(THICK)
-    drains = {pcomp.THIN_DEVICES[name][0] for name in pcomp.DRIVERS}
+    assert set(stepped.THIN_DEVICES.values()) == bench_devices(THIN)
+    assert set(stepped.THICK_DEVICES.values()) == bench_devices(THICK)
+    drains = {stepped.THIN_DEVICES[name][0] for name in stepped.DRIVERS}
     assert drains == {"xdut.xdriver.sp", "xdut.xdriver.sn"}
 
 
 def test_deck_drive_is_the_plan():
     text = (ROOT / "benches/pcomp.sp").read_text()
-    assert pcomp.deck_pwl() in text
+    assert stepped.deck_pwl() in text
     source = re.search(r"^venv env 0 pwl\((.*?)\)", text, re.MULTILINE | re.DOTALL).group(1)
     numbers = [float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1)
                for word in source.replace("+", " ").split()]
     points = np.array(numbers).reshape(-1, 2)
-    assert points == pytest.approx(np.array(pcomp.envelope_pwl()), rel=1e-5, abs=1e-14)
+    assert points == pytest.approx(np.array(stepped.envelope_pwl()), rel=1e-5, abs=1e-14)
 
 
 def test_deck_writes_what_the_script_reads():
     text = (ROOT / "benches/pcomp.sp").read_text()
     written = re.search(r"^wrdata pcomp.txt (.*)$", text, re.MULTILINE).group(1).split()
-    assert ["time"] + written == pcomp.vectors()
+    assert ["time"] + written == stepped.vectors()
     stop = float(re.search(r"^tran \S+ (\S+)n", text, re.MULTILINE).group(1)) * 1e-9
-    assert pcomp.stop_time() <= stop < pcomp.stop_time() + 0.1e-9
+    assert stepped.stop_time() <= stop < stepped.stop_time() + 0.1e-9
 
 
 def ring(tau, base=0.3, amplitude=0.02, frequency=3.4e9):
