@@ -8,8 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import model as bench  # noqa: E402
 import stab  # noqa: E402
 from elbalun import MeasurementError, stepped  # noqa: E402
+from elbalun.power import source_amplitude  # noqa: E402
 
 THIN = "sky130_fd_pr__nfet_01v8"
 THICK = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -137,3 +139,26 @@ def test_kick_time_is_the_deck_one():
     assert kick == pytest.approx(stab.KICK)
     stop = float(re.search(r"^tran \S+ (\S+)n", text, re.MULTILINE).group(1)) * 1e-9
     assert stop >= stab.KICK + stab.LATER + stab.LATER_WINDOW / 2
+
+
+def test_model_deck_drive_is_the_plan():
+    text = (ROOT / "benches/model.sp").read_text()
+    assert bench.deck_pwl() in text
+    written = re.search(r"^wrdata model.txt (.*)$", text, re.MULTILINE).group(1).split()
+    assert written == ["v(env)", "v(rfout)"]
+    stop = float(re.search(r"^tran \S+ (\S+)n", text, re.MULTILINE).group(1)) * 1e-9
+    assert bench.multitone_stop() <= stop < bench.multitone_stop() + 0.1e-9
+    levels = np.abs([value for _, value in bench.multitone_pwl()])
+    assert max(levels) == pytest.approx(source_amplitude(stepped.LEVELS_DBM[-1]), rel=1e-9)
+
+
+def test_two_tone_deck_is_the_plan():
+    text = (ROOT / "benches/twotone.sp").read_text()
+    tones = sorted(float(value) * 1e9 for value in re.findall(r"^v\w+ \w+ \w+ sin\(0 \{rf\*drive\} (\S+)g 0 0\)$",
+                                                                 text, re.MULTILINE))
+    assert tones == pytest.approx([stepped.FREQUENCY - bench.SPACING / 2, stepped.FREQUENCY + bench.SPACING / 2])
+    step, stop, start = (float(word[:-1]) * {"u": 1e-6, "n": 1e-9, "p": 1e-12}[word[-1]] for word in
+                         re.search(r"^tran (\S+) (\S+) (\S+) \S+$", text, re.MULTILINE).groups())
+    assert start < bench.TWO_TONE_SETTLE
+    assert bench.TWO_TONE_SETTLE + bench.TWO_TONE_WINDOW <= stop < bench.TWO_TONE_SETTLE + bench.TWO_TONE_WINDOW + 1e-9
+    assert text.count("\n.param drive=") == 1

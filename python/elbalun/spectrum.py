@@ -53,6 +53,39 @@ def hd3_dbc(spectrum):
     return 20.0 * np.log10(third / fundamental)
 
 
+def tone_pair(time, signal, centre, spacing, start, window, orders=5, points_per_cycle=64):
+    """Complex amplitudes of two tones at centre -+ spacing/2 and their odd-order products.
+
+    The keys are offsets from the centre in half spacings, so the tones are at
+    -1 and 1 and the third-order products at -3 and 3. The window must hold a
+    whole number of cycles of every one of them.
+    """
+    amplitudes = {}
+    for offset in range(-orders, orders + 1, 2):
+        frequency = centre + offset * spacing / 2
+        cycles = frequency * window
+        if abs(cycles - round(cycles)) > 1e-6 * cycles:
+            raise MeasurementError(f"a {window:.4g} s window holds {cycles:.6g} cycles of {frequency:.6g} Hz")
+        amplitudes[offset] = tone(time, signal, frequency, start, int(round(cycles)), points_per_cycle)
+    return amplitudes
+
+
+def intermodulation_dbc(amplitudes, order):
+    """Worse side of an intermodulation product against the tone on its own side, dBc.
+
+    amplitudes is keyed by offset in half spacings, as tone_pair gives it.
+    """
+    ratios = []
+    for side in (-1, 1):
+        if side not in amplitudes or side * order not in amplitudes:
+            raise MeasurementError(f"no amplitude for the tone at {side} or the product at {side * order}")
+        tone_amplitude, product = abs(amplitudes[side]), abs(amplitudes[side * order])
+        if not (np.isfinite(tone_amplitude) and np.isfinite(product)) or tone_amplitude <= 0 or product <= 0:
+            raise MeasurementError(f"the tone or the order-{order} product at side {side} is zero or not finite")
+        ratios.append(product / tone_amplitude)
+    return float(20.0 * np.log10(max(ratios)))
+
+
 def average(time, signal, start, stop):
     """Time average over a window, trapezoidal on the simulator's own steps."""
     time = np.asarray(time, dtype=float)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -10,6 +11,10 @@ CHIP = ".include benches/chip.inc"
 TOP = ".include spice/elbalun_pa.sp"
 LEAVES = ".include spice/leaves.inc"
 RUN_SECONDS = 1500
+CONFIGURATION = "signoff/elbalun_pa.toml"
+KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+# the start-up lines that signoff gives every sky130 run
+START_UP = ["set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
 class SimulationError(RuntimeError):
@@ -25,9 +30,39 @@ def signoff_file(variable):
     return Path(value).resolve()
 
 
+def plain_header(folder, corner="tt"):
+    """Header and start-up file of a plain deck on the kit's own library, for runs outside signoff.
+
+    The corner's supply and temperature and the extra model files are read from
+    the configuration, so a plain run sees what signoff would give the schematic.
+    """
+    kit = os.environ.get("PDK_ROOT")
+    if not kit or not (Path(kit) / KIT_LIBRARY).is_file():
+        raise SimulationError(f"PDK_ROOT names no kit with {KIT_LIBRARY}")
+    configuration = tomllib.loads((ROOT / CONFIGURATION).read_text())
+    limits = tomllib.loads((ROOT / configuration["include"]).read_text())
+    found = [entry for entry in limits["corner"] if entry["name"] == corner]
+    if len(found) != 1:
+        raise SimulationError(f"the configuration has no corner {corner}")
+    if found[0].get("res") or found[0].get("cap") or found[0].get("params"):
+        raise SimulationError(f"corner {corner} sets passives or parameters that a plain header does not")
+
+    lines = [f".lib {Path(kit) / KIT_LIBRARY} {found[0]['process']}", f".temp {found[0]['temp']}",
+             f".param vdd={found[0]['vdd']}"]
+    lines += [f".include {path.replace('$PDK_ROOT', kit)}" for path in configuration["spice"]["include"]]
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.sp"
+    header.write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(START_UP + configuration["spice"]["init"]) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    return header.resolve()
+
+
 def leaf_includes(netlist):
-    """Includes of the leaf blocks that signoff's netlist does not already hold."""
-    given = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+    """Includes of the leaf blocks that signoff's netlist, if any, does not already hold."""
+    given = set()
+    if netlist is not None:
+        given = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
     lines = []
     for line in (ROOT / LEAVES.split()[1]).read_text().splitlines():
         if not line.startswith(".include "):
@@ -52,7 +87,7 @@ def deck(template, top, header, netlist, drive=None):
     at = lines.index(CHIP)
     lines = lines[:at] + chip + lines[at + 1:]
 
-    text = [lines[0], f".include {header}", f".include {netlist}"]
+    text = [lines[0], f".include {header}"] + ([f".include {netlist}"] if netlist is not None else [])
     for line in lines[1:]:
         if line == LEAVES:
             text += leaf_includes(netlist)

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Memory-polynomial model fitted on the transistors at one corner, its P1dB against theirs and its two-tone IMD."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path.cwd() / "python"))
+
+from elbalun import MeasurementError, model, stepped  # noqa: E402
+from elbalun.power import source_amplitude  # noqa: E402
+from elbalun.spectrum import average, intermodulation_dbc, tone_pair  # noqa: E402
+from elbalun.sweep import SimulationError, deck, plain_header, signoff_file, simulate  # noqa: E402
+from elbalun.wrdata import read_wrdata  # noqa: E402
+
+TOP = "spice/elbalun_pa.sp"
+BACKOFF_DB = 5.0
+SPACING = 2e6
+GRID_STEP_DB = 0.05
+
+# fit record: an envelope of random tones up to 40 MHz, one PWL point a carrier period,
+# scaled to the sweep's highest level at its peak and faded in from rest
+MULTITONE_SEED = 11
+MULTITONE_CYCLES = 216
+MULTITONE_TOP_HZ = 40e6
+FADE_CYCLES = 8
+
+# transistor two-tone outside CI
+TWO_TONE_SETTLE = 0.5e-6
+TWO_TONE_WINDOW = 1e-6
+TWO_TONE_SETTLED_DB = 0.05
+
+
+def multitone_pwl():
+    """Points of the fit record's envelope, open-circuit peak volts, for the deck's PWL."""
+    draw = np.random.default_rng(MULTITONE_SEED)
+    length = MULTITONE_CYCLES * stepped.PERIOD
+    since = np.arange(MULTITONE_CYCLES + 1) * stepped.PERIOD
+    envelope = np.zeros(since.size)
+    for harmonic in range(1, int(MULTITONE_TOP_HZ * length) + 1):
+        weight = draw.normal()
+        phase = draw.uniform(0, 2 * np.pi)
+        envelope += weight * np.cos(2 * np.pi * harmonic * since / length + phase)
+    envelope *= source_amplitude(stepped.LEVELS_DBM[-1], stepped.SOURCE_OHMS) / np.max(np.abs(envelope))
+    envelope *= np.clip(since / (FADE_CYCLES * stepped.PERIOD), 0, 1)
+    start = stepped.QUIET_CYCLES * stepped.PERIOD
+    return [(0.0, 0.0)] + [(start + time, float(value)) for time, value in zip(since, envelope)]
+
+
+def multitone_stop():
+    return multitone_pwl()[-1][0]
+
+
+def deck_pwl():
+    """The envelope source as it is written in model.sp."""
+    points = multitone_pwl()
+    lines = ["venv env 0 pwl(0 0"] + [f"+ {time * 1e9:.5f}n {value:.6g}" for time, value in points[1:]]
+    return "\n".join(lines) + ")"
+
+
+def envelopes(data, stop):
+    time = data["time"]
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasurementError(f"the run ends at {time[-1]:.4g} s before its drive does at {stop:.4g} s")
+    return (model.drive_envelope(time, data["v(env)"], stepped.FREQUENCY, 0.0, stop),
+            model.envelope(time, data["v(rfout)"], stepped.FREQUENCY, 0.0, stop))
+
+
+def characterise(header, netlist, folder):
+    """The sweep and the fit record on the transistors, the sweep's compression and the fitted model."""
+    run, code = simulate("sweep", deck("benches/pcomp.sp", TOP, header, netlist), folder)
+    sweep = read_wrdata(run / "pcomp.txt", stepped.vectors())
+    levels = stepped.measure_levels(sweep)
+    stepped.table(levels)
+    transistors, _ = stepped.figures(levels)
+
+    # both records must be taken at one bias
+    run, multitone_code = simulate("multitone", deck("benches/model.sp", TOP, header, netlist), folder)
+    if multitone_code != code:
+        raise SimulationError(f"the sweep trimmed to code {code} and the fit record to {multitone_code}")
+    multitone = read_wrdata(run / "model.txt", ["time", "v(env)", "v(rfout)"])
+
+    fitted = model.fit([envelopes(sweep, stepped.stop_time()), envelopes(multitone, multitone_stop())],
+                       stepped.PERIOD)
+    return code, transistors, fitted
+
+
+def coefficient_table(fitted, stream=sys.stdout):
+    print("order  tap  real           imaginary      standard_error", file=stream)
+    for order in range(fitted.orders):
+        for tap in range(fitted.memory):
+            value = fitted.coefficients[order, tap]
+            print(f"{order + 1:5d}  {tap:3d}  {value.real:13.6e}  {value.imag:13.6e}  {fitted.errors[order, tap]:13.6e}",
+                  file=stream)
+
+
+def model_figures(code, transistors, fitted):
+    grid = np.arange(stepped.LEVELS_DBM[0], stepped.LEVELS_DBM[-1] + GRID_STEP_DB / 2, GRID_STEP_DB)
+    compressed = model.p1db(fitted, grid)
+    backoff = transistors.ip1db_dbm - BACKOFF_DB
+    imd3, imd5 = model.two_tone(fitted, backoff, SPACING)
+    return {
+        "fit_nmse_db": fitted.nmse_db,
+        "p1db_model_dbm": compressed.op1db_dbm,
+        "p1db_transistor_dbm": transistors.op1db_dbm,
+        "p1db_error_db": abs(compressed.op1db_dbm - transistors.op1db_dbm),
+        "ip1db_dbm": transistors.ip1db_dbm,
+        "ip1db_model_dbm": compressed.ip1db_dbm,
+        "backoff_dbm": backoff,
+        "imd3_dbc": imd3,
+        "imd5_dbc": imd5,
+        "trim_code": code,
+    }
+
+
+def transistor_two_tone(run):
+    data = read_wrdata(run / "twotone.txt", ["time", "v(rfout)"])
+    time, output = data["time"], data["v(rfout)"]
+
+    # each half of the window is one beat, and their mean output powers must agree
+    beat = 1 / SPACING
+    halves = [average(time, output ** 2, TWO_TONE_SETTLE + index * beat, TWO_TONE_SETTLE + (index + 1) * beat)
+              for index in range(2)]
+    drift = abs(10 * np.log10(halves[1] / halves[0]))
+    if drift > TWO_TONE_SETTLED_DB:
+        raise MeasurementError(f"the two-tone output power still moves by {drift:.3f} dB between beats")
+
+    amplitudes = tone_pair(time, output, stepped.FREQUENCY, SPACING, TWO_TONE_SETTLE, TWO_TONE_WINDOW)
+    return intermodulation_dbc(amplitudes, 3), intermodulation_dbc(amplitudes, 5)
+
+
+def under_signoff():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = signoff_file("SIGNOFF_HEADER")
+    netlist = signoff_file("SIGNOFF_NETLIST")
+
+    code, transistors, fitted = characterise(header, netlist, folder)
+    coefficient_table(fitted)
+    for name, value in model_figures(code, transistors, fitted).items():
+        print(f"{name} = {value:.6g}")
+
+
+def two_tone_on_schematic(folder):
+    """Transistor and model two-tone IMD at tt on the schematic, from plain decks."""
+    folder = folder.resolve()
+    header = plain_header(folder / "kit")
+
+    code, transistors, fitted = characterise(header, None, folder)
+    coefficient_table(fitted)
+    figures = model_figures(code, transistors, fitted)
+
+    drive = float(source_amplitude(figures["backoff_dbm"] - 10 * np.log10(2), stepped.SOURCE_OHMS))
+    run, tone_code = simulate("twotone", deck("benches/twotone.sp", TOP, header, None, drive), folder)
+    if tone_code != code:
+        raise SimulationError(f"the sweep trimmed to code {code} and the two-tone run to {tone_code}")
+    imd3, imd5 = transistor_two_tone(run)
+
+    for name in ("fit_nmse_db", "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db", "ip1db_dbm",
+                 "backoff_dbm", "trim_code"):
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"imd3_transistor_dbc = {imd3:.6g}")
+    print(f"imd3_model_dbc = {figures['imd3_dbc']:.6g}")
+    print(f"imd5_transistor_dbc = {imd5:.6g}")
+    print(f"imd5_model_dbc = {figures['imd5_dbc']:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--pwl", action="store_true", help="print the envelope source of model.sp")
+    parser.add_argument("--twotone", type=Path, metavar="FOLDER",
+                        help="run the transistor two-tone at tt on the schematic in FOLDER, outside signoff")
+    arguments = parser.parse_args()
+    if arguments.pwl:
+        print(deck_pwl())
+    elif arguments.twotone:
+        two_tone_on_schematic(arguments.twotone)
+    else:
+        under_signoff()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -7,11 +7,14 @@ The benches pcomp, hd3 and stab measure elbalun_pa on its evaluation board after
 | Module | Contents |
 |---|---|
 | `wrdata` | reader for ngspice `wrdata` files written with `wr_vecnames` set, complex vectors as two columns |
-| `spectrum` | complex tone amplitude by a single-bin DFT over a whole number of periods, harmonics, HD3 in dBc, time averages |
+| `spectrum` | complex tone amplitude by a single-bin DFT over a whole number of periods, harmonics, HD3 in dBc, two-tone products and IMD in dBc, time averages |
 | `compression` | small-signal gain, input and output P1dB, per-level figures taken at or up to P1dB |
 | `power` | dBm and watts, load power, source amplitude for an available power, PAE |
 | `stability` | Rollett K and abs(delta), mixed-mode conversion of a four-port in scikit-rf |
 | `picks` | least and largest value of a list |
+| `stepped` | the level plan of the pcomp drive and the per-level figures of its record, shared by pcomp, hd3 and model |
+| `sweep` | decks of command benches built from the bench templates, signoff's or a plain tt header, and ngspice runs in folders of their own |
+| `model` | the memory-polynomial model of the chain: envelopes, fit, P1dB and two-tone IMD |
 
 The DFT resamples the record onto 64 points a period by linear interpolation, because ngspice steps are not uniform. The tone amplitude is the peak value, so a 1 V peak sine across 50 ohm reads 10 dBm.
 
@@ -21,7 +24,7 @@ The mixed-mode conversion takes single-ended ports in the order INP, INN, OUTP, 
 
 ## pcomp
 
-The chain sits on the board of `board/board.sp`, driven by a 50 ohm source and loaded by 50 ohm. The source is an open-circuit sine whose envelope is a PWL of 18 levels from -24 to 1.5 dBm available power in 1.5 dB steps. Each level lasts 30 cycles of 2.45 GHz with a 0.2 ns ramp, after 4 quiet cycles, so the transient is 222 ns long at a maximum step of 10.2 ps (1/40 of a period). The same table is held in `benches/pcomp.py`, and a test checks that the deck and the script agree.
+The chain sits on the board of `board/board.sp`, driven by a 50 ohm source and loaded by 50 ohm. The source is an open-circuit sine whose envelope is a PWL of 18 levels from -24 to 1.5 dBm available power in 1.5 dB steps. Each level lasts 30 cycles of 2.45 GHz with a 0.2 ns ramp, after 4 quiet cycles, so the transient is 222 ns long at a maximum step of 10.2 ps (1/40 of a period). The same table is held in the `stepped` module, and a test checks that the deck and the module agree.
 
 RF is held off by the parameter `rf` during the trim search and switched on by `alterparam` after it, because the trim transients run the whole deck for 2 us and would otherwise measure the quiescent current under drive.
 
@@ -38,7 +41,7 @@ Each level is measured over its last 12 cycles. The output tone must agree withi
 | `driver_vds_min_v` | least drain-source voltage of the driver nfet_01v8 |
 | `trim_code` | code chosen by the trim search |
 
-The terminal lists of the stressed devices are kept in `benches/pcomp.py`. A test compares them with the instances in `spice/pa_driver.sp` and `spice/pa_output.sp`, so a renamed node fails the tests rather than dropping out of the stress figure. An extracted netlist will name the internal drains differently, and the lists must then be extended.
+The terminal lists of the stressed devices are kept in the `stepped` module. A test compares them with the instances in `spice/pa_driver.sp` and `spice/pa_output.sp`, so a renamed node fails the tests rather than dropping out of the stress figure. An extracted netlist will name the internal drains differently, and the lists must then be extended.
 
 ## hd3
 
