@@ -20,9 +20,12 @@ TOP = "spice/elbalun_pa.sp"
 BACKOFF_DB = 5.0
 SPACING = 2e6
 GRID_STEP_DB = 0.05
+# the fit ends 3.5 to 6.5 dB above the input P1dB of every corner, because the sweep's deepest
+# levels bend a polynomial that also has to hold at back-off
+FIT_TOP_DBM = -4.5
 
 # fit record: an envelope of random tones up to 40 MHz, one PWL point a carrier period,
-# scaled to the sweep's highest level at its peak and faded in from rest
+# scaled to the top of the fit at its peak and faded in from rest
 MULTITONE_SEED = 11
 MULTITONE_CYCLES = 216
 MULTITONE_TOP_HZ = 40e6
@@ -44,7 +47,7 @@ def multitone_pwl():
         weight = draw.normal()
         phase = draw.uniform(0, 2 * np.pi)
         envelope += weight * np.cos(2 * np.pi * harmonic * since / length + phase)
-    envelope *= source_amplitude(stepped.LEVELS_DBM[-1], stepped.SOURCE_OHMS) / np.max(np.abs(envelope))
+    envelope *= source_amplitude(FIT_TOP_DBM, stepped.SOURCE_OHMS) / np.max(np.abs(envelope))
     envelope *= np.clip(since / (FADE_CYCLES * stepped.PERIOD), 0, 1)
     start = stepped.QUIET_CYCLES * stepped.PERIOD
     return [(0.0, 0.0)] + [(start + time, float(value)) for time, value in zip(since, envelope)]
@@ -59,6 +62,11 @@ def deck_pwl():
     points = multitone_pwl()
     lines = ["venv env 0 pwl(0 0"] + [f"+ {time * 1e9:.5f}n {value:.6g}" for time, value in points[1:]]
     return "\n".join(lines) + ")"
+
+
+def sweep_stop():
+    """End of the last sweep level inside the fit."""
+    return stepped.level_start(sum(level <= FIT_TOP_DBM + 1e-9 for level in stepped.LEVELS_DBM))
 
 
 def envelopes(data, stop):
@@ -83,8 +91,7 @@ def characterise(header, netlist, folder):
         raise SimulationError(f"the sweep trimmed to code {code} and the fit record to {multitone_code}")
     multitone = read_wrdata(run / "model.txt", ["time", "v(env)", "v(rfout)"])
 
-    fitted = model.fit([envelopes(sweep, stepped.stop_time()), envelopes(multitone, multitone_stop())],
-                       stepped.PERIOD)
+    fitted = model.fit([envelopes(sweep, sweep_stop()), envelopes(multitone, multitone_stop())], stepped.PERIOD)
     return code, transistors, fitted
 
 
@@ -98,7 +105,7 @@ def coefficient_table(fitted, stream=sys.stdout):
 
 
 def model_figures(code, transistors, fitted):
-    grid = np.arange(stepped.LEVELS_DBM[0], stepped.LEVELS_DBM[-1] + GRID_STEP_DB / 2, GRID_STEP_DB)
+    grid = np.arange(stepped.LEVELS_DBM[0], FIT_TOP_DBM + GRID_STEP_DB / 2, GRID_STEP_DB)
     compressed = model.p1db(fitted, grid)
     backoff = transistors.ip1db_dbm - BACKOFF_DB
     imd3, imd5 = model.two_tone(fitted, backoff, SPACING)

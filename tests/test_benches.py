@@ -149,7 +149,7 @@ def test_model_deck_drive_is_the_plan():
     stop = float(re.search(r"^tran \S+ (\S+)n", text, re.MULTILINE).group(1)) * 1e-9
     assert bench.multitone_stop() <= stop < bench.multitone_stop() + 0.1e-9
     levels = np.abs([value for _, value in bench.multitone_pwl()])
-    assert max(levels) == pytest.approx(source_amplitude(stepped.LEVELS_DBM[-1]), rel=1e-9)
+    assert max(levels) == pytest.approx(source_amplitude(bench.FIT_TOP_DBM), rel=1e-9)
 
 
 def test_two_tone_deck_is_the_plan():

@@ -16,7 +16,7 @@ from .compression import compression
 from .power import load_power_dbm, source_amplitude
 from .spectrum import intermodulation_dbc, tone
 
-# orders to 9 and 8 taps (3.3 ns), since a record held out at tt gained under 1 dB from more of either
+# orders to 9 and taps over 8 periods (3.3 ns), since more of either gained at most 1 dB on a record held out at tt
 ORDERS = 9
 MEMORY = 8
 SOURCE_OHMS = 50.0
@@ -119,16 +119,22 @@ def fit(records, step, orders=ORDERS, memory=MEMORY):
     if target.size <= 2 * unknowns:
         raise MeasurementError(f"{target.size} samples are too few for {unknowns} coefficients")
 
-    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    # columns are solved at unit norm, because x |x|^8 of a 0.27 V drive is 1e-5 of x
+    # and would otherwise fall under the rank threshold
+    scale = np.linalg.norm(matrix, axis=0)
+    if np.any(scale == 0):
+        raise MeasurementError("the records leave a column of the basis at zero")
+    solution, _, rank, _ = np.linalg.lstsq(matrix / scale, target, rcond=None)
     if rank < unknowns:
         raise MeasurementError(f"the records excite only {rank} of {unknowns} coefficients")
+    solution = solution / scale
 
     residual = target - matrix @ solution
     nmse_db = 10 * np.log10(np.sum(np.abs(residual) ** 2) / np.sum(np.abs(target) ** 2))
     variance = np.sum(np.abs(residual) ** 2) / (target.size - unknowns)
-    _, upper = np.linalg.qr(matrix)
+    _, upper = np.linalg.qr(matrix / scale)
     inverse = np.linalg.inv(upper)
-    errors = np.sqrt(variance * np.sum(np.abs(inverse) ** 2, axis=1))
+    errors = np.sqrt(variance * np.sum(np.abs(inverse) ** 2, axis=1)) / scale
     return MemoryPolynomial(solution.reshape(orders, memory), errors.reshape(orders, memory), step,
                             float(nmse_db))
 
