@@ -99,9 +99,8 @@ def coefficient_table(fitted, stream=sys.stdout):
     print("order  tap  real           imaginary      standard_error", file=stream)
     for order in range(fitted.orders):
         for tap in range(fitted.memory):
-            value = fitted.coefficients[order, tap]
-            print(f"{order + 1:5d}  {tap:3d}  {value.real:13.6e}  {value.imag:13.6e}  {fitted.errors[order, tap]:13.6e}",
-                  file=stream)
+            value, error = fitted.coefficients[order, tap], fitted.errors[order, tap]
+            print(f"{order + 1:5d}  {tap:3d}  {value.real:13.6e}  {value.imag:13.6e}  {error:13.6e}", file=stream)
 
 
 def model_figures(code, transistors, fitted):

@@ -154,11 +154,18 @@ def test_two_tone_takes_the_worse_side_of_a_model_with_memory():
     assert mirrored == pytest.approx(imd3, abs=0.01)
 
 
-def test_intermodulation_takes_the_worse_side_against_its_own_tone():
-    assert intermodulation_dbc({-1: 1.0, 1: 1.0, -3: 0.1, 3: 0.01}, 3) == pytest.approx(-20.0)
-    assert intermodulation_dbc({-1: 1.0, 1: 1.0, -3: 0.01, 3: 0.1}, 3) == pytest.approx(-20.0)
-    assert intermodulation_dbc({-1: 1.0, 1: 0.5, -3: 0.01, 3: 0.01, -5: 0.001, 5: 0.002}, 3) == pytest.approx(-33.979, abs=1e-3)
-    assert intermodulation_dbc({-1: 0.5, 1: 1.0, -3: 0.01, 3: 0.01, -5: 0.001, 5: 0.002}, 5) == pytest.approx(-53.979, abs=1e-3)
+@pytest.mark.parametrize("amplitudes, order, expected", [
+    ({-1: 1.0, 1: 1.0, -3: 0.1, 3: 0.01}, 3, -20.0),
+    ({-1: 1.0, 1: 1.0, -3: 0.01, 3: 0.1}, 3, -20.0),
+    ({-1: 1.0, 1: 0.5, -3: 0.01, 3: 0.01}, 3, -33.979),
+    ({-1: 0.5, 1: 1.0, -5: 0.002, 5: 0.002}, 5, -47.959),
+    ({-1: 1.0, 1: 0.5, -5: 0.002, 5: 0.002}, 5, -47.959),
+])
+def test_intermodulation_takes_the_worse_side_against_its_own_tone(amplitudes, order, expected):
+    assert intermodulation_dbc(amplitudes, order) == pytest.approx(expected, abs=1e-3)
+
+
+def test_intermodulation_refuses_missing_or_zero_amplitudes():
     with pytest.raises(MeasurementError):
         intermodulation_dbc({-1: 1.0, 1: 1.0, -3: 0.1}, 3)
     with pytest.raises(MeasurementError):
@@ -249,3 +256,25 @@ def test_bench_refuses_a_short_garbled_or_missing_record(case):
     with pytest.raises(MeasurementError):
         data = read_wrdata(CASES / case, ["time", "v(env)", "v(rfout)"])
         bench.envelopes(data, 8 * PERIOD)
+
+
+def write_two_tone(folder, growth=0.0):
+    time = np.arange(0.499e-6, 1.5005e-6, PERIOD / 24)
+    products = {-1: 0.6, 1: 0.6, -3: 0.006, 3: 0.012, -5: 0.003, 5: 0.0015}
+    signal = sum(amplitude * np.cos(2 * np.pi * (F0 + offset * 1e6) * time) for offset, amplitude in products.items())
+    signal = signal * (1 + growth * (time - time[0]) / (time[-1] - time[0]))
+    rows = "\n".join(f"{t:.12e} {v:.9e}" for t, v in zip(time, signal))
+    (folder / "twotone.txt").write_text("time v(rfout)\n" + rows + "\n")
+
+
+def test_transistor_two_tone_takes_each_worse_side(tmp_path):
+    write_two_tone(tmp_path)
+    imd3, imd5 = bench.transistor_two_tone(tmp_path)
+    assert imd3 == pytest.approx(-34.0, abs=0.05)
+    assert imd5 == pytest.approx(-46.0, abs=0.1)
+
+
+def test_transistor_two_tone_that_still_moves_fails(tmp_path):
+    write_two_tone(tmp_path, growth=0.02)
+    with pytest.raises(MeasurementError):
+        bench.transistor_two_tone(tmp_path)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from elbalun import MeasurementError
-from elbalun.spectrum import average, harmonics, hd3_dbc, tone
+from elbalun.spectrum import average, harmonics, hd3_dbc, intermodulation_dbc, tone, tone_pair
 
 F0 = 2.45e9
 
@@ -66,3 +66,29 @@ def test_average_of_a_step():
     assert average(time, signal, 0.5, 3.0) == pytest.approx((0.5 + 6.0) / 2.5)
     with pytest.raises(MeasurementError):
         average(time, signal, 0.0, 4.0)
+
+
+def two_tones(products, start=0.5e-6, stop=1.5e-6, growth=0.0):
+    """Tones at F0 -+ 1 MHz with odd-order products, peak amplitudes keyed by offset in MHz."""
+    time = np.arange(start, stop, 1 / F0 / 48)
+    signal = np.zeros(time.size)
+    for offset, amplitude in products.items():
+        signal += amplitude * np.cos(2 * np.pi * (F0 + offset * 1e6) * time + 0.1 * offset)
+    return time, signal * (1 + growth * (time - start) / (stop - start))
+
+
+def test_tone_pair_of_known_products():
+    time, signal = two_tones({-1: 0.8, 1: 0.4, -3: 0.008, 3: 0.008, -5: 0.004, 5: 0.001})
+    amplitudes = tone_pair(time, signal, F0, 2e6, 0.5e-6, 1e-6)
+    assert sorted(amplitudes) == [-5, -3, -1, 1, 3, 5]
+    assert abs(amplitudes[-1]) == pytest.approx(0.8, rel=5e-3)
+    assert abs(amplitudes[5]) == pytest.approx(0.001, rel=0.05)
+    assert np.angle(amplitudes[3]) == pytest.approx(0.3, abs=0.01)
+    assert intermodulation_dbc(amplitudes, 3) == pytest.approx(20 * np.log10(0.008 / 0.4), abs=0.05)
+    assert intermodulation_dbc(amplitudes, 5) == pytest.approx(20 * np.log10(0.004 / 0.8), abs=0.1)
+
+
+def test_tone_pair_needs_whole_cycles():
+    time, signal = two_tones({-1: 1.0, 1: 1.0})
+    with pytest.raises(MeasurementError):
+        tone_pair(time, signal, F0, 2e6, 0.5e-6, 0.9e-6 + 0.1e-9)

@@ -16,8 +16,9 @@ from .compression import compression
 from .power import load_power_dbm, source_amplitude
 from .spectrum import intermodulation_dbc, tone
 
-# orders to 9 and taps over 8 periods (3.3 ns), since more of either gained at most 1 dB on a record held out at tt
+# order 9 leaves the least error on a record held out at tt
 ORDERS = 9
+# 8 taps (3.3 ns), since two more gain under 1 dB on the held-out record
 MEMORY = 8
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
@@ -165,8 +166,9 @@ def two_tone(model, total_dbm, spacing):
     a spacing apart and the tones fall on bins -1 and 1.
     """
     samples = 2.0 / (spacing * model.step)
-    if abs(samples - round(samples)) > 1e-6 * samples or round(samples) < 12:
-        raise MeasurementError(f"the envelope period is {samples:.6g} steps, not a whole number of at least 12")
+    least = max(12, model.memory)
+    if abs(samples - round(samples)) > 1e-6 * samples or round(samples) < least:
+        raise MeasurementError(f"the envelope period is {samples:.6g} steps, not a whole number of at least {least}")
     samples = int(round(samples))
 
     # one period of history in front, so the window is in steady state
