@@ -20,8 +20,8 @@ TOP = "spice/elbalun_pa.sp"
 BACKOFF_DB = 5.0
 SPACING = 2e6
 GRID_STEP_DB = 0.05
-# the fit ends 3.5 to 6.5 dB above the input P1dB of every corner, because the sweep's deepest
-# levels bend a polynomial that also has to hold at back-off
+# the fit ends 3.7 to 6.4 dB above the input P1dB of the five corners, because the sweep's
+# deepest levels bend a polynomial that also has to hold at back-off
 FIT_TOP_DBM = -4.5
 
 # fit record: an envelope of random tones up to 40 MHz, one PWL point a carrier period,

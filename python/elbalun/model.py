@@ -120,8 +120,8 @@ def fit(records, step, orders=ORDERS, memory=MEMORY):
     if target.size <= 2 * unknowns:
         raise MeasurementError(f"{target.size} samples are too few for {unknowns} coefficients")
 
-    # columns are solved at unit norm, because x |x|^8 of a 0.27 V drive is 1e-5 of x
-    # and would otherwise fall under the rank threshold
+    # columns are solved at unit norm, because the highest orders of a drive below 0.38 V
+    # are 1e-4 of x and would otherwise fall under the rank threshold
     scale = np.linalg.norm(matrix, axis=0)
     if np.any(scale == 0):
         raise MeasurementError("the records leave a column of the basis at zero")

@@ -61,3 +61,16 @@ Each bench was run alone with `signoff sim ... --samples 0 -j 1` on an otherwise
 | main | tt | bcaedc7 | 13 min 41 s |
 
 The whole .ci/run of commit 01ebbb6 on a fresh clone took 26 min 37 s, of which 24 min went to the sign-off of the whole chain, where the five main runs set the length.
+
+## Two-tone IMD at tt
+
+`make twotone` runs the pcomp sweep and the model's multitone record at tt on the schematic from plain decks on the kit's tt library, fits the model, and drives the transistors with two tones at 2.449 and 2.451 GHz, 5 dB below the sweep's input P1dB in total (-14.54 dBm). The transistors' IMD is taken over 1 us after 0.5 us of settling, and the model's is taken at the same level from its own fit (see the note on the behavioural model). Each run used one ngspice thread, beside one signoff run of the model bench.
+
+| Commit | Model fit | IMD3 transistors (dBc) | IMD3 model (dBc) | IMD5 transistors (dBc) | IMD5 model (dBc) | Wall time |
+|---|---|---|---|---|---|---|
+| 3eb2e3b | whole sweep, record peak 1.5 dBm | -27.21 | -29.26 | -34.95 | -37.35 | 2 min 22 s |
+| 4b8d096 | up to -4.5 dBm | -27.21 | -27.92 | -34.95 | -36.41 | 1 min 30 s |
+
+The first run is the fit that was given up. Its two-tone transient took 1 min 37 s, and the sweep and multitone record 23 s and 17 s, so the run was not shortened. In both runs the transistors' IMD3 was -28.16 dBc on the lower side and -27.21 dBc on the upper.
+
+Two copies of the two-tone deck of the first run were run by hand with the same drive. With a maximum step of 5.1 ps in place of 10.2 ps, the transistors gave -27.03 and -34.85 dBc. With the tones at 2.4255 and 2.4745 GHz (49 MHz spacing) and a window of 1.0204 us (25 periods of 24.5 MHz), they gave -26.56 and -34.54 dBc, against -27.99 and -36.84 dBc from the model of the first run and -26.75 and -35.12 dBc from that of the second.
