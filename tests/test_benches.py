@@ -8,9 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import pcomp  # noqa: E402
+import model as bench  # noqa: E402
 import stab  # noqa: E402
-from elbalun import MeasurementError  # noqa: E402
+from elbalun import MeasurementError, stepped  # noqa: E402
+from elbalun.power import source_amplitude  # noqa: E402
 from elbalun.stability import four_port  # noqa: E402
 
 THIN = "sky130_fd_pr__nfet_01v8"
@@ -68,28 +69,28 @@ def bench_devices(kind):
 
 
 def test_stress_covers_every_device_of_the_chip():
-    assert set(pcomp.THIN_DEVICES.values()) == bench_devices(THIN)
-    assert set(pcomp.THICK_DEVICES.values()) == bench_devices(THICK)
-    drains = {pcomp.THIN_DEVICES[name][0] for name in pcomp.DRIVERS}
+    assert set(stepped.THIN_DEVICES.values()) == bench_devices(THIN)
+    assert set(stepped.THICK_DEVICES.values()) == bench_devices(THICK)
+    drains = {stepped.THIN_DEVICES[name][0] for name in stepped.DRIVERS}
     assert drains == {"xdut.xdriver.sp", "xdut.xdriver.sn"}
 
 
 def test_deck_drive_is_the_plan():
     text = (ROOT / "benches/pcomp.sp").read_text()
-    assert pcomp.deck_pwl() in text
+    assert stepped.deck_pwl() in text
     source = re.search(r"^venv env 0 pwl\((.*?)\)", text, re.MULTILINE | re.DOTALL).group(1)
     numbers = [float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1)
                for word in source.replace("+", " ").split()]
     points = np.array(numbers).reshape(-1, 2)
-    assert points == pytest.approx(np.array(pcomp.envelope_pwl()), rel=1e-5, abs=1e-14)
+    assert points == pytest.approx(np.array(stepped.envelope_pwl()), rel=1e-5, abs=1e-14)
 
 
 def test_deck_writes_what_the_script_reads():
     text = (ROOT / "benches/pcomp.sp").read_text()
     written = re.search(r"^wrdata pcomp.txt (.*)$", text, re.MULTILINE).group(1).split()
-    assert ["time"] + written == pcomp.vectors()
+    assert ["time"] + written == stepped.vectors()
     stop = float(re.search(r"^tran \S+ (\S+)n", text, re.MULTILINE).group(1)) * 1e-9
-    assert pcomp.stop_time() <= stop < pcomp.stop_time() + 0.1e-9
+    assert stepped.stop_time() <= stop < stepped.stop_time() + 0.1e-9
 
 
 def ring(tau, base=0.3, amplitude=0.02, frequency=3.4e9):
@@ -139,3 +140,26 @@ def test_kick_time_is_the_deck_one():
     assert kick == pytest.approx(stab.KICK)
     stop = float(re.search(r"^tran \S+ (\S+)n", text, re.MULTILINE).group(1)) * 1e-9
     assert stop >= stab.KICK + stab.LATER + stab.LATER_WINDOW / 2
+
+
+def test_model_deck_drive_is_the_plan():
+    text = (ROOT / "benches/model.sp").read_text()
+    assert bench.deck_pwl() in text
+    written = re.search(r"^wrdata model.txt (.*)$", text, re.MULTILINE).group(1).split()
+    assert written == ["v(env)", "v(rfout)"]
+    stop = float(re.search(r"^tran \S+ (\S+)n", text, re.MULTILINE).group(1)) * 1e-9
+    assert bench.multitone_stop() <= stop < bench.multitone_stop() + 0.1e-9
+    levels = np.abs([value for _, value in bench.multitone_pwl()])
+    assert max(levels) == pytest.approx(source_amplitude(bench.FIT_TOP_DBM), rel=1e-9)
+
+
+def test_two_tone_deck_is_the_plan():
+    text = (ROOT / "benches/twotone.sp").read_text()
+    tones = sorted(float(value) * 1e9 for value in re.findall(r"^v\w+ \w+ \w+ sin\(0 \{rf\*drive\} (\S+)g 0 0\)$",
+                                                                 text, re.MULTILINE))
+    assert tones == pytest.approx([stepped.FREQUENCY - bench.SPACING / 2, stepped.FREQUENCY + bench.SPACING / 2])
+    step, stop, start = (float(word[:-1]) * {"u": 1e-6, "n": 1e-9, "p": 1e-12}[word[-1]] for word in
+                         re.search(r"^tran (\S+) (\S+) (\S+) \S+$", text, re.MULTILINE).groups())
+    assert start < bench.TWO_TONE_SETTLE
+    assert bench.TWO_TONE_SETTLE + bench.TWO_TONE_WINDOW <= stop < bench.TWO_TONE_SETTLE + bench.TWO_TONE_WINDOW + 1e-9
+    assert text.count("\n.param drive=") == 1
