@@ -20,8 +20,8 @@ TOP = "spice/elbalun_pa.sp"
 BACKOFF_DB = 5.0
 SPACING = 2e6
 GRID_STEP_DB = 0.05
-# the fit ends 3.7 to 6.4 dB above the input P1dB of the five corners, because the sweep's
-# deepest levels bend a polynomial that also has to hold at back-off
+# the fit record peaks 3.7 to 6.4 dB above the input P1dB of the five corners, and the
+# sweep is compared with the model up to the same level
 FIT_TOP_DBM = -4.5
 
 # fit record: an envelope of random tones up to 40 MHz, one PWL point a carrier period,
@@ -64,11 +64,6 @@ def deck_pwl():
     return "\n".join(lines) + ")"
 
 
-def sweep_stop():
-    """End of the last sweep level inside the fit."""
-    return stepped.level_start(sum(level <= FIT_TOP_DBM + 1e-9 for level in stepped.LEVELS_DBM))
-
-
 def envelopes(data, stop):
     time = data["time"]
     if time[-1] < stop * (1 - 1e-9):
@@ -91,8 +86,9 @@ def characterise(header, netlist, folder):
         raise SimulationError(f"the sweep trimmed to code {code} and the fit record to {multitone_code}")
     multitone = read_wrdata(run / "model.txt", ["time", "v(env)", "v(rfout)"])
 
-    fitted = model.fit([envelopes(sweep, sweep_stop()), envelopes(multitone, multitone_stop())], stepped.PERIOD)
-    return code, transistors, fitted
+    # the sweep is held out, so its P1dB tests the model rather than the fit
+    fitted = model.fit([envelopes(multitone, multitone_stop())], stepped.PERIOD)
+    return code, transistors, levels, fitted
 
 
 def coefficient_table(fitted, stream=sys.stdout):
@@ -103,13 +99,23 @@ def coefficient_table(fitted, stream=sys.stdout):
             print(f"{order + 1:5d}  {tap:3d}  {value.real:13.6e}  {value.imag:13.6e}  {error:13.6e}", file=stream)
 
 
-def model_figures(code, transistors, fitted):
+def level_error_db(fitted, levels):
+    """Largest difference between the model's steady output power and the sweep's, up to the fit's top."""
+    compared = [index for index, level in enumerate(levels["pin_dbm"]) if level <= FIT_TOP_DBM + 1e-9]
+    if len(compared) < 2:
+        raise MeasurementError("the sweep holds too few levels below the top of the fit")
+    predicted = model.steady_power_dbm(fitted, [levels["pin_dbm"][index] for index in compared])
+    return float(max(abs(power - levels["pout_dbm"][index]) for power, index in zip(predicted, compared)))
+
+
+def model_figures(code, transistors, levels, fitted):
     grid = np.arange(stepped.LEVELS_DBM[0], FIT_TOP_DBM + GRID_STEP_DB / 2, GRID_STEP_DB)
     compressed = model.p1db(fitted, grid)
     backoff = transistors.ip1db_dbm - BACKOFF_DB
     imd3, imd5 = model.two_tone(fitted, backoff, SPACING)
     return {
         "fit_nmse_db": fitted.nmse_db,
+        "level_error_db": level_error_db(fitted, levels),
         "p1db_model_dbm": compressed.op1db_dbm,
         "p1db_transistor_dbm": transistors.op1db_dbm,
         "p1db_error_db": abs(compressed.op1db_dbm - transistors.op1db_dbm),
@@ -144,9 +150,9 @@ def under_signoff():
     header = signoff_file("SIGNOFF_HEADER")
     netlist = signoff_file("SIGNOFF_NETLIST")
 
-    code, transistors, fitted = characterise(header, netlist, folder)
+    code, transistors, levels, fitted = characterise(header, netlist, folder)
     coefficient_table(fitted)
-    for name, value in model_figures(code, transistors, fitted).items():
+    for name, value in model_figures(code, transistors, levels, fitted).items():
         print(f"{name} = {value:.6g}")
 
 
@@ -155,9 +161,9 @@ def two_tone_on_schematic(folder):
     folder = folder.resolve()
     header = plain_header(folder / "kit")
 
-    code, transistors, fitted = characterise(header, None, folder)
+    code, transistors, levels, fitted = characterise(header, None, folder)
     coefficient_table(fitted)
-    figures = model_figures(code, transistors, fitted)
+    figures = model_figures(code, transistors, levels, fitted)
 
     drive = float(source_amplitude(figures["backoff_dbm"] - 10 * np.log10(2), stepped.SOURCE_OHMS))
     run, tone_code = simulate("twotone", deck("benches/twotone.sp", TOP, header, None, drive), folder)
@@ -165,7 +171,7 @@ def two_tone_on_schematic(folder):
         raise SimulationError(f"the sweep trimmed to code {code} and the two-tone run to {tone_code}")
     imd3, imd5 = transistor_two_tone(run)
 
-    for name in ("fit_nmse_db", "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db", "ip1db_dbm",
+    for name in ("fit_nmse_db", "level_error_db", "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db", "ip1db_dbm",
                  "backoff_dbm", "trim_code"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"imd3_transistor_dbc = {imd3:.6g}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a 6.5 nH transformer primary and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a 6.5 nH transformer primary and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files. H1 to H10 come from a review of the behavioural model, the main bench's trim search and the two planted faults added with them, by a reviewer who had only the specification, the plan and a description of the change, and who worked with hand arithmetic and small numerical models of its own.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,53 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - No fix taken. The configuration extracts capacitance only, and the estimate is recorded here.
      - None. An extraction with resistance of pa_output has not been run.
+   * - H1
+     - A probe drops tx_on 26.5 cycles after EN rises, and a sequencer that kept counting would raise ready 34 cycles after EN, one cycle before EN falls, which tells the radio to apply RF as the PA shuts down.
+     - high
+     - pa_ctrl leaves its settle count when tx_on falls, so ready cannot rise during ramp-down. The main bench now fails when ready rises anywhere in the search.
+     - main at every corner (``ready`` must stay low from the first probe to the final write). The logic bench lets tx_on fall on every settle edge, the last one included, against its reference model.
+   * - H2
+     - The final enable follows the last probe, so settle_us, and SETTLE derived from it, could be a warm start, while a real first transmit after power-up starts cold.
+     - medium
+     - The first probe starts from power-up, and its settling to 2% of its own mean current is measured too. ``settle_us`` is the longer of the two. At ss_cold they read 0.531 and 0.530 us, so the 1 us gap before the final enable leaves the bias at rest. The output-off check is taken over the 4 cycles before the final tx_on.
+     - main at every corner, figures ``settle_first_us`` and ``settle_final_us``, and the first probe must settle a cycle before its read window.
+   * - H3
+     - Bisection picks the nearest code only if the current falls monotonically with the code. A carry where code 4 reads closer to code 5 than code 3 would leave the nearer code 3 unpicked.
+     - medium
+     - No change. The legs are 1, 2 and 4 copies of one 2 um finger beside a 14-finger base, so each code adds at least one finger and the current falls monotonically, mismatch included. Every bench uses the same bisection and target, so their codes agree. Probing all eight codes would add 4 probes a corner.
+     - main and iq print ``trim_code`` at every corner. The probes at tt read 3.996, 3.621 and 3.799 mA at codes 3, 5 and 4, within 0.01 mA of the iq bench.
+   * - H4
+     - The fit stops at -4.5 dBm available. With the budget's 13.3 dB of gain at the slow corners, the input P1dB would be -5.7 to -4.9 dBm, and the model could not bracket its own 1 dB point.
+     - medium
+     - No change. The built chain has 15.9 to 22.1 dB of gain, and its input P1dB is -10.9 to -8.2 dBm at the five corners, 3.7 dB or more below the top of the fit. A model that does not compress by 1 dB up to -4.5 dBm stops the bench, so the row fails.
+     - model at every corner prints ``ip1db_dbm`` and ``ip1db_model_dbm``.
+   * - H5
+     - The model was fitted on the sweep that it was then compared with, so ``model_p1db`` could hardly fail. A model with no memory passed it as well.
+     - high
+     - The model is fitted on the multitone record alone, and its P1dB and its output power at every level up to -4.5 dBm are compared with the sweep, which it has not seen. K and M were chosen again on that held-out sweep (K = 7, M = 4).
+     - ``model_p1db`` at every corner, with ``level_error_db`` printed beside it. Refitted on the records of commit 4b8d096, the worst P1dB error is 0.32 dB at ss_hot.
+   * - H6
+     - The model's memory spans a few nanoseconds and its records last 88 to 230 ns, so it cannot hold a bias or supply memory at the envelope frequencies that a 2 MHz two-tone exercises.
+     - medium
+     - No change to the model. The imd3 and imd5 rows are stretch rows and are stated as estimates. The transistor two-tone at tt on the schematic reads IMD3 1.9 dB and IMD5 2.1 dB above the model, with 0.95 dB between its two sides, which is the memory that the model lacks.
+     - ``make twotone`` by hand, recorded in ``doc/hand_runs.md``.
+   * - H7
+     - The planted replica slip was expected to fail trim_code at every corner but not P1dB, because more quiescent current need not lower the output P1dB of a push-pull stage.
+     - medium
+     - Run on a faulted copy at ss_hot, the search picked code 7 at 4.49 mA against the 3.80 mA target, and P1dB fell from 6.46 to 5.34 dBm, so the p1db row catches it. A replica base of 20 fingers, the opposite slip, raised P1dB to 7.41 dBm and was not taken.
+     - ``[[fault]]`` ``replica_base_short``, which must fail ``spec:p1db``.
+   * - H8
+     - With 9 orders and 8 taps the basis had a condition number near 1e8, and most coefficients carried a standard error larger than their value.
+     - low
+     - The model has 7 orders and 4 taps, chosen on the held-out sweep. On the multitone record at tt its basis has a condition number of 2.2e6 at unit-norm columns (2.8e9 with 9 orders and 8 taps), and no coefficient has a standard error above its value.
+     - model prints every coefficient with its standard error.
+   * - H9
+     - The main run ended 0.1 us after its stress window, about 2 minutes of tone at each corner. The tone is still on when EN falls.
+     - low
+     - The run now ends half a cycle after the stress window. The tone stays on while EN falls on purpose, because that is the misuse whose thin-oxide stress ``vmax_disable_lv_v`` reports (R4).
+     - main at every corner checks that the stress window ends before the run does.
+   * - H10
+     - The longest run had been measured at tt only, and the model searches the trim code twice.
+     - low
+     - main took 15 min 8 s at tt and 7 min 56 s at ss_cold, and model about 5 minutes a corner. The second search is kept, because both records must be taken at one code and the bench compares them.
+     - The whole .ci/run time is given in the results of the run that made the tables.

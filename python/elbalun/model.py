@@ -16,10 +16,10 @@ from .compression import compression
 from .power import load_power_dbm, source_amplitude
 from .spectrum import intermodulation_dbc, tone
 
-# order 9 leaves the least error on a record held out at tt
-ORDERS = 9
-# 8 taps (3.3 ns), since two more gain under 1 dB on the held-out record
-MEMORY = 8
+# 7 orders and 4 taps (1.6 ns) fitted on the random-envelope record predict the held-out
+# sweep's level powers within 0.16 dB at the five corners, the least of orders 5 to 9 and 1 to 6 taps
+ORDERS = 7
+MEMORY = 4
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 POINTS_PER_PERIOD = 64
@@ -152,11 +152,16 @@ def steady_output(model, amplitude):
     return evaluate(model, np.full(model.memory, amplitude, dtype=complex))[-1]
 
 
-def p1db(model, levels_dbm):
-    """Compression of the model under CW drive at each available input power."""
+def steady_power_dbm(model, levels_dbm):
+    """Output power into the load under CW drive at each available input power."""
     levels = np.asarray(levels_dbm, dtype=float)
     output = [steady_output(model, amplitude) for amplitude in source_amplitude(levels, SOURCE_OHMS)]
-    return compression(levels, load_power_dbm(np.array(output), LOAD_OHMS))
+    return load_power_dbm(np.array(output), LOAD_OHMS)
+
+
+def p1db(model, levels_dbm):
+    """Compression of the model under CW drive at each available input power."""
+    return compression(levels_dbm, steady_power_dbm(model, levels_dbm))
 
 
 def two_tone(model, total_dbm, spacing):

@@ -70,7 +70,8 @@ The whole .ci/run of commit 01ebbb6 on a fresh clone took 26 min 37 s, of which 
 |---|---|---|---|---|---|---|
 | 3eb2e3b | whole sweep, record peak 1.5 dBm | -27.21 | -29.26 | -34.95 | -37.35 | 2 min 22 s |
 | 4b8d096 | up to -4.5 dBm | -27.21 | -27.92 | -34.95 | -36.41 | 1 min 30 s |
+| 49f1a5d with the held-out fit | multitone record alone, K = 7, M = 4 | -27.21 | -29.07 | -34.95 | -37.09 | 1 min 38 s |
 
-The first run is the fit that was given up. Its two-tone transient took 1 min 37 s, and the sweep and multitone record 23 s and 17 s, so the run was not shortened. In both runs the transistors' IMD3 was -28.16 dBc on the lower side and -27.21 dBc on the upper.
+The third run is the bench as it stands, fitted on the multitone record alone so that the sweep is held out for the P1dB check. Its model reads IMD3 1.9 dB and IMD5 2.1 dB below the transistors, against 0.7 dB and 1.5 dB for the fit that included the sweep. The first run is the fit that was given up. Its two-tone transient took 1 min 37 s, and the sweep and multitone record 23 s and 17 s, so the run was not shortened. In both runs the transistors' IMD3 was -28.16 dBc on the lower side and -27.21 dBc on the upper.
 
 Two copies of the two-tone deck of the first run were run by hand with the same drive. With a maximum step of 5.1 ps in place of 10.2 ps, the transistors gave -27.03 and -34.85 dBc. With the tones at 2.4255 and 2.4745 GHz (49 MHz spacing) and a window of 1.0204 us (25 periods of 24.5 MHz), they gave -26.56 and -34.54 dBc, against -27.99 and -36.84 dBc from the model of the first run and -26.75 and -35.12 dBc from that of the second.
