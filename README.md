@@ -24,7 +24,7 @@ input balun 1:2                  +--------------- elbalun_pa ---------------+ ou
 
 ## Results
 
-The output stage, the trap and the bias block are drawn, and every row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics. The routes between blocks keep their estimated wire loads. The Source column names the blocks that were extracted. signoff itself labels such a run "schematic", because the driver and interstage have no layout. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations.
+The output stage, the trap and the bias block are drawn, and every transistor row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics. The routes between blocks keep their estimated wire loads. The Source column names the blocks that were extracted, and says where a figure comes from the behavioural model fitted on that netlist, from the RTL or from the routed logic. signoff itself labels such a run "schematic", because the driver and interstage have no layout. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations. `doc/datasheet.md` holds the same table from the same run, with each row at each corner.
 
 <!-- results: written by doc/results.py -->
 Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 01ebbb6.
@@ -111,7 +111,7 @@ RF must be removed before EN falls. pa_ctrl clears ready 8 clock cycles before i
 
 ## Use
 
-The project needs these tools on the machine: ngspice 45, Icarus Verilog, GNU make, Python 3.11 with venv, Magic, Netgen, KLayout with a Python that has its `klayout` module (named by `PYTHON_EXE`), and `signoff`, the sign-off command that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The Python packages are installed into `build/venv` by the make targets.
+The project needs these tools on the machine: ngspice 45, Icarus Verilog, GNU make and GNU time, Python 3.11 with venv, Magic, Netgen, KLayout with a Python that has its `klayout` and `yaml` modules (named by `PYTHON_EXE`), Yosys, OpenROAD with its stock flow scripts (in `FLOW_HOME`), the SKY130 kit (in `PDK_ROOT`), and `signoff`, the sign-off command that judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. The Python packages are installed into `build/venv` by the make targets.
 
 Run the whole-chain bench at tt, which powers the chip up under pa_ctrl, writes the trim code, enables it and prints its gain (`gain_db`):
 
@@ -121,8 +121,15 @@ Pass the tests of the measurement code and the control logic:
 
     make test
 
-`make layout` draws the three blocks, and `make signoff` runs every check of `signoff/elbalun_pa.toml`. `signoff sim signoff/elbalun_pa.toml BENCH --corner CORNER` runs one bench at one corner. The results table above is rewritten from a run's `build/signoff/elbalun_pa/spec/values.csv` and the drawn areas in `build/signoff/pa_*/report.json` by `make results RUN="words naming the run"`.
+`make layout` draws the three blocks, and `make signoff` runs every check of `signoff/elbalun_pa.toml`. `signoff sim signoff/elbalun_pa.toml BENCH --corner CORNER` runs one bench at one corner.
+
+| Target | Does |
+|---|---|
+| `make logic` | the self-checking testbench and the reset test of pa_ctrl in Icarus |
+| `make flow` | pa_ctrl through the stock OpenROAD flow, with its slacks and routing violations |
+| `make twotone` | the transistor two-tone at tt on the schematic beside the model's, outside CI |
+| `make results RUN="words naming the run"` | the results tables of this file and of `doc/datasheet.md`, and the datasheet's curves, from one sign-off run under `build/signoff` (or `RUNS=folder`) |
 
 ## Documents
 
-The design review of the plan, with the test that covers each finding, is `doc/design_review.rst`. Design failures met on the way, each with its cause and fix, are in `doc/notes/`. Runs made by hand outside CI are in `doc/hand_runs.md`.
+The datasheet is `doc/datasheet.md`. The design review of the plan, with the test that covers each finding, is `doc/design_review.rst`. Design failures met on the way, each with its cause and fix, are in `doc/notes/`. Runs made by hand outside CI are in `doc/hand_runs.md`.

@@ -83,7 +83,7 @@ Rollett K and |delta| from 0.1 to 10 GHz in differential and common mode, at tt 
 
 ## Behavioural model
 
-The model is a memory polynomial on the complex envelopes of the source drive and the load voltage at the carrier, with complex coefficients, so it carries both AM-AM and AM-PM. It is fitted at each corner to the stepped transient of the whole chain that the `model` bench runs on the same netlists as the other rows. The row `model_p1db` compares the model's output P1dB with the transistors' P1dB from the same run. Two-tone IMD3 and IMD5 at 2 MHz spacing at back-off (input power 5 dB below the input P1dB, total for two tones) are taken from the model, because a transistor record of that length is too long for CI. The model and its fit are described in `doc/notes/model.md`.
+The model is a memory polynomial of 7 orders and 4 taps (one carrier period a tap) on the complex envelopes of the source drive and the load voltage at the carrier, with complex coefficients, so it carries both AM-AM and AM-PM. At each corner the `model` bench runs two records of the whole chain on the same netlists as the other rows, a random envelope up to 40 MHz and the stepped sweep of pcomp. The model is fitted on the first, and the row `model_p1db` compares its output P1dB with the transistors' P1dB from the second, which the fit has not seen. Two-tone IMD3 and IMD5 at 2 MHz spacing at back-off (input power 5 dB below the input P1dB, total for two tones) are taken from the model, because a transistor record of that length is too long for CI. The model's memory spans 1.6 ns, so it holds no bias memory at envelope frequencies of a few MHz. At tt on the schematic the transistor two-tone read IMD3 1.9 dB and IMD5 2.1 dB above the model (`make twotone`, recorded in `doc/hand_runs.md`), so the model's IMD figures are estimates that read low. The model and its fit are described in `doc/notes/model.md`.
 
 ## Control logic
 
