@@ -75,6 +75,21 @@ The bench also prints the coefficients with their standard errors, in columns wi
 
 The results table of the README and the datasheet hold every corner from the last sign-off run. The refit of the 4b8d096 records above, with the bench as it stands, gave P1dB errors of 0.009, 0.316, 0.175, 0.060 and 0.165 dB at tt, ss_hot, ss_cold, ff_cold and ss_hot_lowrc, and level errors of 0.11 to 0.16 dB. The stretch row `imd3` (at most -30 dBc) is missed at tt and ff_cold, where the output pair sits below its gm3 zero crossing, and `imd5` (at most -42 dBc) at every corner but ff_cold. The two records take about 5 minutes at ss_hot with the core extracted, and the multitone record under 2 minutes of that.
 
+## Planted replica slip
+
+The planted fault `replica_base_short` draws the output replica's base with 8 fingers instead of 14, so the search runs out of range at code 7 and the output pair runs about 18% above its trim target. The model bench was run once on a copy with the patch applied, at tt and ss_hot, with the core extracted (`signoff sim ... model`, on commit f1eef95 with the patch).
+
+| Figure | tt, clean | tt, slip | ss_hot, clean | ss_hot, slip |
+|---|---|---|---|---|
+| `trim_code` | 4 | 7 | 3 | 7 |
+| `p1db_transistor_dbm` | 9.70 | 8.28 | 6.46 | 5.34 |
+| `p1db_model_dbm` | 9.69 | 8.16 | 6.77 | 5.85 |
+| `p1db_error_db` | 0.01 | 0.12 | 0.32 | 0.51 |
+| `imd3_dbc` | -29.06 | -31.93 | -37.13 | -35.20 |
+| `imd5_dbc` | -39.42 | -40.32 | -38.04 | -45.77 |
+
+The clean figures at tt are the refit of the 4b8d096 records, and those at ss_hot the run of f1eef95. The slip moves the model's P1dB by 1.5 dB at tt and 0.9 dB at ss_hot and its IMD3 by 2 to 3 dB, and the row `p1db` catches it at ss_hot, where the transistors' P1dB falls below 6 dBm.
+
 ## Transistor two-tone
 
 `make twotone` runs the same sweep and multitone record at tt on the schematic from plain decks on the kit's tt library (`benches/model.py --twotone`), fits the model, and then drives the transistors with two tones at 2.449 and 2.451 GHz in `benches/twotone.sp`, 5 dB below the sweep's input P1dB in total. The transient is 1.5 us at a maximum step of 10.2 ps, and the spectrum is taken by single-bin DFTs over 1 us after 0.5 us. The mean output power of the window's two halves, one beat each, must agree within 0.05 dB. It prints the transistors' IMD3 and IMD5 beside the model's at the same level. It is not part of CI, and its runs are listed in Runs made outside CI, under Two-tone IMD at tt.
