@@ -72,14 +72,15 @@ def power_sweep(runs, corners, png):
 
 def stability(runs, corners, png):
     figure, (k_axis, delta_axis) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
-    for corner in corners:
+    for colour, corner in zip(("C0", "C1"), corners):
         frequency, s = four_port(read_wrdata(record(runs, "stab", corner, "stab_sp.txt"), SP_VECTORS), BAND_HZ)
         differential, common = mixed_mode(frequency, s)
         band = (frequency >= BAND_HZ[0]) & (frequency <= BAND_HZ[1])
         for mode, two_port, style in (("dm", differential, "-"), ("cm", common, "--")):
             k, delta = rollett(two_port)
-            k_axis.semilogy(frequency[band] / 1e9, k[band], linestyle=style, label=f"K {mode}, {corner}")
-            delta_axis.plot(frequency[band] / 1e9, delta[band], linestyle=style, label=f"|delta| {mode}, {corner}")
+            k_axis.semilogy(frequency[band] / 1e9, k[band], color=colour, linestyle=style, label=f"K {mode}, {corner}")
+            delta_axis.plot(frequency[band] / 1e9, delta[band], color=colour, linestyle=style,
+                            label=f"|delta| {mode}, {corner}")
 
     k_axis.axhline(1, color="black", linewidth=0.5)
     delta_axis.axhline(1, color="black", linewidth=0.5)

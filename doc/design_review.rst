@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Extracted, every finger is one BSIM4 instance, and twenty separate transients for each P1dB sweep would push CI to 40 to 95 minutes.
      - high
      - pcomp is one stepped transient. Fingers are as wide as gate resistance allows. Faults are aimed at short benches.
-     - One pcomp run at ss_hot with the core extracted took 3 min 2 s alone on an idle machine (``doc/hand_runs.md``). The whole .ci/run of commit 01ebbb6 took 26 min 37 s on 8 cores, of which the sign-off of the whole chain took 24 min. The main bench, about 14 min a corner extracted, sets the length.
+     - One pcomp run at ss_hot with the core extracted took 3 min 2 s alone on an idle machine (``doc/hand_runs.md``). The whole .ci/run of commit e2487dc took 40 min 32 s on 8 cores, 10 minutes over the aim of 30, of which the rows of the whole chain took 28 min and its planted faults 11 min. The main bench, 13 to 16.5 min a corner on the loaded machine, sets the length of the rows, and the p1db runs of the planted replica slip that of the faults.
    * - R3
      - Below its series resonance the trap branch resonates in parallel with the CSN wire near 3.5 GHz, and the output gates see a negative common-mode resistance. K and delta from the ports cannot see a pole inside the circuit.
      - medium
@@ -176,4 +176,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The longest run had been measured at tt only, and the model searches the trim code twice.
      - low
      - main took 15 min 8 s at tt and 7 min 56 s at ss_cold, and model about 5 minutes a corner. The second search is kept, because both records must be taken at one code and the bench compares them.
-     - The whole .ci/run time is given in the results of the run that made the tables.
+     - The .ci/run of commit e2487dc took 40 min 32 s, with main at 13 to 16.5 min a corner and model at about 6.5 min a corner on the loaded machine. The aim of 30 minutes is missed and stands in ``signoff/pending``.

@@ -27,12 +27,12 @@ input balun 1:2                  +--------------- elbalun_pa ---------------+ ou
 The output stage, the trap and the bias block are drawn, and every transistor row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics. The routes between blocks keep their estimated wire loads. The Source column names the blocks that were extracted, and says where a figure comes from the behavioural model fitted on that netlist, from the RTL or from the routed logic. signoff itself labels such a run "schematic", because the driver and interstage have no layout. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations. `doc/datasheet.md` holds the same table from the same run, with each row at each corner.
 
 <!-- results: written by doc/results.py -->
-Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 01ebbb6.
+Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit e2487dc.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
 | main_tt | `main.gain_db` | at least 12 dB | 19.78 | tt | pa_bias, pa_output, pa_trap extracted |
-| main | `main.gain_db` | at least 12 dB | 15.04 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| main | `main.gain_db` | at least 12 dB | 15.39 | ss_hot | pa_bias, pa_output, pa_trap extracted |
 | bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 73.83 | tt | pa_bias, pa_output, pa_trap extracted |
 | cm_decay | `stab.cm_decay_db` | at least 20 dB | 117.4 | ss_hot_lowrc | pa_bias, pa_output, pa_trap extracted |
 | gain | `gain.s21_db` | at least 12 dB | 15.88 | ss_hot | pa_bias, pa_output, pa_trap extracted |
@@ -47,14 +47,14 @@ Worst value of each row over its corners and samples, from the whole signoff run
 | vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.28 | tt | pa_bias, pa_output, pa_trap extracted |
 | vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.125 | ff_cold | pa_bias, pa_output, pa_trap extracted |
 | iq | `iq.idd_ma` | at most 12 mA | 7.907 | tt | pa_bias, pa_output, pa_trap extracted |
-| imd3 | `model.imd3_dbc` | at most -30 dBc | stretch, not measured yet | | |
-| imd5 | `model.imd5_dbc` | at most -42 dBc | stretch, not measured yet | | |
-| model_p1db | `model.p1db_error_db` | at most 1 dB | not measured yet | | |
-| logic_bench | `logic.failures` | at most 0 | not measured yet | | |
-| logic_reset | `logic.reset_unknowns` | at most 0 | not measured yet | | |
-| flow_setup | `flow.setup_slack_ns` | at least 0 ns | not measured yet | | |
-| flow_hold | `flow.hold_slack_ns` | at least 0 ns | not measured yet | | |
-| flow_route | `flow.route_violations` | at most 0 | not measured yet | | |
+| imd3 | `model.imd3_dbc` | at most -30 dBc | -29.06 | tt | model fitted on pa_bias, pa_output, pa_trap extracted |
+| imd5 | `model.imd5_dbc` | at most -42 dBc | -35.88 | ss_hot_lowrc | model fitted on pa_bias, pa_output, pa_trap extracted |
+| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3164 | ss_hot | model fitted on pa_bias, pa_output, pa_trap extracted |
+| logic_bench | `logic.failures` | at most 0 | 0 | no corner | RTL in Icarus |
+| logic_reset | `logic.reset_unknowns` | at most 0 | 0 | no corner | RTL in Icarus |
+| flow_setup | `flow.setup_slack_ns` | at least 0 ns | 15.61 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
+| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.1144 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
+| flow_route | `flow.route_violations` | at most 0 | 0 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | pa_bias, pa_output, pa_trap extracted |
 | trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 9 | pa_bias, pa_output, pa_trap extracted |
 | gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.62 | ff_cold | pa_bias, pa_output, pa_trap extracted |

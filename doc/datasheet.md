@@ -64,16 +64,78 @@ Each row is held at every corner of the table below, unless it names fewer, and 
 | ss_hot_lowrc | slow | 1.62 V | 85 C | low |
 
 <!-- results: written by doc/results.py -->
+Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit e2487dc.
+
+| Row | Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|---|
+| main_tt | `main.gain_db` | at least 12 dB | 19.78 | tt | pa_bias, pa_output, pa_trap extracted |
+| main | `main.gain_db` | at least 12 dB | 15.39 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 73.83 | tt | pa_bias, pa_output, pa_trap extracted |
+| cm_decay | `stab.cm_decay_db` | at least 20 dB | 117.4 | ss_hot_lowrc | pa_bias, pa_output, pa_trap extracted |
+| gain | `gain.s21_db` | at least 12 dB | 15.88 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 6.456 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.457 | tt sample 6 | pa_bias, pa_output, pa_trap extracted |
+| pae | `pcomp.pae_pct` | at least 15 % | 17.81 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| hd3_trap | `hd3.improvement_db` | at least 3 dB | 5.074 | tt | pa_bias, pa_output, pa_trap extracted |
+| k_dm | `stab.k_dm_min` | at least 1 | 6.885 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| delta_dm | `stab.delta_dm_max` | at most 1 | 0.8699 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| k_cm | `stab.k_cm_min` | at least 1 | 2.817 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8659 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.28 | tt | pa_bias, pa_output, pa_trap extracted |
+| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.125 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| iq | `iq.idd_ma` | at most 12 mA | 7.907 | tt | pa_bias, pa_output, pa_trap extracted |
+| imd3 | `model.imd3_dbc` | at most -30 dBc | -29.06 | tt | model fitted on pa_bias, pa_output, pa_trap extracted |
+| imd5 | `model.imd5_dbc` | at most -42 dBc | -35.88 | ss_hot_lowrc | model fitted on pa_bias, pa_output, pa_trap extracted |
+| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3164 | ss_hot | model fitted on pa_bias, pa_output, pa_trap extracted |
+| logic_bench | `logic.failures` | at most 0 | 0 | no corner | RTL in Icarus |
+| logic_reset | `logic.reset_unknowns` | at most 0 | 0 | no corner | RTL in Icarus |
+| flow_setup | `flow.setup_slack_ns` | at least 0 ns | 15.61 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
+| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.1144 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
+| flow_route | `flow.route_violations` | at most 0 | 0 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
+| trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 9 | pa_bias, pa_output, pa_trap extracted |
+| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.62 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+
+| Block | Drawn area (um2) |
+|---|---|
+| pa_output | 10471 |
+| pa_trap | 1090 |
+| pa_bias | 6557 |
+| core, the three drawn blocks | 18118 |
 <!-- end of results -->
 
 ### Figures at each corner
 
 <!-- corners: written by doc/results.py -->
+Value of each row at each corner, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit e2487dc.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc |
+|---|---|---|---|---|---|---|
+| main_tt | at least 12 dB | 19.78 |  |  |  |  |
+| main | at least 12 dB | 19.78 | 15.39 | 17.91 | 22.07 | 16.87 |
+| bias_loop_pm | at least 45 deg | 73.83 | 79.09 | 79.74 | 74.15 | 76.98 |
+| cm_decay | at least 20 dB | 121 | 119.1 | 121.7 | 121.9 | 117.4 |
+| gain | at least 12 dB | 20 | 15.88 | 18.37 | 22.12 | 16.83 |
+| p1db | at least 6 dBm | 9.696 | 6.456 | 7.877 | 9.92 | 7.36 |
+| pae | at least 15 % | 26.61 | 17.81 | 23.29 | 25.63 | 22.04 |
+| hd3_trap | at least 3 dB | 5.074 |  |  |  |  |
+| k_dm | at least 1 | 11.77 | 19.27 | 17.83 | 6.885 | 9.432 |
+| delta_dm | at most 1 | 0.8572 | 0.8699 | 0.8661 | 0.8395 | 0.8434 |
+| k_cm | at least 1 | 5.741 | 10.59 | 8.796 | 2.817 | 5.955 |
+| delta_cm | at most 1 | 0.8518 | 0.8659 | 0.8612 | 0.8322 | 0.8385 |
+| vmax_lv | at most 1.98 V | 1.28 | 1.232 | 1.258 | 1.197 | 1.274 |
+| vmax_hv | at most 5.5 V | 2.865 | 2.542 | 2.6 | 3.125 | 2.592 |
+| iq | at most 12 mA | 7.907 |  |  |  |  |
+| imd3 | at most -30 dBc | -29.06 | -37.13 | -35.94 | -29.36 | -37.2 |
+| imd5 | at most -42 dBc | -39.42 | -38.04 | -37.69 | -45.82 | -35.88 |
+| model_p1db | at most 1 dB | 0.008784 | 0.3164 | 0.1748 | 0.05968 | 0.1653 |
+| trim_code | at least 1, at most 6 | 4 | 3 | 3 | 4 | 4 |
+| gm3_offset | at least -25 mV, at most 25 mV | -10.38 | 5.705 | -0.1733 | -12.62 | 2.267 |
 <!-- end of corners -->
 
 ### Curves
 
-Output power, gain and power-added efficiency against the available input power at tt and at ss_hot, the corner of least P1dB. PAE counts the VDD pin, the transformer's centre tap and IREF times VDD.
+The curves are drawn by `doc/curves.py` from the records of the same sign-off run as the tables (`make results`). Output power, gain and power-added efficiency against the available input power at tt and at ss_hot, the corner of least P1dB. The dots mark the output P1dB, and the thin lines the input P1dB. PAE counts the VDD pin, the transformer's centre tap and IREF times VDD.
 
 ![Output power, gain and PAE against input power](plots/power_sweep.png)
 
@@ -99,8 +161,9 @@ The output stage, trap and bias block are drawn by klayout.db scripts in `layout
 
 ## Limitations
 
-- The least margin is P1dB at ss_hot. One trim step moves P1dB there by about 0.7 dB, which is more than the margin.
-- The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot.
+- The least margin is P1dB at ss_hot, 0.46 dB. The trim window there is estimated at about 0.7 dB of P1dB in the design review (G1), which is more than the margin.
+- The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot (design review, G4).
+- The two-tone figures come from the model, which reads IMD3 and IMD5 about 2 dB low against the transistors at tt.
 - The driver, the interstage and the routes between blocks are simulated from schematics with estimated wire loads.
 - The noise of the amplifier is not characterised. ngspice has no periodic noise analysis.
 - An output-power step for a low-power mode is not provided.

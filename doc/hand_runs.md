@@ -60,7 +60,7 @@ Each bench was run alone with `signoff sim ... --samples 0 -j 1` on an otherwise
 | pcomp | ss_hot | 01ebbb6 | 3 min 2 s |
 | main | tt | bcaedc7 | 13 min 41 s |
 
-The whole .ci/run of commit 01ebbb6 on a fresh clone took 26 min 37 s, of which 24 min went to the sign-off of the whole chain, where the five main runs set the length.
+The whole .ci/run of commit 01ebbb6 on a fresh clone took 26 min 37 s, of which 24 min went to the sign-off of the whole chain, where the five main runs set the length. The whole .ci/run of commit e2487dc, with the model, logic and flow benches, the trim search in main and two more planted faults, took 40 min 32 s (240 min of CPU time). Of that, the rows of the whole chain took 28 min, with each main run taking 13 to 16.5 min on the loaded machine and each model run about 6.5 min, and the planted faults 11 min.
 
 ## Two-tone IMD at tt
 

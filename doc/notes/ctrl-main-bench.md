@@ -55,7 +55,17 @@ One run at tt with pa_bias, pa_output and pa_trap extracted and pa_driver and pa
 | nominal code written | 4 | | 19.776 | 0.352 | 1.147 | 14 min 6 s |
 | trim search through pa_ctrl | 4 | -0.04 | 19.784 | 0.352 | 1.147 | 15 min 8 s |
 
-The results table of the README holds every corner from the last sign-off run. The main rows need at least 12 dB. No mismatch samples were run with this bench.
+The main rows need at least 12 dB. The sign-off run of commit e2487dc (.ci/run on a fresh clone, the core extracted) gave:
+
+| Corner | trim_code | trim_residual_pct | gain_db | settle_first_us | settle_final_us | Wall time |
+|---|---|---|---|---|---|---|
+| tt | 4 | -0.04 | 19.78 | 0.352 | 0.352 | 16 min 23 s |
+| ss_hot | 3 | 2.21 | 15.39 | 0.455 | 0.455 | 13 min 6 s |
+| ss_cold | 3 | -1.37 | 17.91 | 0.531 | 0.530 | 13 min 44 s |
+| ff_cold | 4 | 2.22 | 22.07 | 0.295 | 0.296 | 15 min 35 s |
+| ss_hot_lowrc | 4 | -1.41 | 16.87 | 0.278 | 0.278 | 13 min 2 s |
+
+The codes equal those of the iq bench at every corner. At ss_hot the gain rose from 15.04 dB, taken at the nominal code 4 before this change, to 15.39 dB at the searched code 3. No mismatch samples were run with this bench.
 
 ## Time step
 

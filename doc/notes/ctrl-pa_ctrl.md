@@ -21,8 +21,8 @@ The port order is fixed. The main bench connects pa_ctrl to ngspice by position 
 
 | Parameter | Value | Basis |
 |---|---|---|
-| NOMINAL_TRIM | 4 | nominal code of the output replica, the code that the trim search picks at tt (3 at ss_hot and ss_cold, 4 at ff_cold and ss_hot_lowrc in the sign-off run of 01ebbb6) |
-| SETTLE | 34 cycles (1.06 us) | twice the bias settling time at ss_cold with the core extracted (0.530 us), rounded up to a whole cycle |
+| NOMINAL_TRIM | 4 | nominal code of the output replica, the code that the trim search picks at tt (3 at ss_hot and ss_cold, 4 at ff_cold and ss_hot_lowrc in the sign-off run of e2487dc) |
+| SETTLE | 34 cycles (1.0625 us) | twice the longest bias settling time, 0.5312 us at ss_cold with the core extracted, rounded up to a whole cycle |
 | RAMPDOWN | 8 cycles (250 ns) | placeholder for the radio's ramp-down time |
 
 ## Operation
@@ -41,7 +41,7 @@ A write (`trim_we` high at a rising edge) loads `trim_wdata` into `trim` only wh
 
 ## Settle and ramp-down counts
 
-The settle time is the time from EN rising at the pin until the output stage's quiescent current stays within 2% of its final value. The main bench measures it at every corner (Main bench, Results), and ss_cold is the slowest. SETTLE was set from the main bench with pa_bias, pa_output and pa_trap extracted (the sign-off run of commit bcaedc7, where ss_cold gave 0.530 us against 0.490 us on the schematic), and must be measured again whenever pa_bias changes its gate feeds or decoupling. The main bench prints no figures when the current has not settled by the time `ready` rises.
+The settle time is the time from EN rising at the pin until the output stage's quiescent current stays within 2% of its final value. The main bench measures it at every corner, at its first trim probe from power-up and at the final enable, and ss_cold is the slowest. SETTLE was set from the main bench with pa_bias, pa_output and pa_trap extracted (the sign-off run of commit bcaedc7, where ss_cold gave 0.530 us against 0.490 us on the schematic). In the sign-off run of e2487dc the longest was 0.5312 us, from power-up at ss_cold, and twice that is 1.0625 us, exactly 34 cycles, so SETTLE holds with no spare. It must be measured again whenever pa_bias changes its gate feeds or decoupling. The main bench prints no figures when the current has not settled by the time `ready` rises.
 
 The specification gives no ramp-down time for the radio, so RAMPDOWN is a placeholder. With the small tone left on while EN falls, the thin-oxide devices of the driver and output stage stay below 1.34 V at every corner run, so the count does not guard stress at small drive. It must be set from the radio's own ramp-down time.
 
