@@ -30,13 +30,15 @@ def drawn_cells(config):
     return sorted(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
 
 
-def rows(config):
-    """Rows of the configuration and its includes, in order."""
+def entries(config, key):
+    """Tables of one kind from the configuration and its includes, included ones first."""
     data = tomllib.loads(config.read_text())
-    found = []
-    if "include" in data:
-        found += rows(ROOT / data["include"])
-    return found + data.get("spec", [])
+    found = entries(ROOT / data["include"], key) if "include" in data else []
+    return found + data.get(key, [])
+
+
+def rows(config):
+    return entries(config, "spec")
 
 
 def limit_text(row):
@@ -129,9 +131,7 @@ def table(config, values, run, areas):
 
 
 def corners(config):
-    data = tomllib.loads(config.read_text())
-    found = corners(ROOT / data["include"]) if "include" in data else []
-    return found + [corner["name"] for corner in data.get("corner", [])]
+    return [corner["name"] for corner in entries(config, "corner")]
 
 
 def corner_table(config, values, run):
