@@ -15,7 +15,6 @@ from elbalun.spectrum import harmonics, hd3_dbc, tone  # noqa: E402
 from elbalun.sweep import ROOT, SimulationError, deck, signoff_file, simulate  # noqa: E402
 from elbalun.wrdata import read_wrdata  # noqa: E402
 
-BACKOFF_DB = 5.0
 NETLISTS = {"trap": "spice/elbalun_pa.sp", "notrap": "build/notrap/elbalun_pa.sp"}
 SETTLE_CYCLES = 60
 WINDOW_CYCLES = 16
@@ -61,7 +60,7 @@ def main():
     levels = stepped.measure_levels(read_wrdata(run / "pcomp.txt", stepped.vectors()))
     stepped.table(levels)
     result, _ = stepped.figures(levels)
-    backoff = result.ip1db_dbm - BACKOFF_DB
+    backoff = result.ip1db_dbm - stepped.BACKOFF_DB
     drive = float(source_amplitude(backoff, stepped.SOURCE_OHMS))
     print(f"sweep trim code {code}, input P1dB {result.ip1db_dbm:.3f} dBm, back-off {backoff:.3f} dBm")
 

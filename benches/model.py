@@ -17,7 +17,6 @@ from elbalun.sweep import SimulationError, deck, plain_header, signoff_file, sim
 from elbalun.wrdata import read_wrdata  # noqa: E402
 
 TOP = "spice/elbalun_pa.sp"
-BACKOFF_DB = 5.0
 SPACING = 2e6
 GRID_STEP_DB = 0.05
 # the fit record peaks 3.7 to 6.4 dB above the input P1dB of the five corners, and the
@@ -111,7 +110,7 @@ def level_error_db(fitted, levels):
 def model_figures(code, transistors, levels, fitted):
     grid = np.arange(stepped.LEVELS_DBM[0], FIT_TOP_DBM + GRID_STEP_DB / 2, GRID_STEP_DB)
     compressed = model.p1db(fitted, grid)
-    backoff = transistors.ip1db_dbm - BACKOFF_DB
+    backoff = transistors.ip1db_dbm - stepped.BACKOFF_DB
     imd3, imd5 = model.two_tone(fitted, backoff, SPACING)
     return {
         "fit_nmse_db": fitted.nmse_db,

@@ -22,6 +22,8 @@ RAMP = 0.2e-9
 SETTLED_DB = 0.1
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
+# back-off is this far below the input P1dB, total for two tones
+BACKOFF_DB = 5.0
 
 # drain, gate, source, body as the deck saves them, "0" for ground
 THIN_DEVICES = {
