@@ -33,8 +33,22 @@ elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ct
 .param ttx={twrite + 16*tclk}
 .param ttone={ttx + (settle_cycles + 8)*tclk}
 .param ttxoff={ttone + 4*tclk}
-* the tone runs to the end, so the stress window after EN falls is kept short for run time
-.param tstop={ttxoff + (rampdown_cycles + 7)*tclk}
+* EN falls rampdown_cycles after the edge that sees tx_on low
+.param tdisable={ttxoff + (rampdown_cycles + 0.5)*tclk}
+
+* low-power mode, written between the two enables
+.param tmode={ttxoff + (rampdown_cycles + 5)*tclk}
+.param ttx2={tmode + 4*tclk}
+.param ttone2={ttx2 + (settle_cycles + 8)*tclk}
+.param tstop={ttone2 + 3*tclk}
+
+* the tone runs only over the two gain windows and while EN falls, because
+* at 2.45 GHz it sets the length of the run
+.param tone_on1={ttone}
+.param tone_off1={ttone + 3*tclk}
+.param tone_on2={tdisable - 1.5*tclk}
+.param tone_off2={tdisable + 3.5*tclk}
+.param tone_on3={ttone2}
 
 .param fc=2.45g
 * -30 dBm available from 50 ohm
@@ -46,7 +60,10 @@ vict vbat vct 0
 iiref vbat IREF pwl(0 0 {tramp} 200u)
 
 * rf ports
-vrf rfsrc 0 sin(0 {vsrc} {fc} {ttone} 0 0)
+vtone tone 0 pwl(0 0 {tone_on1} 0 {tone_on1 + tedge} 1 {tone_off1} 1 {tone_off1 + tedge} 0
++ {tone_on2} 0 {tone_on2 + tedge} 1 {tone_off2} 1 {tone_off2 + tedge} 0
++ {tone_on3} 0 {tone_on3 + tedge} 1)
+brf rfsrc 0 v = {vsrc}*v(tone)*sin(2*pi*{fc}*(time - {ttone}))
 rsrc rfsrc rfin 50
 rload rfout 0 50
 
@@ -59,7 +76,8 @@ vtx tx_a 0 pwl(0 0
 + {tp1 + probe_on*tclk} 0 {tp1 + probe_on*tclk + tedge} {vdd} {tp1 + probe_off*tclk} {vdd} {tp1 + probe_off*tclk + tedge} 0
 + {tp2 + probe_on*tclk} 0 {tp2 + probe_on*tclk + tedge} {vdd} {tp2 + probe_off*tclk} {vdd} {tp2 + probe_off*tclk + tedge} 0
 + {tp3 + probe_on*tclk} 0 {tp3 + probe_on*tclk + tedge} {vdd} {tp3 + probe_off*tclk} {vdd} {tp3 + probe_off*tclk + tedge} 0
-+ {ttx} 0 {ttx + tedge} {vdd} {ttxoff} {vdd} {ttxoff + tedge} 0)
++ {ttx} 0 {ttx + tedge} {vdd} {ttxoff} {vdd} {ttxoff + tedge} 0
++ {ttx2} 0 {ttx2 + tedge} {vdd})
 vwe we_a 0 pwl(0 0
 + {tp0} 0 {tp0 + tedge} {vdd} {tp0 + tclk} {vdd} {tp0 + tclk + tedge} 0
 + {tp1} 0 {tp1 + tedge} {vdd} {tp1 + tclk} {vdd} {tp1 + tclk + tedge} 0
@@ -70,22 +88,27 @@ vwe we_a 0 pwl(0 0
 vwd2 wd2_a 0 0
 vwd1 wd1_a 0 0
 vwd0 wd0_a 0 0
+vmwe mwe_a 0 pwl(0 0 {tmode} 0 {tmode + tedge} {vdd} {tmode + tclk} {vdd} {tmode + tclk + tedge} 0)
+vmwd mwd_a 0 pwl(0 0 {tmode - tclk} 0 {tmode - tclk + tedge} {vdd})
 
 * pa_ctrl in Icarus
 * single thresholds, because a bridge output that passes through x gives Verilog a second clock edge
-ain [clk_a rst_a tx_a we_a wd2_a wd1_a wd0_a] [d_clk d_rst_n d_tx_on d_trim_we d_wdata2 d_wdata1 d_wdata0] logic_in
+ain [clk_a rst_a tx_a we_a wd2_a wd1_a wd0_a mwe_a mwd_a]
++ [d_clk d_rst_n d_tx_on d_trim_we d_wdata2 d_wdata1 d_wdata0 d_mode_we d_mode_wdata] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-actrl [d_clk d_rst_n d_tx_on d_trim_we d_wdata2 d_wdata1 d_wdata0] [d_trim2 d_trim1 d_trim0 d_en d_ready] pa_ctrl_vvp
+actrl [d_clk d_rst_n d_tx_on d_trim_we d_wdata2 d_wdata1 d_wdata0 d_mode_we d_mode_wdata]
++ [d_trim2 d_trim1 d_trim0 d_en d_ready d_lp] pa_ctrl_vvp
 .model pa_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pa_ctrl.vvp"]
 
 * pin drivers
-aout [d_trim2 d_trim1 d_trim0 d_en d_ready] [trim2_a trim1_a trim0_a en_a ready_a] logic_out
+aout [d_trim2 d_trim1 d_trim0 d_en d_ready d_lp] [trim2_a trim1_a trim0_a en_a ready_a lp_a] logic_out
 * outputs are x at time zero, before Icarus first runs, and drive low until then
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={tedge} t_fall={tedge}
 rtrim2 trim2_a TRIM2 1k
 rtrim1 trim1_a TRIM1 1k
 rtrim0 trim0_a TRIM0 1k
 ren en_a EN 1k
+rlp lp_a LP 1k
 
 .csparam vdd={vdd}
 .csparam tclk={tclk}
@@ -103,10 +126,16 @@ ren en_a EN 1k
 .csparam probe_read={probe_read}
 .csparam probe_off={probe_off}
 .csparam twrite={twrite}
+.csparam tdisable={tdisable}
+.csparam tmode={tmode}
+.csparam ttx2={ttx2}
+.csparam ttone2={ttone2}
+.csparam tone_on2={tone_on2}
+.csparam tone_off2={tone_off2}
 
 .control
 set num_threads=1
-save v(EN) v(TRIM2) v(TRIM1) v(TRIM0) v(ready_a) i(vict) v(rfout) v(CSN)
+save v(EN) v(TRIM2) v(TRIM1) v(TRIM0) v(LP) v(ready_a) i(vict) v(rfout) v(CSN)
 save v(xdut.GDP) v(xdut.GDN) v(xdut.xdriver.sp) v(xdut.xdriver.sn)
 save v(xdut.GOP) v(xdut.GON) v(xdut.xoutput.dp) v(xdut.xoutput.dn)
 
@@ -238,6 +267,30 @@ if t_off lt t_unready + (rampdown_cycles - 1)*tclk or t_off gt t_unready + (ramp
   let ok = 0
 end
 
+* second enable in the low-power mode
+let t_en2 = -1
+let t_ready2 = -1
+meas tran t_en2 when v(EN)=$&half rise=1 td=$&tmode
+meas tran t_ready2 when v(ready_a)=$&half rise=1 td=$&tmode
+if t_en2 lt ttx2 or t_en2 gt ttx2 + 2*tclk
+  echo "error: EN did not rise on the clock edge after the second tx_on"
+  let ok = 0
+end
+if t_ready2 lt t_en2 + (settle_cycles - 1)*tclk or t_ready2 gt ttone2
+  echo "error: ready did not rise after the settle count and before the low-power tone"
+  let ok = 0
+end
+
+* LP low through the first enable, high before the second
+let lp_first = 2*vdd
+let lp_second = -1
+meas tran lp_first max v(LP) from=$&ttx to=$&tmode
+meas tran lp_second min v(LP) from=$&ttx2 to=$&tstop
+if lp_first gt half or lp_second lt 0.9*vdd
+  echo "error: LP was not low through the first enable and high through the second"
+  let ok = 0
+end
+
 * written code on the pins
 let pin2 = -1
 let pin1 = -1
@@ -282,6 +335,40 @@ if t_settled lt t_en or t_settled gt t_steady - 2*tclk
 end
 let settle_final_us = (t_settled - t_en)*1e6
 
+* low-power quiescent current and settling, with the code kept
+let iq_lp = -1
+let i_off2 = -1
+let t_steady2 = ttone2 - 6*tclk
+meas tran iq_lp avg i(vict) from=$&t_steady2 to=$&ttone2
+meas tran i_off2 avg i(vict) from=$&tmode to=$&ttx2
+if iq_lp lt 0.5m or iq_lp gt 0.8*iq_final
+  echo "error: low-power output quiescent current out of range"
+  let ok = 0
+end
+if abs(i_off2) gt 0.02*iq_final
+  echo "error: output stage not off before the second EN"
+  let ok = 0
+end
+let inside = (time ge t_en2)*(time le t_steady2)
+let away = abs(i(vict) - iq_lp) gt 0.02*iq_lp
+let t_settled = vecmax(away*inside*time)
+if t_settled lt t_en2 or t_settled gt t_steady2 - 2*tclk
+  echo "error: low-power output current did not settle into the 2% band before ready"
+  let ok = 0
+end
+let settle_lp_us = (t_settled - t_en2)*1e6
+let pin2 = -1
+let pin1 = -1
+let pin0 = -1
+meas tran pin2 find v(TRIM2) at=$&ttone2
+meas tran pin1 find v(TRIM1) at=$&ttone2
+meas tran pin0 find v(TRIM0) at=$&ttone2
+let pins = 4*(pin2 gt half) + 2*(pin1 gt half) + (pin0 gt half)
+if pin2 lt 0 or pins ne code
+  echo "error: TRIM pins do not keep the code in the low-power mode"
+  let ok = 0
+end
+
 * the first probe starts from power-up, the final enable about 1 us after the last probe
 let t_en_first = -1
 meas tran t_en_first when v(EN)=$&half rise=1
@@ -299,6 +386,9 @@ let settle_us = settle_final_us
 if settle_first_us gt settle_us
   let settle_us = settle_first_us
 end
+if settle_lp_us gt settle_us
+  let settle_us = settle_lp_us
+end
 
 * a probe drops tx_on before the settle count ends, so ready must stay low through the search
 let ready_probes = 2*vdd
@@ -308,39 +398,55 @@ if ready_probes gt half
   let ok = 0
 end
 
-* gain by single-bin dft
+* gain by single-bin dft, nominal then low-power
 * two adjacent windows of 49 cycles must agree, so the tone is known to have settled
 let w = 20n
-let tw1 = ttone + 40n
-let tw2 = tw1 + w
-let tw3 = tw2 + w
+let tone_starts = vector(2)
+let tone_starts[0] = ttone
+let tone_starts[1] = ttone2
+let gains = vector(2)
 let vcos = v(rfout)*cos(2*pi*fc*time)
 let vsin = v(rfout)*sin(2*pi*fc*time)
-let c1 = 1e30
-let s1 = 1e30
-let c2 = 1e30
-let s2 = 1e30
-meas tran c1 integ vcos from=$&tw1 to=$&tw2
-meas tran s1 integ vsin from=$&tw1 to=$&tw2
-meas tran c2 integ vcos from=$&tw2 to=$&tw3
-meas tran s2 integ vsin from=$&tw2 to=$&tw3
-if abs(c1) gt 1 or abs(s1) gt 1 or abs(c2) gt 1 or abs(s2) gt 1
-  echo "error: dft integral missing"
-  let ok = 0
+let window_index = 0
+while window_index lt 2
+  let tw1 = tone_starts[window_index] + 40n
+  let tw2 = tw1 + w
+  let tw3 = tw2 + w
+  let c1 = 1e30
+  let s1 = 1e30
+  let c2 = 1e30
+  let s2 = 1e30
+  meas tran c1 integ vcos from=$&tw1 to=$&tw2
+  meas tran s1 integ vsin from=$&tw1 to=$&tw2
+  meas tran c2 integ vcos from=$&tw2 to=$&tw3
+  meas tran s2 integ vsin from=$&tw2 to=$&tw3
+  if abs(c1) gt 1 or abs(s1) gt 1 or abs(c2) gt 1 or abs(s2) gt 1
+    echo "error: dft integral missing"
+    let ok = 0
+  end
+  let amp1 = 2/w*sqrt(c1^2 + s1^2)
+  let amp2 = 2/w*sqrt(c2^2 + s2^2)
+  let gain1 = 20*log10(2*amp1/vsrc)
+  let gain2 = 20*log10(2*amp2/vsrc)
+  if abs(gain1 - gain2) gt 0.1
+    echo "error: tone not settled"
+    let ok = 0
+  end
+  let gains[window_index] = gain2
+  let window_index = window_index + 1
 end
-let amp1 = 2/w*sqrt(c1^2 + s1^2)
-let amp2 = 2/w*sqrt(c2^2 + s2^2)
-let gain1 = 20*log10(2*amp1/vsrc)
-let gain2 = 20*log10(2*amp2/vsrc)
-if abs(gain1 - gain2) gt 0.1
-  echo "error: tone not settled"
+let gain_db = gains[0]
+let gain_lp_db = gains[1]
+let step_db = gain_db - gain_lp_db
+if tw3 gt tstop
+  echo "error: run ends inside the low-power gain window"
   let ok = 0
 end
 
 * thin-oxide stress while disabled
-let t_end = t_off + 6*tclk
-if t_end gt tstop
-  echo "error: run ends too soon after EN falls"
+let t_end = t_off + 3*tclk
+if t_off lt tone_on2 + 1n or t_end gt tone_off2
+  echo "error: the tone does not cover the fall of EN"
   let ok = 0
 end
 let vd1 = abs(v(xdut.xdriver.sp) - v(xdut.GDP))
@@ -374,15 +480,20 @@ if vmax le 0
 end
 
 let iq_ma = iq_final*1e3
+let iq_lp_ma = iq_lp*1e3
 let trim_residual_pct = 100*(iq_final - trim_target)/trim_target
 if ok
   echo "trim_code = $&code"
   echo "trim_residual_pct = $&trim_residual_pct"
   echo "iq_out_ma = $&iq_ma"
-  echo "gain_db = $&gain2"
+  echo "iq_lp_out_ma = $&iq_lp_ma"
+  echo "gain_db = $&gain_db"
+  echo "gain_lp_db = $&gain_lp_db"
+  echo "step_db = $&step_db"
   echo "settle_us = $&settle_us"
   echo "settle_first_us = $&settle_first_us"
   echo "settle_final_us = $&settle_final_us"
+  echo "settle_lp_us = $&settle_lp_us"
   echo "vmax_disable_lv_v = $&vmax"
 else
   echo "error: main bench failed, no figures"

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Output P1dB, PAE and device stress from the stepped transient of pcomp.sp."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -11,16 +12,22 @@ from elbalun import stepped  # noqa: E402
 from elbalun.wrdata import read_wrdata  # noqa: E402
 
 
-def main():
+def main(levels_dbm):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    levels = stepped.measure_levels(read_wrdata(folder / "pcomp.txt", stepped.vectors()))
+    levels = stepped.measure_levels(read_wrdata(folder / "pcomp.txt", stepped.vectors()), levels_dbm)
     stepped.table(levels)
     for name, value in stepped.figures(levels)[1].items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["--pwl"]:
-        print(stepped.deck_pwl())
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--low-power", action="store_true", help="the longer sweep of the low-power mode")
+    parser.add_argument("--pwl", action="store_true", help="print the envelope source of the deck")
+    arguments = parser.parse_args()
+    levels_dbm = stepped.LOW_POWER_LEVELS_DBM if arguments.low_power else stepped.LEVELS_DBM
+    if arguments.pwl:
+        print(stepped.deck_pwl(levels_dbm))
+        print(f".param sweep_stop={stepped.stop_time(levels_dbm) * 1e9 + 0.02:.2f}n")
     else:
-        main()
+        main(levels_dbm)

@@ -1,18 +1,7 @@
 elbalun_pa output compression, one stepped transient at 2.45 GHz
 
-.include benches/chip.inc
-.include benches/trim.inc
-.include benches/pins.inc
+.param lp_mode=0
 
-* supply and reference
-vbat vbat 0 {vdd}
-vict vbat vct 0
-viref vbat irefin 0
-iiref irefin IREF 200u
-
-* stepped drive
-* rf stays off through the trim search and is switched on with alterparam after it
-.param rf=0
 * open-circuit peak of the 50 ohm source for -24 to 1.5 dBm available in 1.5 dB steps,
 * each level 30 cycles long (the first 54) with a 0.2 ns ramp, written by python3 benches/pcomp.py --pwl
 venv env 0 pwl(0 0
@@ -35,25 +24,7 @@ venv env 0 pwl(0 0
 + 207.34694n 0.532145 207.54694n 0.632456
 + 219.59184n 0.632456 219.79184n 0.751675
 + 231.83673n 0.751675)
-bsrc src 0 v = {rf}*v(env)*sin(2*3.14159265358979*2.45e9*time)
-rsrc src rfin 50
-rload rfout 0 50
+.param sweep_stop=231.86n
 
-.control
-source $ROOT/benches/trim.ctl
-alterparam rf=1
-reset
-
-save v(rfout) v(env) v(vbat) i(vict) i(viref) i(l.xboard.xsupply.xw1.lw) i(l.xboard.xsupply.xw2.lw)
-save v(CSN) v(OUTP) v(OUTN) v(xdut.VCAS) v(xdut.DP) v(xdut.DN)
-save v(xdut.GDP) v(xdut.GDN) v(xdut.xdriver.sp) v(xdut.xdriver.sn)
-save v(xdut.GOP) v(xdut.GON) v(xdut.xoutput.dp) v(xdut.xoutput.dn)
-save v(EN) v(IREF) v(TRIM2) v(TRIM1) v(TRIM0) v(xdut.xbias.enb) v(xdut.xbias.ngate) v(xdut.xbias.pgate)
-save v(xdut.xbias.repd) v(xdut.xbias.repg) v(xdut.xbias.repx) v(xdut.xbias.drvg) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.s4)
-tran 10p 231.85n 0 10.2p
-
-set wr_vecnames
-set wr_singlescale
-wrdata pcomp.txt v(csn) v(en) v(env) v(iref) v(outn) v(outp) v(rfout) v(trim0) v(trim1) v(trim2) v(vbat) v(xdut.dn) v(xdut.dp) v(xdut.gdn) v(xdut.gdp) v(xdut.gon) v(xdut.gop) v(xdut.vcas) v(xdut.xbias.drvg) v(xdut.xbias.enb) v(xdut.xbias.ngate) v(xdut.xbias.pgate) v(xdut.xbias.repd) v(xdut.xbias.repg) v(xdut.xbias.repx) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.s4) v(xdut.xdriver.sn) v(xdut.xdriver.sp) v(xdut.xoutput.dn) v(xdut.xoutput.dp) i(l.xboard.xsupply.xw1.lw) i(l.xboard.xsupply.xw2.lw) i(vict) i(viref)
-.endc
+.include benches/pcomp.inc
 .end

@@ -1,7 +1,7 @@
 * elbalun_pa top level
-.subckt elbalun_pa VDD VSS CSN TRAP INP INN OUTP OUTN IREF EN TRIM2 TRIM1 TRIM0
+.subckt elbalun_pa VDD VSS CSN TRAP INP INN OUTP OUTN IREF EN TRIM2 TRIM1 TRIM0 LP
 
-xbias VDD VSS IREF EN TRIM2 TRIM1 TRIM0 VCAS GDP GDN GOP GON pa_bias
+xbias VDD VSS IREF EN TRIM2 TRIM1 TRIM0 LP VCAS GDP GDN GOP GON pa_bias
 xdriver INP INN GDP GDN VCAS DP DN VSS pa_driver
 xmatch VDD VSS DP DN GOP GON pa_match
 xoutput GOP GON VCAS OUTP OUTN CSN VSS pa_output

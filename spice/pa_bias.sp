@@ -1,5 +1,5 @@
 * gate bias of elbalun_pa
-.subckt pa_bias VDD VSS IREF EN TRIM2 TRIM1 TRIM0 VCAS GDP GDN GOP GON
+.subckt pa_bias VDD VSS IREF EN TRIM2 TRIM1 TRIM0 LP VCAS GDP GDN GOP GON
 
 * enable inverter
 xinvp enb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,10 +21,13 @@ xmsink repg ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * 12.5 uA a finger of 10/1 um, wide for drain headroom at 1.62 V
 xmpd pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 nf=4 l=1 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpoff pgate EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 525 uA, of which 25 uA leaves through the level shift
-xmprep repd pgate VDD VDD sky130_fd_pr__pfet_01v8 w=420 nf=42 l=1 ad=60.9 as=63.8 pd=432.2 ps=452.8
-* 75 uA, which sets the driver pair near 3.1 mA
-xmpdrv drvg pgate VDD VDD sky130_fd_pr__pfet_01v8 w=60 nf=6 l=1 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* 525 uA in two halves, of which 25 uA leaves through the level shift
+* LP cuts one half, so the replica and with it the output pair run near half density
+xmprep repa pgate VDD VDD sky130_fd_pr__pfet_01v8 w=210 nf=21 l=1 ad=31.9 as=31.9 pd=226.38 ps=226.38
+xmpreph repb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=210 nf=21 l=1 ad=31.9 as=31.9 pd=226.38 ps=226.38
+* 75 uA in two halves, which sets the driver pair near 3.1 mA, or 1.55 mA with LP high
+xmpdrv drva pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 nf=3 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xmpdrvh drvb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 nf=3 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * output replica
 * 16.8 kohm at 25 uA holds the replica drain 0.42 V above its gate, which keeps the
@@ -48,6 +51,15 @@ xsw4 s4 TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 nf=8 l=0.5 ad=11.6 as=14
 
 * driver bias leg
 xmdrv drvg drvg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mode switches
+* each thick pmos, gate on VSS or LP, works as a cascode with its drain a threshold above
+* ground, and the always-on twins keep both halves of each leg at one drain voltage
+* an nmos here would have too little gate drive above repd and drvg at 1.62 V
+xswrepa repd VSS repa repa sky130_fd_pr__pfet_g5v0d10v5 w=200 nf=20 l=0.5 ad=29 as=31.9 pd=205.8 ps=226.38
+xswrepb repd LP repb repb sky130_fd_pr__pfet_g5v0d10v5 w=200 nf=20 l=0.5 ad=29 as=31.9 pd=205.8 ps=226.38
+xswdrva drvg VSS drva drva sky130_fd_pr__pfet_g5v0d10v5 w=40 nf=4 l=0.5 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xswdrvb drvg LP drvb drvb sky130_fd_pr__pfet_g5v0d10v5 w=40 nf=4 l=0.5 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * pull-downs while disabled
 xrdoff repd enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

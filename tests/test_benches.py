@@ -75,22 +75,30 @@ def test_stress_covers_every_device_of_the_chip():
     assert drains == {"xdut.xdriver.sp", "xdut.xdriver.sn"}
 
 
-def test_deck_drive_is_the_plan():
-    text = (ROOT / "benches/pcomp.sp").read_text()
-    assert stepped.deck_pwl() in text
+@pytest.mark.parametrize("deck, levels_dbm", [("pcomp.sp", stepped.LEVELS_DBM),
+                                               ("pcomp_lp.sp", stepped.LOW_POWER_LEVELS_DBM)])
+def test_deck_drive_is_the_plan(deck, levels_dbm):
+    text = (ROOT / "benches" / deck).read_text()
+    assert stepped.deck_pwl(levels_dbm) in text
     source = re.search(r"^venv env 0 pwl\((.*?)\)", text, re.MULTILINE | re.DOTALL).group(1)
     numbers = [float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1)
                for word in source.replace("+", " ").split()]
     points = np.array(numbers).reshape(-1, 2)
-    assert points == pytest.approx(np.array(stepped.envelope_pwl()), rel=1e-5, abs=1e-14)
+    assert points == pytest.approx(np.array(stepped.envelope_pwl(levels_dbm)), rel=1e-5, abs=1e-14)
+    stop = float(re.search(r"^\.param sweep_stop=(\S+)n$", text, re.MULTILINE).group(1)) * 1e-9
+    assert stepped.stop_time(levels_dbm) <= stop < stepped.stop_time(levels_dbm) + 0.1e-9
+
+
+def test_low_power_sweep_extends_the_nominal_one():
+    assert stepped.LOW_POWER_LEVELS_DBM[: len(stepped.LEVELS_DBM)] == stepped.LEVELS_DBM
+    assert stepped.LOW_POWER_LEVELS_DBM[-1] > stepped.LEVELS_DBM[-1]
 
 
 def test_deck_writes_what_the_script_reads():
-    text = (ROOT / "benches/pcomp.sp").read_text()
+    text = (ROOT / "benches/pcomp.inc").read_text()
     written = re.search(r"^wrdata pcomp.txt (.*)$", text, re.MULTILINE).group(1).split()
     assert ["time"] + written == stepped.vectors()
-    stop = float(re.search(r"^tran \S+ (\S+)n", text, re.MULTILINE).group(1)) * 1e-9
-    assert stepped.stop_time() <= stop < stepped.stop_time() + 0.1e-9
+    assert re.search(r"^tran \S+ \$&sweep_stop ", text, re.MULTILINE)
 
 
 def ring(tau, base=0.3, amplitude=0.02, frequency=3.4e9):
@@ -135,7 +143,7 @@ def test_missing_s_parameter_fails():
 
 
 def test_kick_time_is_the_deck_one():
-    text = (ROOT / "benches/stab.sp").read_text()
+    text = (ROOT / "benches/stab.inc").read_text()
     kick = float(re.search(r"^\.param tkick=(\S+)n$", text, re.MULTILINE).group(1)) * 1e-9
     assert kick == pytest.approx(stab.KICK)
     stop = float(re.search(r"^tran \S+ (\S+)n", text, re.MULTILINE).group(1)) * 1e-9

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from elbalun import MeasurementError
-from elbalun.compression import compression
+from elbalun.compression import at_output_power, compression
 
 LEVELS = [-20.0, -17.0, -14.0, -12.0, -10.0, -9.0, -8.0, -7.0, -6.0, -5.0, -4.0, -3.0, -2.0, -1.0, 0.0]
 
@@ -101,3 +101,35 @@ def test_interpolation_at_p1db():
     assert result.at_p1db(power) == pytest.approx(8.5)
     with pytest.raises(MeasurementError):
         result.at_p1db(power[:-1])
+
+
+def test_value_at_an_output_power():
+    pout = [-6.0, -3.0, -1.0, 1.0, 3.0]
+    current = [4.0, 4.5, 5.0, 6.0, 7.5]
+    # 0 dBm lies halfway between -1 and 1 dBm out
+    assert at_output_power(pout, current, 0.0) == pytest.approx(5.5)
+    assert at_output_power(pout, current, 2.0) == pytest.approx(6.75)
+
+
+def test_value_at_the_first_crossing_of_a_sweep_that_falls_back():
+    pout = [-4.0, -1.0, 2.0, 1.0, 0.5]
+    values = [1.0, 2.0, 8.0, 9.0, 10.0]
+    # the output first reaches 0 dBm a third of the way from -1 to 2 dBm
+    assert at_output_power(pout, values, 0.0) == pytest.approx(4.0)
+
+
+def test_output_power_never_reached_fails():
+    with pytest.raises(MeasurementError):
+        at_output_power([-6.0, -4.0, -2.0], [1.0, 2.0, 3.0], 0.0)
+
+
+def test_output_power_below_the_sweep_fails():
+    with pytest.raises(MeasurementError):
+        at_output_power([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], 0.0)
+
+
+def test_output_power_with_a_missing_level_fails():
+    with pytest.raises(MeasurementError):
+        at_output_power([-2.0, float("nan"), 2.0], [1.0, 2.0, 3.0], 0.0)
+    with pytest.raises(MeasurementError):
+        at_output_power([-2.0, 0.5, 2.0], [1.0, 2.0], 0.0)

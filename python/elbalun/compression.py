@@ -65,6 +65,21 @@ def compression(pin_dbm, pout_dbm, small_levels=2, flat_db=0.25):
     return Compression(pin, gain_db, ip1db, ip1db + gain_db - 1.0, last)
 
 
+def at_output_power(pout_dbm, values, target_dbm):
+    """A per-level quantity interpolated linearly in output dBm where the output first reaches target_dbm."""
+    pout = _checked(pout_dbm, None, "output powers")
+    values = _checked(values, len(pout), "values")
+    reached = np.flatnonzero(pout >= target_dbm)
+    if reached.size == 0:
+        raise MeasurementError(f"the output never reaches {target_dbm:g} dBm (largest {pout.max():.2f} dBm)")
+    upper = int(reached[0])
+    if upper == 0:
+        raise MeasurementError(f"the lowest level already gives {pout[0]:.2f} dBm, above {target_dbm:g} dBm")
+    lower = upper - 1
+    share = (target_dbm - pout[lower]) / (pout[upper] - pout[lower])
+    return float(values[lower] + share * (values[upper] - values[lower]))
+
+
 def _checked(values, length, what):
     if values is None:
         raise MeasurementError(f"no {what}")

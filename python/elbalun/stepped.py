@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import MeasurementError
-from .compression import compression
+from .compression import at_output_power, compression
 from .picks import largest, least
 from .power import load_power_dbm, pae_pct, source_amplitude
 from .spectrum import average, tone
@@ -13,6 +13,8 @@ from .spectrum import average, tone
 FREQUENCY = 2.45e9
 PERIOD = 1.0 / FREQUENCY
 LEVELS_DBM = [-24.0 + 1.5 * step for step in range(18)]
+# the low-power mode expands before it compresses, so its 1 dB point lies further up
+LOW_POWER_LEVELS_DBM = [-24.0 + 1.5 * step for step in range(20)]
 QUIET_CYCLES = 4
 LEVEL_CYCLES = 30
 # the first level also waits for the tanks and the balun to ring up from rest
@@ -24,6 +26,8 @@ SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 # back-off is this far below the input P1dB, total for two tones
 BACKOFF_DB = 5.0
+# the output power at which the supply current of both modes is compared
+REFERENCE_OUTPUT_DBM = 0.0
 
 # drain, gate, source, body as the deck saves them, "0" for ground
 THIN_DEVICES = {
@@ -64,20 +68,20 @@ def level_start(index):
     return (QUIET_CYCLES + index * LEVEL_CYCLES + lead) * PERIOD
 
 
-def stop_time():
-    return level_start(len(LEVELS_DBM))
+def stop_time(levels_dbm=LEVELS_DBM):
+    return level_start(len(levels_dbm))
 
 
-def envelope_pwl():
+def envelope_pwl(levels_dbm=LEVELS_DBM):
     """Points of the source envelope, open-circuit peak volts, for the deck's PWL."""
     points = [(0.0, 0.0)]
     previous = 0.0
-    for index, level in enumerate(LEVELS_DBM):
+    for index, level in enumerate(levels_dbm):
         start = level_start(index)
         amplitude = float(source_amplitude(level, SOURCE_OHMS))
         points += [(start, previous), (start + RAMP, amplitude)]
         previous = amplitude
-    points.append((stop_time(), previous))
+    points.append((stop_time(levels_dbm), previous))
     return points
 
 
@@ -119,15 +123,18 @@ def least_vds(data, devices, start, stop):
                   for drain, _, source, _ in devices.values()])
 
 
-def measure_levels(data):
+def measure_levels(data, levels_dbm=LEVELS_DBM):
     """Drive, output power, supply power and stress of every level."""
     time = data["time"]
-    if time[-1] < stop_time() * (1 - 1e-9):
-        raise MeasurementError(f"the run ends at {time[-1]:.4g} s before the sweep does at {stop_time():.4g} s")
+    if time[-1] < stop_time(levels_dbm) * (1 - 1e-9):
+        raise MeasurementError(
+            f"the run ends at {time[-1]:.4g} s before the sweep does at {stop_time(levels_dbm):.4g} s")
 
-    supply = data["v(vbat)"] * sum(data[name] for name in SUPPLY_CURRENTS)
-    levels = {name: [] for name in ("pin_dbm", "pout_dbm", "pdc_w", "vmax_lv_v", "vmax_hv_v", "driver_vds_min_v")}
-    for index, level in enumerate(LEVELS_DBM):
+    current = sum(data[name] for name in SUPPLY_CURRENTS)
+    supply = data["v(vbat)"] * current
+    levels = {name: [] for name in ("pin_dbm", "pout_dbm", "pdc_w", "idd_a", "vmax_lv_v", "vmax_hv_v",
+                                    "driver_vds_min_v")}
+    for index, level in enumerate(levels_dbm):
         start, stop = level_start(index), level_start(index + 1)
         window = stop - MEASURE_CYCLES * PERIOD
 
@@ -147,6 +154,7 @@ def measure_levels(data):
         levels["pin_dbm"].append(level)
         levels["pout_dbm"].append(float(load_power_dbm(amplitude, LOAD_OHMS)))
         levels["pdc_w"].append(average(time, supply, window, stop))
+        levels["idd_a"].append(average(time, current, window, stop))
         levels["vmax_lv_v"].append(terminal_stress(data, THIN_DEVICES, start, stop))
         levels["vmax_hv_v"].append(terminal_stress(data, THICK_DEVICES, start, stop))
         levels["driver_vds_min_v"].append(
@@ -166,20 +174,21 @@ def figures(levels):
         "vmax_lv_v": result.largest(levels["vmax_lv_v"]),
         "vmax_hv_v": result.largest(levels["vmax_hv_v"]),
         "driver_vds_min_v": result.least(levels["driver_vds_min_v"]),
+        "idd_0dbm_ma": 1e3 * at_output_power(levels["pout_dbm"], levels["idd_a"], REFERENCE_OUTPUT_DBM),
     }
 
 
 def table(levels, stream=sys.stdout):
-    print("level  pin_dbm  pout_dbm  gain_db  pdc_mw  vmax_lv_v  vmax_hv_v  driver_vds_min_v", file=stream)
+    print("level  pin_dbm  pout_dbm  gain_db  pdc_mw  idd_ma  vmax_lv_v  vmax_hv_v  driver_vds_min_v", file=stream)
     for index, (pin, pout) in enumerate(zip(levels["pin_dbm"], levels["pout_dbm"])):
         print(f"{index:5d}  {pin:7.2f}  {pout:8.3f}  {pout - pin:7.3f}  {1e3 * levels['pdc_w'][index]:6.2f}"
-              f"  {levels['vmax_lv_v'][index]:9.4f}  {levels['vmax_hv_v'][index]:9.4f}"
+              f"  {1e3 * levels['idd_a'][index]:6.2f}  {levels['vmax_lv_v'][index]:9.4f}  {levels['vmax_hv_v'][index]:9.4f}"
               f"  {levels['driver_vds_min_v'][index]:16.4f}", file=stream)
 
 
-def deck_pwl():
-    """The envelope source as it is written in pcomp.sp."""
-    points = envelope_pwl()
+def deck_pwl(levels_dbm=LEVELS_DBM):
+    """The envelope source as it is written in pcomp.sp and pcomp_lp.sp."""
+    points = envelope_pwl(levels_dbm)
     lines = ["venv env 0 pwl(0 0"]
     for (first, low), (second, high) in zip(points[1:-1:2], points[2:-1:2]):
         lines.append(f"+ {first * 1e9:.5f}n {low:.6g} {second * 1e9:.5f}n {high:.6g}")

@@ -74,8 +74,23 @@ def leaf_includes(netlist):
     return lines
 
 
-def deck(template, top, header, netlist, drive=None):
+def bench_lines(template):
+    """Lines of a bench deck, with the body that it shares with its low-power twin put in."""
     lines = (ROOT / template).read_text().splitlines()
+    text = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0] == ".include" and words[1].startswith("benches/"):
+            body = (ROOT / words[1]).read_text().splitlines()
+            if CHIP in body:
+                text += body
+                continue
+        text.append(line)
+    return text
+
+
+def deck(template, top, header, netlist, drive=None):
+    lines = bench_lines(template)
     if lines.count(CHIP) != 1:
         raise SimulationError(f"{template} must hold '{CHIP}' exactly once")
 
