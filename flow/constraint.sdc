@@ -6,8 +6,8 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # ports
-set inputs [get_ports {tx_on trim_we trim_wdata[*]}]
-set outputs [get_ports {trim[*] en ready}]
+set inputs [get_ports {tx_on trim_we trim_wdata[*] mode_we mode_wdata}]
+set outputs [get_ports {trim[*] en ready lp}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $inputs [get_ports rst_n]]
 set_load 0.01 [all_outputs]
 

@@ -10,9 +10,12 @@ module pa_ctrl #(
     input  logic       tx_on,
     input  logic       trim_we,
     input  logic [2:0] trim_wdata,
+    input  logic       mode_we,
+    input  logic       mode_wdata,
     output logic [2:0] trim,
     output logic       en,
-    output logic       ready
+    output logic       ready,
+    output logic       lp
 );
 
     localparam int COUNT_MAX = (SETTLE > RAMPDOWN) ? SETTLE : RAMPDOWN;
@@ -31,6 +34,7 @@ module pa_ctrl #(
     logic                   tx_previous;
     logic                   tx_rise;
     logic                   tx_fall;
+    logic                   write_open;
     logic [COUNT_WIDTH-1:0] count;
 
     // reset synchronizer
@@ -111,12 +115,19 @@ module pa_ctrl #(
         end
     end
 
-    // trim register
-    // A write on the edge that enables the PA is refused, so the code never
-    // changes under a rising EN.
+    // trim and mode registers
+    // A write on the edge that enables the PA is refused, so the code and the
+    // mode never change under a rising EN.
+    assign write_open = !en && !tx_rise;
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) trim <= NOMINAL_TRIM;
-        else if (trim_we && !en && !tx_rise) trim <= trim_wdata;
+        else if (trim_we && write_open) trim <= trim_wdata;
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) lp <= 1'b0;
+        else if (mode_we && write_open) lp <= mode_wdata;
     end
 
 endmodule

@@ -9,20 +9,20 @@ ROOT = Path(__file__).resolve().parents[1]
 HARNESS = r"""
 `timescale 1ns / 1ps
 module smoke;
-    logic       clk = 0, rst_n, tx_on = 1, trim_we = 0;
+    logic       clk = 0, rst_n, tx_on = 1, trim_we = 0, mode_we = 0, mode_wdata = 0;
     logic [2:0] trim_wdata = 0;
     wire  [2:0] trim;
-    wire        en, ready;
+    wire        en, ready, lp;
     int         errors = 0;
     int         edges;
 
-    pa_ctrl dut (clk, rst_n, tx_on, trim_we, trim_wdata, trim, en, ready);
+    pa_ctrl dut (clk, rst_n, tx_on, trim_we, trim_wdata, mode_we, mode_wdata, trim, en, ready, lp);
 
     always #15.625 clk = ~clk;
 
     task automatic check(input logic condition, input string what);
         if (condition !== 1'b1) begin
-            $display("FAIL %s at %0t: trim=%b en=%b ready=%b", what, $time, trim, en, ready);
+            $display("FAIL %s at %0t: trim=%b en=%b ready=%b lp=%b", what, $time, trim, en, ready, lp);
             errors++;
         end
     endtask
@@ -33,7 +33,7 @@ module smoke;
 
     initial begin
         rst_n = 0;
-        #1 check(trim === dut.NOMINAL_TRIM && en === 1'b0 && ready === 1'b0, "reset values");
+        #1 check(trim === dut.NOMINAL_TRIM && en === 1'b0 && ready === 1'b0 && lp === 1'b0, "reset values");
 
         // tx_on held through reset
         cycles(3);
@@ -41,13 +41,17 @@ module smoke;
         cycles(6);
         check(en === 1'b0, "no enable without a fresh rise");
 
-        // trim write while disabled
+        // trim and mode writes while disabled
         tx_on = 0;
         trim_wdata = 3'd5;
         trim_we = 1;
+        mode_wdata = 1;
+        mode_we = 1;
         cycles(1);
         trim_we = 0;
+        mode_we = 0;
         check(trim === 3'd5, "trim written while disabled");
+        check(lp === 1'b1, "mode written while disabled");
 
         // enable and settle
         tx_on = 1;
@@ -58,13 +62,17 @@ module smoke;
         end
         check(edges == dut.SETTLE, "ready after SETTLE edges");
 
-        // write refused while enabled
+        // writes refused while enabled
         @(negedge clk);
         trim_wdata = 3'd2;
         trim_we = 1;
+        mode_wdata = 0;
+        mode_we = 1;
         cycles(1);
         trim_we = 0;
+        mode_we = 0;
         check(trim === 3'd5, "trim write refused while enabled");
+        check(lp === 1'b1, "mode write refused while enabled");
 
         // ramp-down
         tx_on = 0;

@@ -19,6 +19,8 @@ module pa_ctrl_model
     input  logic       tx_on,
     input  logic       trim_we,
     input  logic [2:0] trim_wdata,
+    input  logic       mode_we,
+    input  logic       mode_wdata,
     // The counts are ports and not parameters, because Icarus takes no
     // hierarchical reference to the dut's parameters in an override.
     input  int         settle,
@@ -26,7 +28,8 @@ module pa_ctrl_model
     input  logic [2:0] nominal_trim,
     output logic [2:0] trim,
     output logic       en,
-    output logic       ready
+    output logic       ready,
+    output logic       lp
 );
 
     // edges seen since rst_n rose, saturating at 2
@@ -57,6 +60,7 @@ module pa_ctrl_model
             trim     <= nominal_trim;
             en       <= 1'b0;
             ready    <= 1'b0;
+            lp       <= 1'b0;
         end else if (released < 2) begin
             released <= released + 1;
         end else begin
@@ -65,6 +69,7 @@ module pa_ctrl_model
             tx_seen <= tx_on;
 
             if (trim_we && !en && !rise) trim <= trim_wdata;
+            if (mode_we && phase == IDLE && !rise) lp <= mode_wdata;
 
             if (rise) begin
                 en       <= 1'b1;

@@ -9,20 +9,26 @@ module pa_ctrl_reset_tb;
     logic       tx_on = 1'b0;
     logic       trim_we = 1'b0;
     logic [2:0] trim_wdata = 3'd0;
+    logic       mode_we = 1'b0;
+    logic       mode_wdata = 1'b0;
     wire  [2:0] trim;
-    wire        en, ready;
+    wire        en, ready, lp;
     int         unknowns = 0;
 
-    pa_ctrl dut (clk, rst_n, tx_on, trim_we, trim_wdata, trim, en, ready);
+    pa_ctrl dut (clk, rst_n, tx_on, trim_we, trim_wdata, mode_we, mode_wdata, trim, en, ready, lp);
 
+    // No write reaches lp here, so an lp of 1 is a wrong reset value and is
+    // counted with the unknown bits.
     task automatic check(input string when);
-        logic [4:0] outputs;
+        logic [5:0] outputs;
 
-        outputs = {trim, en, ready};
-        for (int bit_index = 0; bit_index < 5; bit_index++)
+        outputs = {trim, en, ready, lp};
+        for (int bit_index = 0; bit_index < 6; bit_index++)
             if ($isunknown(outputs[bit_index])) unknowns++;
-        if ($isunknown(outputs))
-            $display("unknown output %s at %0.3f ns: trim %b, en %b, ready %b", when, $realtime, trim, en, ready);
+        if (lp === 1'b1) unknowns++;
+        if ($isunknown(outputs) || lp === 1'b1)
+            $display("unknown output %s at %0.3f ns: trim %b, en %b, ready %b, lp %b",
+                     when, $realtime, trim, en, ready, lp);
     endtask
 
     task automatic cycle(input string when);

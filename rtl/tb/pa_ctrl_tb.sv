@@ -34,6 +34,18 @@ module pa_ctrl_tb
         WRITE_ENABLING_EDGE,
         WRITE_DISABLING_EDGE,
         WRITE_RESET,
+        MODE_IDLE,
+        MODE_SETTLING,
+        MODE_ACTIVE,
+        MODE_RAMPING,
+        MODE_ENABLING_EDGE,
+        MODE_DISABLING_EDGE,
+        MODE_WITH_TRIM,
+        MODE_RESET,
+        RESET_LP_IDLE,
+        RESET_LP_SETTLING,
+        RESET_LP_ACTIVE,
+        RESET_LP_RAMPING,
         SETTLE_FROM_IDLE,
         SETTLE_RESTART,
         RAMPDOWN_FROM_ACTIVE,
@@ -46,8 +58,10 @@ module pa_ctrl_tb
     logic       tx_on = 1'b0;
     logic       trim_we = 1'b0;
     logic [2:0] trim_wdata = 3'd0;
+    logic       mode_we = 1'b0;
+    logic       mode_wdata = 1'b0;
     wire  [2:0] trim, model_trim;
-    wire        en, ready, model_en, model_ready;
+    wire        en, ready, lp, model_en, model_ready, model_lp;
 
     int     seed;
     int     hits[CASE_COUNT];
@@ -59,7 +73,7 @@ module pa_ctrl_tb
     bit     held_high = 1'b0;
     phase_t phase_last = RESET;
 
-    pa_ctrl dut (clk, rst_n, tx_on, trim_we, trim_wdata, trim, en, ready);
+    pa_ctrl dut (clk, rst_n, tx_on, trim_we, trim_wdata, mode_we, mode_wdata, trim, en, ready, lp);
 
     pa_ctrl_model model (
         .clk,
@@ -67,12 +81,15 @@ module pa_ctrl_tb
         .tx_on,
         .trim_we,
         .trim_wdata,
+        .mode_we,
+        .mode_wdata,
         .settle(dut.SETTLE),
         .rampdown(dut.RAMPDOWN),
         .nominal_trim(dut.NOMINAL_TRIM),
         .trim(model_trim),
         .en(model_en),
-        .ready(model_ready)
+        .ready(model_ready),
+        .lp(model_lp)
     );
 
     always #HALF_PERIOD clk = ~clk;
@@ -116,6 +133,18 @@ module pa_ctrl_tb
             WRITE_ENABLING_EDGE:    return "trim write on the enabling edge";
             WRITE_DISABLING_EDGE:   return "trim write on the disabling edge";
             WRITE_RESET:            return "trim write in reset";
+            MODE_IDLE:              return "mode write in idle";
+            MODE_SETTLING:          return "mode write while settling";
+            MODE_ACTIVE:            return "mode write while active";
+            MODE_RAMPING:           return "mode write while ramping down";
+            MODE_ENABLING_EDGE:     return "mode write on the enabling edge";
+            MODE_DISABLING_EDGE:    return "mode write on the disabling edge";
+            MODE_WITH_TRIM:         return "mode write with a trim write";
+            MODE_RESET:             return "mode write in reset";
+            RESET_LP_IDLE:          return "reset in idle, lp set";
+            RESET_LP_SETTLING:      return "reset while settling, lp set";
+            RESET_LP_ACTIVE:        return "reset while active, lp set";
+            RESET_LP_RAMPING:       return "reset while ramping down, lp set";
             SETTLE_FROM_IDLE:       return "SETTLE edges from idle";
             SETTLE_RESTART:         return "SETTLE edges after a restart";
             RAMPDOWN_FROM_ACTIVE:   return "RAMPDOWN edges from active";
@@ -135,6 +164,7 @@ module pa_ctrl_tb
         if (trim !== model_trim) report("trim", when, $sformatf("%b", trim), $sformatf("%b", model_trim));
         if (en !== model_en) report("en", when, $sformatf("%b", en), $sformatf("%b", model_en));
         if (ready !== model_ready) report("ready", when, $sformatf("%b", ready), $sformatf("%b", model_ready));
+        if (lp !== model_lp) report("lp", when, $sformatf("%b", lp), $sformatf("%b", model_lp));
     endtask
 
     task automatic next(input int count);
@@ -153,6 +183,14 @@ module pa_ctrl_tb
                 RAMPING:  hit(RESET_RAMPING);
                 default:  hit(RESET_RELEASE);
             endcase
+            if (model.lp)
+                case (model.phase)
+                    IDLE:     hit(RESET_LP_IDLE);
+                    SETTLING: hit(RESET_LP_SETTLING);
+                    ACTIVE:   hit(RESET_LP_ACTIVE);
+                    RAMPING:  hit(RESET_LP_RAMPING);
+                    default:  ;
+                endcase
         end
         held_high = tx_on;
         rst_n = 1'b0;
@@ -179,15 +217,19 @@ module pa_ctrl_tb
     always @(negedge clk)
         if (checking) compare("cycle");
 
+    // A mode write counts only when mode_wdata differs from lp, because only
+    // then does a wrongly accepted or refused write show on lp.
     always @(posedge clk) begin
         phase_t phase;
-        bit     rise, fall;
+        bit     rise, fall, mode_change;
 
         phase = model.phase;
+        mode_change = mode_we && mode_wdata !== model.lp;
         if (phase == RESET) begin
             if (tx_on && !tx_last) hit(RISE_RESET);
             if (!tx_on && tx_last) hit(FALL_RESET);
             if (trim_we) hit(WRITE_RESET);
+            if (mode_change) hit(MODE_RESET);
             if (!tx_on) held_high = 1'b0;
         end else begin
             rise = tx_on && !model.tx_seen;
@@ -218,6 +260,19 @@ module pa_ctrl_tb
                 else if (phase == RAMPING && !rise && model.to_off == 1) hit(WRITE_DISABLING_EDGE);
                 else hit(WRITE_ENABLED);
             end
+
+            if (mode_change) begin
+                if (trim_we) hit(MODE_WITH_TRIM);
+                if (phase == IDLE && rise) hit(MODE_ENABLING_EDGE);
+                else if (phase == RAMPING && !rise && model.to_off == 1) hit(MODE_DISABLING_EDGE);
+                else
+                    case (phase)
+                        IDLE:     hit(MODE_IDLE);
+                        SETTLING: hit(MODE_SETTLING);
+                        ACTIVE:   hit(MODE_ACTIVE);
+                        default:  hit(MODE_RAMPING);
+                    endcase
+            end
         end
         tx_last = tx_on;
         phase_last = phase;
@@ -244,29 +299,40 @@ module pa_ctrl_tb
         rst_n = 1'b1;
         next(6);
 
-        // writes while disabled
+        // writes while disabled, the first of mode and trim together
         tx_on = 1'b0;
         trim_we = 1'b1;
         trim_wdata = 3'd5;
+        mode_we = 1'b1;
+        mode_wdata = 1'b1;
         next(1);
         trim_wdata = 3'd6;
+        mode_wdata = 1'b0;
         next(1);
         trim_we = 1'b0;
-        next(2);
+        mode_wdata = 1'b1;
+        next(1);
+        mode_we = 1'b0;
+        next(1);
 
-        // enable with a write on the enabling edge
+        // enable with writes on the enabling edge
         tx_on = 1'b1;
         trim_we = 1'b1;
         trim_wdata = 3'd2;
+        mode_we = 1'b1;
+        mode_wdata = 1'b0;
         next(1);
         trim_we = 1'b0;
+        mode_we = 1'b0;
         measure(SETTLE_FROM_IDLE, settle, 1'b0, 1'b1);
 
-        // writes while active
+        // writes while active, mode and trim together
         trim_we = 1'b1;
         trim_wdata = 3'd1;
+        mode_we = 1'b1;
         next(2);
         trim_we = 1'b0;
+        mode_we = 1'b0;
 
         // disable from active
         tx_on = 1'b0;
@@ -281,6 +347,9 @@ module pa_ctrl_tb
         trim_wdata = 3'd7;
         next(1);
         trim_we = 1'b0;
+        mode_we = 1'b1;
+        next(1);
+        mode_we = 1'b0;
         tx_on = 1'b0;
         next(1);
         measure(RAMPDOWN_FROM_SETTLING, rampdown, 1'b1, 1'b0);
@@ -292,8 +361,10 @@ module pa_ctrl_tb
         tx_on = 1'b0;
         trim_we = 1'b1;
         trim_wdata = 3'd0;
+        mode_we = 1'b1;
         next(3);
         trim_we = 1'b0;
+        mode_we = 1'b0;
         tx_on = 1'b1;
         next(1);
         measure(SETTLE_RESTART, settle, 1'b0, 1'b1);
@@ -314,32 +385,41 @@ module pa_ctrl_tb
         tx_on = 1'b1;
         next(settle + 2);
 
-        // write on the edge that clears en, then one in idle
+        // writes on the edge that clears en, then in idle
         tx_on = 1'b0;
         next(rampdown);
         trim_we = 1'b1;
         trim_wdata = 3'd6;
+        mode_we = 1'b1;
+        mode_wdata = 1'b0;
         next(1);
         trim_wdata = 3'd3;
         next(1);
         trim_we = 1'b0;
-        next(2);
+        mode_wdata = 1'b1;
+        next(1);
+        mode_we = 1'b0;
+        next(1);
 
         // reset in idle, with writes and tx_on rising in reset
         assert_reset(5);
         trim_we = 1'b1;
         trim_wdata = 3'd1;
+        mode_we = 1'b1;
         next(2);
         tx_on = 1'b1;
         trim_we = 1'b0;
+        mode_we = 1'b0;
         next(1);
         rst_n = 1'b1;
         next(4);
 
         // reset while settling, tx_on held high through it
         tx_on = 1'b0;
+        mode_we = 1'b1;
         next(1);
         tx_on = 1'b1;
+        mode_we = 1'b0;
         next(settle / 2);
         assert_reset(9);
         next(2);
@@ -348,8 +428,10 @@ module pa_ctrl_tb
 
         // reset while active, tx_on falling in reset
         tx_on = 1'b0;
+        mode_we = 1'b1;
         next(1);
         tx_on = 1'b1;
+        mode_we = 1'b0;
         next(settle + 4);
         assert_reset(2);
         next(1);
@@ -359,6 +441,9 @@ module pa_ctrl_tb
         next(4);
 
         // reset while ramping down, then again during the release
+        mode_we = 1'b1;
+        next(1);
+        mode_we = 1'b0;
         tx_on = 1'b1;
         next(settle + 2);
         tx_on = 1'b0;
@@ -389,6 +474,8 @@ module pa_ctrl_tb
             tx_hold--;
             trim_we = draw(0, 3) == 0;
             trim_wdata = 3'(draw(0, 7));
+            mode_we = draw(0, 3) == 0;
+            mode_wdata = 1'(draw(0, 1));
 
             if (!rst_n) begin
                 if (reset_left == 0) #(draw(1, 14)) rst_n = 1'b1;
