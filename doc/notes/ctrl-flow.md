@@ -26,15 +26,15 @@ pa_ctrl is taken from RTL to a routed layout by the stock OpenROAD flow (OpenROA
 
 Synthesis still maps to the typical Liberty, as the platform sets it. The flow stops after its final report (`make finish`), which writes `6_final.odb`, `6_final.gds` and `6_final.spef`. Neither its `make lvs` nor its `make drc` is run.
 
-The stock front end (`read_verilog -sv`) reads `rtl/pa_ctrl.sv` as well. An equivalence check in Yosys between the two elaborations, with the asynchronous resets made synchronous, proved all 19 compared signals equal, so the choice changes no logic. Yosys re-encodes the four-state sequencer one-hot, and the netlist has 18 flops where the RTL has 16.
+The stock front end (`read_verilog -sv`) reads `rtl/pa_ctrl.sv` as well. An equivalence check in Yosys between the two elaborations of commit 87fe9a5, with the asynchronous resets made synchronous (`equiv_make`, `equiv_simple -seq 5`, `equiv_induct -seq 5`, `equiv_status -assert`), proved all 21 compared signals equal, so the choice changes no logic. Yosys re-encodes the four-state sequencer one-hot, and the netlist has 19 flops where the RTL has 17.
 
 ## Constraints
 
 | Item | Value |
 |---|---|
 | clock | `clk`, 31.25 ns, 0.2 ns uncertainty, propagated after the tree is built |
-| inputs `tx_on`, `trim_we`, `trim_wdata` | 6.25 ns late (20% of the period), 0 ns early, driven by sky130_fd_sc_hd__buf_2 |
-| outputs `trim`, `en`, `ready` | 6.25 ns late, 0 ns early, 10 fF load |
+| inputs `tx_on`, `trim_we`, `trim_wdata`, `mode_we`, `mode_wdata` | 6.25 ns late (20% of the period), 0 ns early, driven by sky130_fd_sc_hd__buf_2 |
+| outputs `trim`, `en`, `ready`, `lp` | 6.25 ns late, 0 ns early, 10 fF load |
 | `rst_n` | at most 15.625 ns to the synchronizer, clock latency ignored, no hold check |
 | derate | 0.95 early and 1.05 late, on cells and nets |
 
@@ -58,26 +58,26 @@ The violation count is read from the router's log and must equal the number of e
 
 ## Results
 
-Results of `make flow` on the inputs above. `signoff sim signoff/elbalun_pa.toml flow --corner tt --samples 0` printed the same figures and met the three rows.
+The figures are from `make flow` at commit 87fe9a5, the first run with the mode bit. `signoff sim signoff/elbalun_pa.toml flow --out build/helper_flow` at the same commit printed the same figures and met the rows flow_setup, flow_hold and flow_route.
 
 | Corner | Setup, registers (ns) | Setup, `rst_n` bound (ns) | Recovery (ns) | Hold, registers (ns) | Removal (ns) |
 |---|---|---|---|---|---|
-| slow | 20.124 | 15.672 | 28.928 | 0.806 | 1.061 |
-| fast | 23.331 | 15.613 | 30.288 | 0.114 | 0.293 |
+| slow | 20.010 | 15.655 | 28.843 | 0.784 | 1.116 |
+| fast | 23.293 | 15.606 | 30.252 | 0.102 | 0.318 |
 
 | Result | Value |
 |---|---|
-| `setup_slack_ns` | 15.613 ns, the `rst_n` bound at the fast corner |
-| `hold_slack_ns` | 0.114 ns, `count[5]` at the fast corner |
-| `route_violations` | 0 (14, 3, 10 and 0 after the four iterations) |
-| standard cells | 152: 18 flops, 63 logic cells, 21 repair buffers, 3 clock buffers, 1 clock-tree load, 46 well taps |
-| cell area | 1172.4 um² |
-| utilisation | 34.9% of a 3363 um² core, die 70 by 70 um |
-| wire length | 1727 um, 679 vias |
+| `setup_slack_ns` | 15.6055 ns, the `rst_n` bound at the fast corner |
+| `hold_slack_ns` | 0.1024 ns, `count[4]` at the fast corner |
+| `route_violations` | 0 (13, 11, 16 and 0 after the four iterations) |
+| standard cells | 164: 19 flops, 68 logic cells, 27 repair buffers, 3 clock buffers, 1 clock-tree load, 46 well taps |
+| cell area | 1276.2 um² |
+| utilisation | 37.9% of a 3363 um² core, die 70 by 70 um |
+| wire length | 1853 um, 739 vias |
 
-Of the repair buffers, 11 buffer the ports and were sized by the hold repair as delay buffers, 9 add hold delay on the input paths, the synchronizer and the internal reset, and 1 splits the fanout of the internal reset. The register setup slack is large at 32 MHz, so the setup figure is set by the `rst_n` bound at both corners. The least hold slack lies close to HOLD_SLACK_MARGIN because the flow repairs hold up to that margin.
+Of the repair buffers, 14 buffer the ports (8 inputs and 6 outputs) and were sized by the hold repair as delay buffers, 11 add hold delay on the input paths, the synchronizer and four internal nets, and 2 split fanouts, one of them that of the internal reset. The register setup slack is large at 32 MHz, so the setup figure is set by the `rst_n` bound at both corners. The least hold slack lies close to HOLD_SLACK_MARGIN because the flow repairs hold up to that margin. It sits on a count bit's own feedback path, which the mode bit does not touch, and it moved from 0.114 ns (`count[5]`, before the mode bit) to 0.102 ns with the new placement. The paths of the mode bit keep more hold margin at the fast corner, 0.227 ns into the `lp` flop and 0.330 ns at the `lp` output, from `report_checks` on the same routed block.
 
-The whole script took from 143 s to 179 s of wall time over five runs, under `make flow` and under `signoff sim`, on two threads of a shared machine. Global and detailed routing take about 30 s each. The signoff bench allows 15 minutes.
+`make flow` took 186 s of wall time and the `signoff sim` run 182 s, on two threads of a shared machine. Earlier runs before the mode bit took from 143 s to 179 s. Global routing took 31 s and detailed routing 43 s in the `make flow` run. The signoff bench allows 15 minutes.
 
 ## Problems met
 

@@ -1,6 +1,6 @@
 # pa_ctrl
 
-pa_ctrl holds the trim code of elbalun_pa and sequences its enable around a transmit request. It is synthesisable SystemVerilog in `rtl/pa_ctrl.sv`, clocked at 32 MHz. A rise of `tx_on` asserts `en` and starts a settle count, and `ready` tells the radio when RF may be applied. A fall of `tx_on` clears `ready` first and `en` some cycles later, so the radio can ramp its drive down before the bias is removed.
+pa_ctrl holds the trim code and the low-power mode bit of elbalun_pa and sequences its enable around a transmit request. It is synthesisable SystemVerilog in `rtl/pa_ctrl.sv`, clocked at 32 MHz. A rise of `tx_on` asserts `en` and starts a settle count, and `ready` tells the radio when RF may be applied. A fall of `tx_on` clears `ready` first and `en` some cycles later, so the radio can ramp its drive down before the bias is removed.
 
 ## Ports
 
@@ -11,11 +11,16 @@ pa_ctrl holds the trim code of elbalun_pa and sequences its enable around a tran
 | tx_on | input | 1 | transmit request, synchronous to clk |
 | trim_we | input | 1 | trim write strobe, synchronous |
 | trim_wdata | input | 3 | trim code to write |
+| mode_we | input | 1 | mode write strobe, synchronous |
+| mode_wdata | input | 1 | mode to write (1 = low power) |
 | trim | output | 3 | drives TRIM2 to TRIM0 of elbalun_pa |
 | en | output | 1 | drives EN of elbalun_pa |
 | ready | output | 1 | RF may be applied |
+| lp | output | 1 | low-power mode (1 = low power), straight from the mode flop |
 
-The port order is fixed. The main bench connects pa_ctrl to ngspice by position (inputs first, then outputs, most significant bit first), and `tests/test_rtl.py` instantiates it the same way.
+The port order is fixed. The main bench connects pa_ctrl to ngspice by position (inputs first, then outputs, most significant bit first), and `tests/test_rtl.py` instantiates it the same way. elbalun_pa has no pin for `lp` yet.
+
+The d_cosim instance of the main bench still lists the seven inputs and five outputs from before the mode bit. A small ngspice-45 deck with that instance and `build/rtl/pa_ctrl.vvp` built from the RTL of commit 87fe9a5 ran to the end with two warnings of mismatched input and output counts (7/9 and 5/6), and `trim` came out of reset at 4. `trim`, `en` and `ready` keep their places because the new ports come last in each direction, but `mode_we` and `mode_wdata` are left undriven. The main bench itself was not run with the new module.
 
 ## Parameters
 
@@ -27,7 +32,7 @@ The port order is fixed. The main bench connects pa_ctrl to ngspice by position 
 
 ## Operation
 
-After reset `trim` holds NOMINAL_TRIM and `en` and `ready` are low. The history flop of `tx_on` resets high, so a `tx_on` that is held through a reset does not enable the PA. A fresh rise is needed.
+After reset `trim` holds NOMINAL_TRIM, `lp` is 0 (nominal mode) and `en` and `ready` are low. The history flop of `tx_on` resets high, so a `tx_on` that is held through a reset does not enable the PA. A fresh rise is needed.
 
 The rising clock edge that first sees `tx_on` high asserts `en` and loads the settle count. `ready` rises SETTLE edges later. The edge that first sees `tx_on` low clears `ready` and loads the ramp-down count, and `en` falls RAMPDOWN edges after that.
 
@@ -35,9 +40,16 @@ The rising clock edge that first sees `tx_on` high asserts `en` and loads the se
 |---|---|
 | `tx_on` falls during the settle count | `ready` never rises, and `en` falls RAMPDOWN edges after the fall |
 | `tx_on` rises again during the ramp-down | `en` stays high and the settle count restarts |
-| reset while enabled | `en` and `ready` clear at once, without the ramp-down, and `trim` returns to NOMINAL_TRIM |
+| reset while enabled | `en` and `ready` clear at once, without the ramp-down, `trim` returns to NOMINAL_TRIM and `lp` to 0 |
 
-A write (`trim_we` high at a rising edge) loads `trim_wdata` into `trim` only while `en` is low. A write on the edge that asserts `en` is refused too, so the code never changes under a rising EN.
+## Registers
+
+| Register | Width | Reset | Strobe | Data | Output |
+|---|---|---|---|---|---|
+| trim code | 3 | NOMINAL_TRIM | `trim_we` | `trim_wdata` | `trim` |
+| mode | 1 | 0, nominal mode | `mode_we` | `mode_wdata` | `lp` |
+
+A write (the strobe high at a rising edge) loads the data only while `en` is low. A write on the edge that asserts `en` is refused too, so neither the code nor the mode changes under a rising EN. Both registers take their write condition from one signal, so a trim write and a mode write on the same edge are either both accepted or both refused. The registers are reset asynchronously by the synchronized reset, as the sequencer is.
 
 ## Settle and ramp-down counts
 
