@@ -26,14 +26,23 @@ SIZE = (6.4, 3.6)
 DPI = 100
 
 
-def least_corner(values, row):
-    """Corner where a row's value is least, from the run's values.csv."""
+def corner_values(values, row):
     with open(values, newline="") as handle:
         found = [(float(line["value"]), line["where"]) for line in csv.DictReader(handle)
                  if line["row"] == row and line["value"] != ""]
     if not found:
         raise SystemExit(f"error: {values} holds no value of {row}")
-    return min(found)[1]
+    return found
+
+
+def least_corner(values, row):
+    """Corner where a row's value is least, from the run's values.csv."""
+    return min(corner_values(values, row))[1]
+
+
+def largest_corner(values, row):
+    """Corner where a row's value is largest, from the run's values.csv."""
+    return max(corner_values(values, row))[1]
 
 
 def record(runs, bench, corner, name):
@@ -66,6 +75,26 @@ def power_sweep(runs, corners, png):
     efficiency.set_ylabel("PAE (%)")
     efficiency.legend(fontsize=7)
     efficiency.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def supply_current(runs, corners, png):
+    """Supply current against output power in both modes."""
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    modes = (("pcomp", stepped.LEVELS_DBM, "-", "nominal"), ("pcomp_lp", stepped.LOW_POWER_LEVELS_DBM, "--", "low power"))
+    for colour, corner in zip(("C0", "C1"), corners):
+        for bench, levels_dbm, style, mode in modes:
+            data = read_wrdata(record(runs, bench, corner, "pcomp.txt"), stepped.vectors())
+            levels = stepped.measure_levels(data, levels_dbm)
+            axis.plot(levels["pout_dbm"], 1e3 * np.array(levels["idd_a"]), color=colour, linestyle=style,
+                      marker=".", label=f"{mode}, {corner}")
+
+    axis.axvline(stepped.REFERENCE_OUTPUT_DBM, color="black", linewidth=0.5)
+    axis.set_xlabel("output power into 50 ohm (dBm)")
+    axis.set_ylabel("supply current, VDD, centre tap and IREF (mA)")
+    axis.legend(fontsize=7)
+    axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(png)
 
@@ -105,7 +134,8 @@ def main():
     out = ROOT / arguments.out
     power_sweep(runs, ["tt", least_corner(values, "p1db")], out / "power_sweep.png")
     stability(runs, ["tt", least_corner(values, "k_cm")], out / "stability.png")
-    print(f"wrote {out / 'power_sweep.png'} and {out / 'stability.png'}")
+    supply_current(runs, ["tt", largest_corner(values, "lp_idd_0dbm")], out / "supply_current.png")
+    print(f"wrote {out / 'power_sweep.png'}, {out / 'stability.png'} and {out / 'supply_current.png'}")
 
 
 if __name__ == "__main__":
