@@ -196,7 +196,7 @@ while step lt 5
     meas tran probe_pin1 find v(TRIM1) at=$&t_done
     meas tran probe_pin0 find v(TRIM0) at=$&t_done
     let probe_pins = 4*(probe_pin2 gt half) + 2*(probe_pin1 gt half) + (probe_pin0 gt half)
-    if probe_en lt 0.9*vdd or probe_pin2 lt 0 or probe_pins ne probe
+    if probe_en lt 0.9*vdd or probe_pin2 lt -0.5 or probe_pins ne probe
       echo "error: probe of code $&probe did not reach the pins with EN high"
       quit 1
     end
@@ -298,7 +298,8 @@ let pin0 = -1
 meas tran pin2 find v(TRIM2) at=$&ttone
 meas tran pin1 find v(TRIM1) at=$&ttone
 meas tran pin0 find v(TRIM0) at=$&ttone
-if pin2 lt 0 or pin1 lt 0 or pin0 lt 0
+* an unread pin keeps its -1, and a low pin may read a few nanovolts below zero
+if pin2 lt -0.5 or pin1 lt -0.5 or pin0 lt -0.5
   echo "error: TRIM pins not read"
   let ok = 0
 end
@@ -364,7 +365,7 @@ meas tran pin2 find v(TRIM2) at=$&ttone2
 meas tran pin1 find v(TRIM1) at=$&ttone2
 meas tran pin0 find v(TRIM0) at=$&ttone2
 let pins = 4*(pin2 gt half) + 2*(pin1 gt half) + (pin0 gt half)
-if pin2 lt 0 or pins ne code
+if pin2 lt -0.5 or pin1 lt -0.5 or pin0 lt -0.5 or pins ne code
   echo "error: TRIM pins do not keep the code in the low-power mode"
   let ok = 0
 end

@@ -106,8 +106,11 @@ The evaluation board in `board/board.sp` is never part of the IP. It holds the b
 | IREF | analog input | 200 uA reference current sunk into the master diode |
 | EN | digital input | enables the bias, active high |
 | TRIM2, TRIM1, TRIM0 | digital input | output replica trim code, nominal 4 |
+| LP | digital input | low-power mode, active high, changed only while EN is low |
 
 RF must be removed before EN falls. pa_ctrl clears ready 8 clock cycles before it clears en, so the radio can ramp its drive down first.
+
+LP halves the replica's and the driver leg's mirrored currents in pa_bias, so the output pair and the driver run near half their nominal currents. It is meant for constant-envelope transmission near 0 dBm. The trim code is found in the nominal mode and kept while LP is raised. pa_ctrl writes the mode bit under the same rule as the trim code, only while en is low.
 
 ## Use
 

@@ -17,6 +17,7 @@ The IP is the analog core in `spice/` (five leaf blocks under the top level `elb
 | IREF | analog input | 200 uA sunk into the master diode |
 | EN | digital input | enables the bias, active high, 0 V or VDD |
 | TRIM2, TRIM1, TRIM0 | digital input | output replica trim code, 0 V or VDD |
+| LP | digital input | low-power mode, active high, 0 V or VDD, changed only while EN is low |
 
 ### pa_ctrl
 
@@ -26,9 +27,11 @@ The IP is the analog core in `spice/` (five leaf blocks under the top level `elb
 | rst_n | input | reset, asserted asynchronously, released through a two-flop synchronizer |
 | tx_on | input | transmit request, synchronous to clk |
 | trim_we, trim_wdata[2:0] | input | trim write, accepted only while en is low |
+| mode_we, mode_wdata | input | mode write (1 for low power), accepted only while en is low |
 | trim[2:0] | output | drives TRIM2 to TRIM0 |
 | en | output | drives EN |
 | ready | output | RF may be applied |
+| lp | output | drives LP |
 
 ## Operating conditions
 
@@ -47,7 +50,7 @@ Every figure is taken after trim. At each corner the code is chosen whose output
 
 ## Operation
 
-After reset pa_ctrl holds the nominal trim code 4, with en and ready low. A write over `trim_we` while en is low loads a new code. A rise of `tx_on` asserts en at the next clock edge, and ready rises 34 cycles (1.0625 us) later, twice the slowest bias settling time (0.531 us at ss_cold). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles. A reset is the only exception. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
+After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 34 cycles (1.0625 us) later, twice the slowest bias settling time (0.531 us at ss_cold). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles. A reset is the only exception. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
 
 With EN low the gate feeds are pulled to VSS and every stage is off. If a small tone is left on while EN falls, the driver and output thin-oxide devices still stay below 1.27 V at every corner (`main.vmax_disable_lv_v` in the same run), against their 1.98 V limit. The stress under a full-power drive while EN falls has not been simulated.
 
@@ -166,4 +169,3 @@ The output stage, trap and bias block are drawn by klayout.db scripts in `layout
 - The two-tone figures come from the model, which reads IMD3 and IMD5 about 2 dB low against the transistors at tt.
 - The driver, the interstage and the routes between blocks are simulated from schematics with estimated wire loads.
 - The noise of the amplifier is not characterised. ngspice has no periodic noise analysis.
-- An output-power step for a low-power mode is not provided.
