@@ -6,8 +6,8 @@ import klayout.db as db
 MIRROR_P_WIDTH = 10.0
 MIRROR_P_LENGTH = 1.0
 MIRROR_P_DIODE_FINGERS = 4
-MIRROR_P_REPLICA_FINGERS = 42
-MIRROR_P_DRIVER_FINGERS = 6
+MIRROR_P_REPLICA_FINGERS = 21
+MIRROR_P_DRIVER_FINGERS = 3
 MIRROR_N_WIDTH = 4.0
 MIRROR_N_LENGTH = 1.0
 MIRROR_N_REFERENCE_FINGERS = 8
@@ -24,6 +24,9 @@ CASCODE_FINGERS = 24
 SWITCH_WIDTH = 10.0
 SWITCH_FINGERS = {"s1": 2, "s2": 4, "s4": 8}
 SWITCH_GATES = {"s1": "TRIM0", "s2": "TRIM1", "s4": "TRIM2"}
+MODE_SWITCH_WIDTH = 10.0
+MODE_SWITCHES = [("repa", "repd", 20), ("repb", "repd", 20), ("drva", "drvg", 4), ("drvb", "drvg", 4)]
+MODE_SWITCH_GATES = {"repa": "VSS", "repb": "LP", "drva": "VSS", "drvb": "LP"}
 PULL_DOWN_WIDTH = 1.0
 INVERTER_P_WIDTH = 2.0
 INVERTER_N_WIDTH = 1.0
@@ -53,7 +56,10 @@ LAYERS = {
 
 # trunk order matters: a resistor's far end reaches its trunk before its near end does
 TRUNK_NETS = ["VSS", "VCAS", "repg", "repd", "VDD", "drvg", "pgate", "IREF", "ngate", "enb", "EN",
-              "repx", "s1", "s2", "s4"]
+              "repx", "s1", "s2", "s4", "repa", "repb", "drva", "drvb", "LP"]
+
+# ports labelled on their met2 gate buses, as the TRIM pins are
+BUS_LABELS = ["LP"]
 
 GRID = 0.005
 SOURCE_DRAIN = 0.29      # contacted diffusion between gates and at island ends
@@ -198,16 +204,23 @@ def block_size(islands, source_nets, gate_nets):
     return width, height
 
 
+def heights(y, islands, source_nets, gate_nets):
+    """Heights of a block's source and drain buses, of its diffusion and of its gate buses."""
+    bus_y = {net: y + RING + 0.45 + position * BUS_PITCH for position, net in enumerate(source_nets)}
+    diff_y = y + RING + 0.45 + (len(source_nets) - 1) * BUS_PITCH + 0.9
+    tallest = max(island[0] for island in islands)
+    gate_y = {net: diff_y + tallest + 1.0 + position * BUS_PITCH for position, net in enumerate(gate_nets)}
+    return bus_y, diff_y, gate_y
+
+
 def block(x, y, kind, ring_net, islands, source_nets, gate_nets, trunk_side):
     """Device islands in one guard ring, with met2 buses below for sources and drains and above for gates.
 
     kind is "n", "p", "thick n" or "thick p". Islands are (width, length, diffs, gates, dummies).
     """
     width, height = block_size(islands, source_nets, gate_nets)
-    bus_y = {net: y + RING + 0.45 + position * BUS_PITCH for position, net in enumerate(source_nets)}
-    diff_y = y + RING + 0.45 + (len(source_nets) - 1) * BUS_PITCH + 0.9
+    bus_y, diff_y, gate_y = heights(y, islands, source_nets, gate_nets)
     tallest = max(island[0] for island in islands)
-    gate_y = {net: diff_y + tallest + 1.0 + position * BUS_PITCH for position, net in enumerate(gate_nets)}
     pfet = kind.endswith("p")
 
     cursor = x + RING + RING_GAP
@@ -293,9 +306,12 @@ def capacitor(x, y, width, length):
 
 
 # device orders
-def shared(common, others):
-    """Diffusions of a row of fingers that share the common net, one other net a finger."""
-    diffs = [common]
+def shared(common, others, start=None):
+    """Diffusions of a row of fingers that share the common net, one other net a finger.
+
+    A row may start on the drain of its first finger instead, so that it can hold two odd counts.
+    """
+    diffs = [start or common]
     for other in others:
         if diffs[-1] not in (common, other):
             raise ValueError(f"{other} cannot follow {diffs[-1]}: make the finger count even")
@@ -303,16 +319,29 @@ def shared(common, others):
     return diffs
 
 
+# left island of the pfet mirror from its outer end
+# the right island is its mirror image with the halves swapped, and these runs put the centroid of
+# each replica half within 0.07 um of the diode's
+MIRROR_P_LEFT_RUNS = [("repa", 1), ("repb", 2), ("repa", 2), ("repb", 2), ("repa", 2), ("repb", 4), ("repa", 4),
+                      ("repb", 2), ("repa", 2), ("pgate", 2), ("drvb", 2), ("drva", 1)]
+TWINS = {"repa": "repb", "repb": "repa", "drva": "drvb", "drvb": "drva", "pgate": "pgate"}
+
+
 def pmos_mirror():
-    # diode and driver fingers in the middle, replica halves around them, dummies at both ends
-    left_half = MIRROR_P_REPLICA_FINGERS // 4 * 2
-    diode_half = MIRROR_P_DIODE_FINGERS // 2
-    drains = (["repd"] * left_half + ["pgate"] * diode_half + ["drvg"] * MIRROR_P_DRIVER_FINGERS
-              + ["pgate"] * (MIRROR_P_DIODE_FINGERS - diode_half) + ["repd"] * (MIRROR_P_REPLICA_FINGERS - left_half))
-    diffs = ["VDD"] + shared("VDD", drains) + ["VDD"]
-    gates = ["VDD"] + ["pgate"] * len(drains) + ["VDD"]
-    return [(MIRROR_P_WIDTH, MIRROR_P_LENGTH, diffs, gates, (0, len(gates) - 1)),
-            (DISABLE_WIDTH, DISABLE_LENGTH, ["VDD", "pgate"], ["EN"], ())]
+    # every half leg has an odd count, so the row is two islands with those ends at the island ends
+    left = [net for net, count in MIRROR_P_LEFT_RUNS for _ in range(count)]
+    right = [TWINS[net] for net in reversed(left)]
+    counts = {net: (left + right).count(net) for net in TWINS}
+    assert counts == {"repa": MIRROR_P_REPLICA_FINGERS, "repb": MIRROR_P_REPLICA_FINGERS, "pgate": MIRROR_P_DIODE_FINGERS,
+                      "drva": MIRROR_P_DRIVER_FINGERS, "drvb": MIRROR_P_DRIVER_FINGERS}, counts
+    islands = []
+    for drains in (left, right):
+        # the end dummies take the net of the drain beside them, so LVS drops them
+        diffs = shared("VDD", drains, drains[0])
+        diffs = [diffs[0]] + diffs + [diffs[-1]]
+        gates = [diffs[0]] + ["pgate"] * len(drains) + [diffs[-1]]
+        islands.append((MIRROR_P_WIDTH, MIRROR_P_LENGTH, diffs, gates, (0, len(gates) - 1)))
+    return islands + [(DISABLE_WIDTH, DISABLE_LENGTH, ["VDD", "pgate"], ["EN"], ())]
 
 
 def nmos_mirror():
@@ -347,6 +376,13 @@ def cascode():
     return [(CASCODE_WIDTH, THICK_LENGTH, shared("repx", ["repd"] * CASCODE_FINGERS), ["VCAS"] * CASCODE_FINGERS, ())]
 
 
+def mode_switch(source, drain, fingers):
+    # body on the source, so the ring is on the source net and every switch has its own n-well
+    gate = MODE_SWITCH_GATES[source]
+    islands = [(MODE_SWITCH_WIDTH, THICK_LENGTH, shared(source, [drain] * fingers), [gate] * fingers, ())]
+    return ("thick p", source, islands, [drain, source], [gate])
+
+
 def pull_downs():
     return [(INVERTER_N_WIDTH, THICK_LENGTH, ["enb", "VSS", "ngate"], ["EN", "enb"], ()),
             (PULL_DOWN_WIDTH, THICK_LENGTH, ["repd", "VSS", "repg"], ["enb", "enb"], ()),
@@ -354,7 +390,7 @@ def pull_downs():
 
 
 LEFT = [
-    ("p", "VDD", pmos_mirror(), ["pgate", "drvg", "repd", "VDD"], ["pgate", "EN"]),
+    ("p", "VDD", pmos_mirror(), ["pgate", "drva", "drvb", "repa", "repb", "VDD"], ["pgate", "EN"]),
     ("n", "VSS", nmos_mirror(), ["repg", "pgate", "IREF", "VSS"], ["ngate", "IREF"]),
     ("thick n", "VSS", pull_downs(), ["drvg", "repg", "repd", "ngate", "enb", "VSS"], ["enb", "EN"]),
     ("p", "IREF", [(PASS_WIDTH, PASS_LENGTH, ["IREF", "ngate"], ["enb"], ())], ["ngate", "IREF"], ["enb"]),
@@ -370,12 +406,39 @@ left_width = max(block_size(islands, sources, gates)[0] for _, _, islands, sourc
 trunk_x = {net: left_width + 2.0 + TRUNK / 2 + position * TRUNK_PITCH for position, net in enumerate(TRUNK_NETS)}
 right_x = left_width + 2.0 + len(TRUNK_NETS) * TRUNK_PITCH + 2.8
 
+
+def clear_height(low, islands, sources, gates):
+    """The lowest height from low at which a block's buses keep a bus pitch from every bus drawn so far."""
+    taken = [y_net for _, y_net, _, _ in buses]
+    y_block = low
+    for _ in range(2000):
+        bus_y, _, gate_y = heights(y_block, islands, sources, gates)
+        if all(abs(level - other) > BUS_PITCH - 1e-6 for level in [*bus_y.values(), *gate_y.values()] for other in taken):
+            return y_block
+        y_block = snap(y_block + 0.05)
+    raise ValueError("no height clears the left buses")
+
+
 # resistors at the bottom left, then the left blocks up from them
 y = resistors(left_width, 0.0) + BLOCK_GAP
+starts = []
 for kind, ring_net, islands, sources, gates in LEFT:
     width = block_size(islands, sources, gates)[0]
     y += block(left_width - width, y, kind, ring_net, islands, sources, gates, "right") + BLOCK_GAP
+    starts.append(y)
 left_top = y - BLOCK_GAP
+
+# mode switches in a row left of the narrow blocks, twins side by side
+# their buses cross the nearer blocks on met2, so each switch takes the lowest height that clears every left bus
+x = left_width - max(block_size(*entry[2:])[0] for entry in LEFT[1:])
+for source, drain, fingers in MODE_SWITCHES:
+    kind, ring_net, islands, sources, gates = mode_switch(source, drain, fingers)
+    width, height = block_size(islands, sources, gates)
+    x -= BLOCK_GAP + width
+    y = clear_height(starts[0], islands, sources, gates)
+    block(x, y, kind, ring_net, islands, sources, gates, "right")
+    left_top = max(left_top, y + height)
+
 y = 0.0
 for kind, ring_net, islands, sources, gates in RIGHT:
     y += block(right_x, y, kind, ring_net, islands, sources, gates, "left") + BLOCK_GAP
@@ -389,6 +452,8 @@ for net, y_net, far, near in buses:
     elif far < trunk_x[net]:
         rect("met2", far - 0.2, y_net - BUS / 2, trunk_x[net] + 0.2, y_net + BUS / 2)
         trunk_via(net, y_net)
+        if net in BUS_LABELS:
+            label(net, (far + near) / 2, y_net, "met2")
     else:
         # stacks alternate between two columns, since met3 pads need 0.3 um apart
         stack = right_x - 0.6 - 1.1 * (round(y_net / BUS_PITCH) % 2)
@@ -431,6 +496,7 @@ trunk_via("repd", strap_y, ("via3",))
 # trunks and their labels
 for net, (low, high) in trunk_reach.items():
     rect("met3", trunk_x[net] - TRUNK / 2, low - 0.3, trunk_x[net] + TRUNK / 2, high + 0.3)
-    label(net, trunk_x[net], (low + high) / 2, "met3")
+    if net not in BUS_LABELS:
+        label(net, trunk_x[net], (low + high) / 2, "met3")
 
 layout.write(sys.argv[1])
