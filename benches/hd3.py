@@ -12,10 +12,9 @@ sys.path.insert(0, str(Path.cwd() / "python"))
 from elbalun import MeasurementError, stepped  # noqa: E402
 from elbalun.power import source_amplitude  # noqa: E402
 from elbalun.spectrum import harmonics, hd3_dbc, tone  # noqa: E402
-from elbalun.sweep import ROOT, SimulationError, deck, signoff_file, simulate  # noqa: E402
+from elbalun.sweep import SimulationError, checked_tops, deck, signoff_file, simulate  # noqa: E402
 from elbalun.wrdata import read_wrdata  # noqa: E402
 
-NETLISTS = {"trap": "spice/elbalun_pa.sp", "notrap": "build/notrap/elbalun_pa.sp"}
 SETTLE_CYCLES = 60
 WINDOW_CYCLES = 16
 SETTLED_DB = 0.05
@@ -49,14 +48,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header = signoff_file("SIGNOFF_HEADER")
     netlist = signoff_file("SIGNOFF_NETLIST")
-    for top in NETLISTS.values():
-        if not (ROOT / top).is_file():
-            raise SimulationError(f"{top} is missing, run make netlists")
-    if (ROOT / NETLISTS["notrap"]).stat().st_mtime < (ROOT / NETLISTS["trap"]).stat().st_mtime:
-        raise SimulationError(f"{NETLISTS['notrap']} is older than its source, run make netlists")
+    tops = checked_tops()
 
     # back-off from the product's own sweep
-    run, code = simulate("sweep", deck("benches/pcomp.sp", NETLISTS["trap"], header, netlist), folder)
+    run, code = simulate("sweep", deck("benches/pcomp.sp", tops["trap"], header, netlist), folder)
     levels = stepped.measure_levels(read_wrdata(run / "pcomp.txt", stepped.vectors()))
     stepped.table(levels)
     result, _ = stepped.figures(levels)
@@ -65,7 +60,7 @@ def main():
     print(f"sweep trim code {code}, input P1dB {result.ip1db_dbm:.3f} dBm, back-off {backoff:.3f} dBm")
 
     figures = {}
-    for name, top in NETLISTS.items():
+    for name, top in tops.items():
         run, code = simulate(name, deck("benches/hd3.sp", top, header, netlist, drive), folder)
         figures[name] = backoff_figures(run)
         figures[name]["trim_code"] = code

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path.cwd() / "python"))
 from elbalun import MeasurementError, model, stepped  # noqa: E402
 from elbalun.power import source_amplitude  # noqa: E402
 from elbalun.spectrum import average, intermodulation_dbc, tone_pair  # noqa: E402
-from elbalun.sweep import SimulationError, deck, plain_header, signoff_file, simulate  # noqa: E402
+from elbalun.sweep import SimulationError, deck, signoff_file, simulate  # noqa: E402
 from elbalun.wrdata import read_wrdata  # noqa: E402
 
 TOP = "spice/elbalun_pa.sp"
@@ -30,7 +30,7 @@ MULTITONE_CYCLES = 216
 MULTITONE_TOP_HZ = 40e6
 FADE_CYCLES = 8
 
-# transistor two-tone outside CI
+# transistor two-tone of the twotone bench, outside CI
 TWO_TONE_SETTLE = 0.5e-6
 TWO_TONE_WINDOW = 1e-6
 TWO_TONE_SETTLED_DB = 0.05
@@ -155,40 +155,12 @@ def under_signoff():
         print(f"{name} = {value:.6g}")
 
 
-def two_tone_on_schematic(folder):
-    """Transistor and model two-tone IMD at tt on the schematic, from plain decks."""
-    folder = folder.resolve()
-    header = plain_header(folder / "kit")
-
-    code, transistors, levels, fitted = characterise(header, None, folder)
-    coefficient_table(fitted)
-    figures = model_figures(code, transistors, levels, fitted)
-
-    drive = float(source_amplitude(figures["backoff_dbm"] - 10 * np.log10(2), stepped.SOURCE_OHMS))
-    run, tone_code = simulate("twotone", deck("benches/twotone.sp", TOP, header, None, drive), folder)
-    if tone_code != code:
-        raise SimulationError(f"the sweep trimmed to code {code} and the two-tone run to {tone_code}")
-    imd3, imd5 = transistor_two_tone(run)
-
-    for name in ("fit_nmse_db", "level_error_db", "p1db_model_dbm", "p1db_transistor_dbm", "p1db_error_db", "ip1db_dbm",
-                 "backoff_dbm", "trim_code"):
-        print(f"{name} = {figures[name]:.6g}")
-    print(f"imd3_transistor_dbc = {imd3:.6g}")
-    print(f"imd3_model_dbc = {figures['imd3_dbc']:.6g}")
-    print(f"imd5_transistor_dbc = {imd5:.6g}")
-    print(f"imd5_model_dbc = {figures['imd5_dbc']:.6g}")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--pwl", action="store_true", help="print the envelope source of model.sp")
-    parser.add_argument("--twotone", type=Path, metavar="FOLDER",
-                        help="run the transistor two-tone at tt on the schematic in FOLDER, outside signoff")
     arguments = parser.parse_args()
     if arguments.pwl:
         print(deck_pwl())
-    elif arguments.twotone:
-        two_tone_on_schematic(arguments.twotone)
     else:
         under_signoff()
 

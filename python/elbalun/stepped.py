@@ -1,6 +1,7 @@
 """Stepped drive of the compression sweep and the figures of each of its levels."""
 
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -63,6 +64,13 @@ DRIVERS = ("driver p", "driver n")
 SUPPLY_CURRENTS = ("i(l.xboard.xsupply.xw1.lw)", "i(l.xboard.xsupply.xw2.lw)", "i(vict)", "i(viref)")
 
 
+class SafeLevel(NamedTuple):
+    level_dbm: float
+    held_to_top: bool
+    # figures over their limits at the next level up
+    broken_by: tuple
+
+
 def level_start(index):
     lead = FIRST_LEVEL_EXTRA_CYCLES if index > 0 else 0
     return (QUIET_CYCLES + index * LEVEL_CYCLES + lead) * PERIOD
@@ -95,7 +103,11 @@ def vectors():
 
 
 def _voltage(data, node):
-    return np.zeros_like(data["time"]) if node == "0" else data[f"v({node})"]
+    if node == "0":
+        return np.zeros_like(data["time"])
+    if f"v({node})" not in data:
+        raise MeasurementError(f"the record has no v({node})")
+    return data[f"v({node})"]
 
 
 def _window(time, start, stop):
@@ -123,8 +135,13 @@ def least_vds(data, devices, start, stop):
                   for drain, _, source, _ in devices.values()])
 
 
-def measure_levels(data, levels_dbm=LEVELS_DBM):
-    """Drive, output power, supply power and stress of every level."""
+def measure_levels(data, levels_dbm=LEVELS_DBM, load_ohms=LOAD_OHMS, load_node="0"):
+    """Drive, output power, supply power and stress of every level.
+
+    The output power is that of the load resistor (load_ohms) from rfout to
+    load_node, which is ground for a resistive load and the junction with the
+    series inductor or capacitor for a reactive one.
+    """
     time = data["time"]
     if time[-1] < stop_time(levels_dbm) * (1 - 1e-9):
         raise MeasurementError(
@@ -132,6 +149,7 @@ def measure_levels(data, levels_dbm=LEVELS_DBM):
 
     current = sum(data[name] for name in SUPPLY_CURRENTS)
     supply = data["v(vbat)"] * current
+    output = _voltage(data, "rfout") - _voltage(data, load_node)
     levels = {name: [] for name in ("pin_dbm", "pout_dbm", "pdc_w", "idd_a", "vmax_lv_v", "vmax_hv_v",
                                     "driver_vds_min_v")}
     for index, level in enumerate(levels_dbm):
@@ -145,14 +163,14 @@ def measure_levels(data, levels_dbm=LEVELS_DBM):
             raise MeasurementError(f"level {index} drives {drive:.5g} V instead of {planned:.5g} V")
 
         # the tone must hold still over the last two windows of the level
-        amplitude = tone(time, data["v(rfout)"], FREQUENCY, window, MEASURE_CYCLES)
-        earlier = tone(time, data["v(rfout)"], FREQUENCY, window - MEASURE_CYCLES * PERIOD, MEASURE_CYCLES)
+        amplitude = tone(time, output, FREQUENCY, window, MEASURE_CYCLES)
+        earlier = tone(time, output, FREQUENCY, window - MEASURE_CYCLES * PERIOD, MEASURE_CYCLES)
         drift = abs(20 * np.log10(abs(amplitude) / abs(earlier)))
         if drift > SETTLED_DB:
             raise MeasurementError(f"level {index} still moves by {drift:.3f} dB at its end")
 
         levels["pin_dbm"].append(level)
-        levels["pout_dbm"].append(float(load_power_dbm(amplitude, LOAD_OHMS)))
+        levels["pout_dbm"].append(float(load_power_dbm(amplitude, load_ohms)))
         levels["pdc_w"].append(average(time, supply, window, stop))
         levels["idd_a"].append(average(time, current, window, stop))
         levels["vmax_lv_v"].append(terminal_stress(data, THIN_DEVICES, start, stop))
@@ -160,6 +178,52 @@ def measure_levels(data, levels_dbm=LEVELS_DBM):
         levels["driver_vds_min_v"].append(
             least_vds(data, {name: THIN_DEVICES[name] for name in DRIVERS}, start, stop))
     return levels
+
+
+def safe_level(levels, limits):
+    """Highest input level up to which every level keeps each stress figure within its limit.
+
+    limits maps a figure of measure_levels, such as vmax_lv_v, to its largest
+    allowed value. When every level of the sweep holds, the top level is given
+    and is only a lower bound. A sweep whose first level is already over a limit
+    has no safe level and is refused.
+    """
+    if not limits:
+        raise MeasurementError("no stress limits to hold")
+    pin = _per_level(levels, "pin_dbm", None)
+    if np.any(np.diff(pin) <= 0):
+        raise MeasurementError("input levels must rise strictly")
+    over = {}
+    for name, limit in limits.items():
+        try:
+            limit = float(limit)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"the limit of {name} is unreadable") from None
+        if not np.isfinite(limit):
+            raise MeasurementError(f"the limit of {name} is not a number")
+        over[name] = _per_level(levels, name, pin.size) > limit
+
+    broken = np.logical_or.reduce(list(over.values()))
+    if broken[0]:
+        raise MeasurementError(f"the lowest level, {pin[0]:.2f} dBm, is already over a stress limit")
+    if not broken.any():
+        return SafeLevel(float(pin[-1]), True, ())
+    first = int(np.argmax(broken))
+    return SafeLevel(float(pin[first - 1]), False, tuple(name for name in limits if over[name][first]))
+
+
+def _per_level(levels, name, count):
+    if name not in levels:
+        raise MeasurementError(f"no per-level {name}")
+    try:
+        values = np.array(levels[name], dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} holds an unreadable level") from None
+    if values.ndim != 1 or values.size == 0 or (count is not None and values.size != count):
+        raise MeasurementError(f"{name} does not hold one value a level")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a missing or non-finite level")
+    return values
 
 
 def figures(levels):

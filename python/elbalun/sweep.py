@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -11,14 +10,22 @@ CHIP = ".include benches/chip.inc"
 TOP = ".include spice/elbalun_pa.sp"
 LEAVES = ".include spice/leaves.inc"
 RUN_SECONDS = 1500
-CONFIGURATION = "signoff/elbalun_pa.toml"
-KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
-# the start-up lines that signoff gives every sky130 run
-START_UP = ["set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+# the whole chain and the same source with the trap instance deleted by make netlists
+TOPS = {"trap": "spice/elbalun_pa.sp", "notrap": "build/notrap/elbalun_pa.sp"}
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def checked_tops():
+    """Both top levels, refused when the one without the trap is missing or older than its source."""
+    for top in TOPS.values():
+        if not (ROOT / top).is_file():
+            raise SimulationError(f"{top} is missing, run make netlists")
+    if (ROOT / TOPS["notrap"]).stat().st_mtime < (ROOT / TOPS["trap"]).stat().st_mtime:
+        raise SimulationError(f"{TOPS['notrap']} is older than its source, run make netlists")
+    return dict(TOPS)
 
 
 def signoff_file(variable):
@@ -28,34 +35,6 @@ def signoff_file(variable):
     if not Path(value).is_file():
         raise SimulationError(f"{variable} names {value}, which is not a file")
     return Path(value).resolve()
-
-
-def plain_header(folder, corner="tt"):
-    """Header and start-up file of a plain deck on the kit's own library, for runs outside signoff.
-
-    The corner's supply and temperature and the extra model files are read from
-    the configuration, so a plain run sees what signoff would give the schematic.
-    """
-    kit = os.environ.get("PDK_ROOT")
-    if not kit or not (Path(kit) / KIT_LIBRARY).is_file():
-        raise SimulationError(f"PDK_ROOT names no kit with {KIT_LIBRARY}")
-    configuration = tomllib.loads((ROOT / CONFIGURATION).read_text())
-    limits = tomllib.loads((ROOT / configuration["include"]).read_text())
-    found = [entry for entry in limits["corner"] if entry["name"] == corner]
-    if len(found) != 1:
-        raise SimulationError(f"the configuration has no corner {corner}")
-    if found[0].get("res") or found[0].get("cap") or found[0].get("params"):
-        raise SimulationError(f"corner {corner} sets passives or parameters that a plain header does not")
-
-    lines = [f".lib {Path(kit) / KIT_LIBRARY} {found[0]['process']}", f".temp {found[0]['temp']}",
-             f".param vdd={found[0]['vdd']}"]
-    lines += [f".include {path.replace('$PDK_ROOT', kit)}" for path in configuration["spice"]["include"]]
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.sp"
-    header.write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(START_UP + configuration["spice"]["init"]) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
-    return header.resolve()
 
 
 def leaf_includes(netlist):
@@ -89,7 +68,15 @@ def bench_lines(template):
     return text
 
 
-def deck(template, top, header, netlist, drive=None):
+def deck(template, top, header, netlist, drive=None, params=None):
+    """A runnable deck from a template, its top level swapped for top.
+
+    drive and every entry of params replace the value of the template's own
+    .param line of that name, which must be there.
+    """
+    settings = dict(params or {})
+    if drive is not None:
+        settings["drive"] = drive
     lines = bench_lines(template)
     if lines.count(CHIP) != 1:
         raise SimulationError(f"{template} must hold '{CHIP}' exactly once")
@@ -111,24 +98,26 @@ def deck(template, top, header, netlist, drive=None):
             line = f".include {ROOT / top}"
         elif line.startswith(".include ") and not line.split()[1].startswith(("/", "$")):
             line = f".include {ROOT / line.split()[1]}"
-        elif drive is not None and line.startswith(".param drive="):
-            line = f".param drive={drive:.6g}"
+        elif re.fullmatch(r"\.param (\w+)=\S+", line) and line[7:].split("=")[0] in settings:
+            name = line[7:].split("=")[0]
+            line = f".param {name}={settings[name]:.6g}"
         text.append(line.replace("$ROOT", str(ROOT)))
-    if drive is not None and f".param drive={drive:.6g}" not in text:
-        raise SimulationError(f"{template} has no '.param drive=' line")
+    for name, value in settings.items():
+        if f".param {name}={value:.6g}" not in text:
+            raise SimulationError(f"{template} has no '.param {name}=' line")
     return "\n".join(text) + "\n"
 
 
-def simulate(name, text, folder):
-    """Run one deck in its own folder and return that folder and its trim code."""
+def simulate(name, text, folder, seconds=RUN_SECONDS):
+    """Run one deck in its own folder, stopping ngspice after seconds, and return that folder and its trim code."""
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "deck.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True,
-                              timeout=RUN_SECONDS)
+                              timeout=seconds)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {RUN_SECONDS} s") from None
+        raise SimulationError(f"{name}: ngspice ran past {seconds} s") from None
     log = done.stdout + done.stderr
     (run / "ngspice.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
