@@ -127,8 +127,11 @@ Pass the tests of the measurement code and the control logic:
 |---|---|
 | `make logic` | the self-checking testbench and the reset test of pa_ctrl in Icarus |
 | `make flow` | pa_ctrl through the stock OpenROAD flow, with its slacks and routing violations |
-| `make twotone` | the transistor two-tone at tt on the schematic beside the model's, outside CI |
+| `make stress` | device stress driven past P1dB into a 3:1 load at four phases and into 50 ohm, in both modes, at ff_cold and x_ff_hot, outside CI |
+| `make twotone CORNER=tt` | the transistor two-tone with and without the trap beside the model's, at one corner (tt by default), outside CI |
 | `make results RUN="words naming the run"` | the results tables of this file and of `doc/datasheet.md`, and the datasheet's curves, from one sign-off run under `build/signoff` (or `RUNS=folder`) |
+
+`make stress` and `make twotone` run command benches of `benches/hand.toml`, which includes the sign-off configuration and adds the corner x_ff_hot (fast devices, 1.98 V, 85 C, low passives). CI runs only the configurations under `signoff/`.
 
 ## Documents
 

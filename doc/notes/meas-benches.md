@@ -12,8 +12,8 @@ The benches pcomp, hd3 and stab measure elbalun_pa on its evaluation board after
 | `power` | dBm and watts, load power, source amplitude for an available power, PAE |
 | `stability` | Rollett K and abs(delta), mixed-mode conversion of a four-port in scikit-rf |
 | `picks` | least and largest value of a list |
-| `stepped` | the level plan of the pcomp drive and the per-level figures of its record, shared by pcomp, hd3 and model |
-| `sweep` | decks of command benches built from the bench templates, signoff's or a plain tt header, and ngspice runs in folders of their own |
+| `stepped` | the level plan of the pcomp drive, the per-level figures of its record and the highest level that keeps the stress limits, shared by pcomp, hd3, model and stress |
+| `sweep` | decks of command benches built from the bench templates with signoff's header and their parameters set, and ngspice runs in folders of their own under a time limit |
 | `model` | the memory-polynomial model of the chain: envelopes, fit, P1dB and two-tone IMD |
 
 The DFT resamples the record onto 64 points a period by linear interpolation, because ngspice steps are not uniform. The tone amplitude is the peak value, so a 1 V peak sine across 50 ohm reads 10 dBm.

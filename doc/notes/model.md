@@ -92,7 +92,9 @@ The clean figures at tt are the refit of the 4b8d096 records, and those at ss_ho
 
 ## Transistor two-tone
 
-`make twotone` runs the same sweep and multitone record at tt on the schematic from plain decks on the kit's tt library (`benches/model.py --twotone`), fits the model, and then drives the transistors with two tones at 2.449 and 2.451 GHz in `benches/twotone.sp`, 5 dB below the sweep's input P1dB in total. The transient is 1.5 us at a maximum step of 10.2 ps, and the spectrum is taken by single-bin DFTs over 1 us after 0.5 us. The mean output power of the window's two halves, one beat each, must agree within 0.05 dB. It prints the transistors' IMD3 and IMD5 beside the model's at the same level. It is not part of CI, and its runs are listed in Runs made outside CI, under Two-tone IMD at tt.
+`make twotone` runs the command bench `twotone` of `benches/hand.toml` (`benches/twotone.py`) at one corner under signoff, tt unless `CORNER` names another, so the core is extracted wherever the configuration extracts it. The bench runs the sweep and the multitone record and fits the model exactly as the model bench does. It then drives the transistors with two tones at 2.449 and 2.451 GHz in `benches/twotone.sp`, 5 dB below the sweep's input P1dB in total, once on the whole chain and once on `build/notrap/elbalun_pa.sp`, the same top level with the trap instance deleted, at the same drive. The transient is 1.5 us at a maximum step of 10.2 ps, and the spectrum is taken by single-bin DFTs over 1 us after 0.5 us. The mean output power of the window's two halves, one beat each, must agree within 0.05 dB. Each two-tone run may take 5400 s in ngspice, because on the extracted core it can run past 25 minutes on a loaded machine, and the bench may take 230 minutes, the sum of its runs' limits. The bench prints IMD3 and IMD5 with and without the trap, the trap's benefit (the figure without the trap minus that with it) and the model's IMD at the same level. It is not part of CI, and its runs are listed in Runs made outside CI.
+
+Before commit 7c35e67, `make twotone` ran the sweep, the multitone record and a single two-tone run with the trap at tt on the schematic from plain decks on the kit's tt library. The figures below come from that version.
 
 With the fit held out from the sweep, the model gives IMD3 1.9 dB and IMD5 2.1 dB below the transistors' at 2 MHz spacing (commit 49f1a5d with this fit). The fit of commit 4b8d096, which included the sweep, gave 0.7 dB and 1.5 dB below them at 2 MHz, and 0.2 dB and 0.6 dB at 49 MHz. At 2 MHz the transistors' IMD3 is 0.95 dB higher on the upper side than on the lower. The time step accounts for 0.2 dB. The model's taps span 1.6 ns, so any memory of the bias feeds at envelope frequencies of a few MHz is outside its reach, and this has not been separated from the fit error.
 
