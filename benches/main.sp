@@ -9,8 +9,8 @@ elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ct
 
 .param tclk=31.25n
 .param tedge=200p
-.param tramp=2u
-.param trst={96.5*tclk}
+.param tramp=1u
+.param trst={48.5*tclk}
 
 * trim probes
 * each probe writes a code, raises tx_on for 27 cycles and reads the output current over
@@ -19,7 +19,7 @@ elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ct
 * end of the previous transient and pa_ctrl no longer answers
 .param probes=4
 .param probe_cycles=42
-.param tprobe={112.5*tclk}
+.param tprobe={64.5*tclk}
 .param tp0={tprobe}
 .param tp1={tprobe + probe_cycles*tclk}
 .param tp2={tprobe + 2*probe_cycles*tclk}
@@ -37,7 +37,7 @@ elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ct
 .param tdisable={ttxoff + (rampdown_cycles + 0.5)*tclk}
 
 * low-power mode, written between the two enables
-.param tmode={ttxoff + (rampdown_cycles + 5)*tclk}
+.param tmode={ttxoff + (rampdown_cycles + 8)*tclk}
 .param ttx2={tmode + 4*tclk}
 .param ttone2={ttx2 + (settle_cycles + 8)*tclk}
 .param tstop={ttone2 + 3*tclk}
@@ -445,9 +445,11 @@ if tw3 gt tstop
 end
 
 * thin-oxide stress while disabled
-let t_end = t_off + 3*tclk
-if t_off lt tone_on2 + 1n or t_end gt tone_off2
-  echo "error: the tone does not cover the fall of EN"
+* the stress keeps rising for a few cycles after EN falls, as the bias collapses,
+* so the window runs on without the tone until just before the mode write
+let t_end = t_off + 6*tclk
+if t_off lt tone_on2 + 1n or t_off + 3*tclk gt tone_off2 or t_end gt tmode
+  echo "error: the tone does not cover the fall of EN, or the mode write cuts the stress window"
   let ok = 0
 end
 let vd1 = abs(v(xdut.xdriver.sp) - v(xdut.GDP))
