@@ -79,6 +79,19 @@ The search runs inside one transient, because a `reset` followed by a second tra
 
 Each probe must show EN high over its read window and its own code on the TRIM pins, or the run stops with an error. The probe reads the current 22 to 26 cycles after EN rises (0.69 to 0.81 us), later than the slowest settling time of 0.53 us. The iq bench reads its current 1.5 to 2 us into a transient with static pins. At tt the two agree: the probes read 3.996, 3.621 and 3.799 mA at codes 3, 5 and 4, where the iq bench reads 3.995, 3.620 and 3.799 mA (schematic of pa_driver and pa_match, the core extracted, commit of this change).
 
+## Low-power mode and a shorter tone
+
+After the nominal gain window the bench drops tx_on with the tone on, writes the mode bit through `mode_we` and `mode_wdata` while EN is low, and raises tx_on again. It prints the small-signal gain of both modes (`gain_db`, `gain_lp_db`) and their difference (`step_db`), the mode's output quiescent current and its settling (`settle_lp_us`, also counted in `settle_us`). LP must be low through the first enable and high through the second, and the TRIM pins must keep the searched code.
+
+The 2.45 GHz tone set most of the run's length. It now runs only over the two gain windows (3 cycles of the clock each) and from 1.5 cycles before EN falls to 3.5 cycles after, through a B source whose amplitude follows a PWL gate. The stress window still runs 6 cycles past the fall of EN, because the thin-oxide stress keeps rising for several cycles while the bias collapses: on the schematic at ff_cold the largest stress was 1.166 V in the first cycle after EN fell, 1.244 V by the third and 1.251 V half a cycle later. The supply now ramps in 1 us and reset is released 1.5 us in, 48 cycles sooner than before.
+
+| Run | Corner | Wall time |
+|---|---|---|
+| the bench of commit e2487dc (0.6 us of tone, one mode) | tt | 13 min 41 s idle, 15 min 8 s in CI |
+| the bench of commit 95e3c09 (both modes, 0.34 us of tone), beside five other runs | tt | 13 min 24 s |
+
+A TRIM pin driven low read -1.9e-8 V at ss_hot on the schematic, which the check of an unread pin (`lt 0`) took for a missing value and voided the run. Unread pins keep -1, so the checks now test `lt -0.5`.
+
 ## Problems met
 
 | Symptom | Cause | Fix |
