@@ -19,7 +19,7 @@ input balun 1:2                  +--------------- elbalun_pa ---------------+ ou
                                  |   +--- pa_bias --+--- VCAS    +- pa_trap -+-- TRAP bond wire -- ground
                                  |        ^    ^                            |
                                  +--------|----|----------------------------+
-                                        IREF  EN, TRIM[2:0] <-- pa_ctrl
+                                        IREF  EN, TRIM[2:0], LP <-- pa_ctrl
 ```
 
 ## Results
@@ -82,12 +82,12 @@ The mismatch run is 16 fixed-seed samples at tt. Figures are after trim: every b
 | Block | File | Contents |
 |---|---|---|
 | elbalun_pa | `spice/elbalun_pa.sp` | top level: the leaf blocks, estimated wire loads of the routes between blocks, 24 pF of damped VDD decoupling |
-| pa_bias | `spice/pa_bias.sp`, `layout/pa_bias.py` | master diode for IREF, pfet_01v8 mirror, trimmed output replica with its own cascode, class-A driver bias leg, VCAS feed, enable, 20 kohm gate feeds |
+| pa_bias | `spice/pa_bias.sp`, `layout/pa_bias.py` | master diode for IREF, pfet_01v8 mirror, trimmed output replica with its own cascode, class-A driver bias leg, thick pmos switches that halve the replica and driver legs in the low-power mode, VCAS feed, enable, 20 kohm gate feeds |
 | pa_driver | `spice/pa_driver.sp` | input termination and coupling, nfet_01v8 pair under g5v0d10v5 cascodes, drain-to-gate RC feedback |
 | pa_match | `spice/pa_match.sp` | kit centre-tapped inductor on VDD, tuning capacitance to VSS, series MIM to the output gates |
 | pa_output | `spice/pa_output.sp`, `layout/pa_output.py` | nfet_01v8 pair under 1 mm g5v0d10v5 cascodes, drain snubbers, cascode gate decoupling |
 | pa_trap | `spice/pa_trap.sp`, `layout/pa_trap.py` | 1.1 pF MIM from CSN to the TRAP pad |
-| pa_ctrl | `rtl/pa_ctrl.sv` | trim register and enable sequencer |
+| pa_ctrl | `rtl/pa_ctrl.sv` | trim and mode registers and enable sequencer |
 
 The three drawn blocks are written by klayout.db scripts into `build/layout/` by `make layout`, and signed off each in its own configuration (`signoff/pa_output.toml`, `signoff/pa_trap.toml`, `signoff/pa_bias.toml`). Their plots are in `doc/plots/`, written from the GDS by `make plots` (`layout/plot.py`).
 
