@@ -52,6 +52,13 @@ def record(runs, bench, corner, name):
     return path
 
 
+def label(axis, x, y, size=7):
+    axis.set_xlabel(x)
+    axis.set_ylabel(y)
+    axis.legend(fontsize=size)
+    axis.grid(True, linewidth=0.3)
+
+
 def power_sweep(runs, corners, png):
     figure, (power, efficiency) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for corner in corners:
@@ -67,14 +74,8 @@ def power_sweep(runs, corners, png):
         efficiency.plot(pin, pae, marker=".", color=line.get_color(), label=corner)
         efficiency.axvline(result.ip1db_dbm, color=line.get_color(), linewidth=0.5)
 
-    power.set_xlabel("available input power (dBm)")
-    power.set_ylabel("dBm, dB")
-    power.legend(fontsize=7)
-    power.grid(True, linewidth=0.3)
-    efficiency.set_xlabel("available input power (dBm)")
-    efficiency.set_ylabel("PAE (%)")
-    efficiency.legend(fontsize=7)
-    efficiency.grid(True, linewidth=0.3)
+    label(power, "available input power (dBm)", "dBm, dB")
+    label(efficiency, "available input power (dBm)", "PAE (%)")
     figure.tight_layout()
     figure.savefig(png)
 
@@ -91,10 +92,7 @@ def supply_current(runs, corners, png):
                       marker=".", label=f"{mode}, {corner}")
 
     axis.axvline(stepped.REFERENCE_OUTPUT_DBM, color="black", linewidth=0.5)
-    axis.set_xlabel("output power into 50 ohm (dBm)")
-    axis.set_ylabel("supply current, VDD, centre tap and IREF (mA)")
-    axis.legend(fontsize=7)
-    axis.grid(True, linewidth=0.3)
+    label(axis, "output power into 50 ohm (dBm)", "supply current, VDD, centre tap and IREF (mA)")
     figure.tight_layout()
     figure.savefig(png)
 
@@ -113,11 +111,8 @@ def stability(runs, corners, png):
 
     k_axis.axhline(1, color="black", linewidth=0.5)
     delta_axis.axhline(1, color="black", linewidth=0.5)
-    for axis, label in ((k_axis, "K"), (delta_axis, "|delta|")):
-        axis.set_xlabel("frequency (GHz)")
-        axis.set_ylabel(label)
-        axis.legend(fontsize=6)
-        axis.grid(True, linewidth=0.3)
+    label(k_axis, "frequency (GHz)", "K", size=6)
+    label(delta_axis, "frequency (GHz)", "|delta|", size=6)
     figure.tight_layout()
     figure.savefig(png)
 
