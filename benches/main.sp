@@ -132,6 +132,8 @@ rlp lp_a LP 1k
 .csparam ttone2={ttone2}
 .csparam tone_on2={tone_on2}
 .csparam tone_off2={tone_off2}
+.csparam trst={trst}
+.csparam probe_on={probe_on}
 
 .control
 set num_threads=1
@@ -445,11 +447,11 @@ if tw3 gt tstop
 end
 
 * thin-oxide stress while disabled
-* the stress keeps rising for a few cycles after EN falls, as the bias collapses,
-* so the window runs on without the tone until just before the mode write
-let t_end = t_off + 6*tclk
-if t_off lt tone_on2 + 1n or t_off + 3*tclk gt tone_off2 or t_end gt tmode
-  echo "error: the tone does not cover the fall of EN, or the mode write cuts the stress window"
+* the stress keeps rising for several cycles after EN falls, as the bias collapses and
+* the thin drains drift, so the window runs on without the tone up to the second enable
+let t_end = ttx2
+if t_off lt tone_on2 + 1n or t_off + 3*tclk gt tone_off2 or t_off gt tmode
+  echo "error: the tone does not cover the fall of EN, or the mode write comes before it"
   let ok = 0
 end
 let vd1 = abs(v(xdut.xdriver.sp) - v(xdut.GDP))
@@ -469,15 +471,20 @@ let vo8 = abs(v(xdut.xoutput.dn))
 let vo9 = abs(v(xdut.GON) - v(CSN))
 let vo10 = abs(v(xdut.GON))
 let vo11 = abs(v(CSN))
-let window = (time ge ttxoff)*(time le t_end)
-let vmax = -1
-foreach pair vd1 vd2 vd3 vd4 vd5 vd6 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vo8 vo9 vo10 vo11
-  let peak = vecmax($pair*window)
-  if peak gt vmax
-    let vmax = peak
-  end
+let stress = vd1
+foreach pair vd2 vd3 vd4 vd5 vd6 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vo8 vo9 vo10 vo11
+  let stress = (stress ge $pair)*stress + (stress lt $pair)*$pair
 end
-if vmax le 0
+
+* the fall of EN, the end of that window, and the disabled chip after power-up
+let window = (time ge ttxoff)*(time le t_end)
+let vmax = vecmax(stress*window)
+let window = (time ge t_end - 2*tclk)*(time le t_end)
+let vmax_end = vecmax(stress*window)
+let t_first_on = tprobe + probe_on*tclk
+let window = (time ge trst)*(time le t_first_on)
+let vmax_off = vecmax(stress*window)
+if vmax le 0 or vmax_end le 0 or vmax_off le 0
   echo "error: no stress measured"
   let ok = 0
 end
@@ -498,6 +505,8 @@ if ok
   echo "settle_final_us = $&settle_final_us"
   echo "settle_lp_us = $&settle_lp_us"
   echo "vmax_disable_lv_v = $&vmax"
+  echo "vmax_disable_end_lv_v = $&vmax_end"
+  echo "vmax_off_lv_v = $&vmax_off"
 else
   echo "error: main bench failed, no figures"
 end
