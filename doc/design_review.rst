@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a 6.5 nH transformer primary and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files. H1 to H10 come from a review of the behavioural model, the main bench's trim search and the two planted faults added with them, by a reviewer who had only the specification, the plan and a description of the change, and who worked with hand arithmetic and small numerical models of its own.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a 6.5 nH transformer primary and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files. H1 to H10 come from a review of the behavioural model, the main bench's trim search and the two planted faults added with them, by a reviewer who had only the specification, the plan and a description of the change, and who worked with hand arithmetic and small numerical models of its own. L1 to L4 come from a review of the plan of the low-power mode, and J1 to J4 from a review of the landed drawn core, model and logic, which ran the extracted core at corners and crossings outside CI. N1 to N9 come from a review of the low-power mode as it was about to be built (a switched replica stack of 18 fingers under its own cascode), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and operating points of single devices and bare stacks from the kit's models.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,89 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - main took 15 min 8 s at tt and 7 min 56 s at ss_cold, and model about 5 minutes a corner. The second search is kept, because both records must be taken at one code and the bench compares them.
      - The .ci/run of commit e2487dc took 40 min 32 s, with main at 13 to 16.5 min a corner and model at about 6.5 min a corner on the loaded machine. The aim of 30 minutes is missed and stands in ``signoff/pending``.
+
+   * - L1
+     - The first goal of the mode's supply current at 0 dBm (5.5 mA) cannot be met, because the drains see about 226 ohm differential, so 0 dBm needs about 3.4 mA of fundamental current a side, and a pair that conducts at least half the cycle draws 4.0 to 4.3 mA.
+     - high
+     - The goal is 7.0 mA at every corner. The built mode misses it, 7.3 to 7.8 mA, because the output pair draws 4.9 to 5.2 mA at 0 dBm and the driver's current rises with its drive. Five designs were run (``doc/notes/low-power-mode.md``).
+     - Row ``lp_idd_0dbm`` at every corner, pending with its best figure and the five attempts.
+   * - L2
+     - A trim search with LP high runs to code 0, because the nominal target lies above every code's current in the mode.
+     - medium
+     - Every low-power bench searches with LP low and raises LP after the search (``benches/mode.ctl``). The main bench writes the mode through pa_ctrl after the search and checks that the TRIM pins keep the code.
+     - ``iq_lp``, ``pcomp_lp``, ``stab_lp``, ``bias_loop_lp`` print ``trim_code``, equal to the nominal bench's at each corner. main checks the pins in both modes.
+   * - L3
+     - The margin plan for the whole core drawn cannot reach 1 dB at ss_hot with its named levers.
+     - medium
+     - Not built in this change. The lever belongs to the margin and linearity work.
+     - ``p1db`` at every corner with the whole core extracted, when that core is drawn.
+   * - L4
+     - A low-power replica leg that shares the replica's cascode keeps that cascode at the nominal density while the output cascodes halve theirs, and raises the output current by 4 to 9 %.
+     - low
+     - The built mode halves the replica's mirrored current instead of widening the replica (N1), so the replica's own cascode runs at half density with the output cascodes'.
+     - ``lp_iq`` at tt, and the gm3 bench in the low-power mode (``gm3_lp``) at the CI corners and crossings, recorded in ``doc/hand_runs.md``.
+   * - J1
+     - The crossings were last run on the schematic. With the core extracted, ``gm3_offset`` misses at a fast and hot crossing, because the trim pins the output current while the current of the gm3 zero crossing moves with process.
+     - medium
+     - Every block's benches were run at the four crossings with the core extracted, in both modes. The gm3 offset at the fast hot crossing is listed in ``signoff/pending`` with its analysis, because the fix is the choice of trim target of the margin and linearity work.
+     - The crossing tables of ``doc/hand_runs.md``, and ``gm3_offset`` at every CI corner.
+   * - J2
+     - The datasheet gives no absolute maximum ratings, and past P1dB into a 3:1 load the thick oxide passes 5.5 V at the fast corners.
+     - medium
+     - ``make stress`` sweeps the drive to +10.5 dBm into 50 ohm and into a 3:1 load at four phases, in both modes, at ff_cold and x_ff_hot. The datasheet rates the input power at which both stress limits hold.
+     - The target's printed figures in ``doc/hand_runs.md`` and the absolute-maximum table of the datasheet.
+   * - J3
+     - With the core extracted the trap makes two-tone IMD3 at back-off worse at tt and better at ss_hot.
+     - medium
+     - ``make twotone CORNER=...`` runs the transistor two-tone with and without the trap at any corner of the hand configuration, with a run limit of 90 minutes for each two-tone run. The design fix belongs to the margin and linearity work.
+     - The target at tt and ss_hot, recorded in ``doc/hand_runs.md`` beside the model's figures.
+   * - J4
+     - .ci/run took 40 to 48 minutes, most of it the main bench's 0.6 us of tone.
+     - low
+     - The main bench's tone runs only over its two gain windows and around the fall of EN (0.34 us in all, with the new low-power window), the search starts 1.5 us sooner, the longest benches are listed first and the drawn blocks' configurations run beside the whole chain.
+     - The time of the closing CI run, and ``ci.time`` in ``signoff/pending`` while it is over 30 minutes.
+   * - N1
+     - With the bias share of the schematic (0.90 to 0.93 mA, not 0.81 mA) the switched stack puts the mode's supply current at 0 dBm at 7.05 to 7.08 mA at tt, over 7.0 mA before any corner spread.
+     - high
+     - The replica's mirrored current is halved by a switched pmos half, as proposed, instead of widening the replica. That saves 0.26 mA at every level. The row is still missed (L1).
+     - ``lp_idd_0dbm`` at every corner.
+   * - N2
+     - A switch under the stack's cascode still drops 37 to 58 mV, so the output pair stays 1.6 to 1.9 % high.
+     - medium
+     - No switch sits in the replica's current path any more. The switches sit at the pmos drains, where their drop changes only the mirror's drain voltage, and matched twins keep both halves alike.
+     - ``iq_lp`` prints the mode's output current (1.83 mA against 3.79 mA at tt on the schematic, 48 %, for 237.5 uA against 500 uA in the replica).
+   * - N3
+     - The switch under the stack's cascode takes its gate from LP, so the stack's thin drain follows the LP high level, and LP 0.2 V below VDD moves the output current by 6 to 8 %.
+     - medium
+     - The built switches are pmos with LP on their gates. With LP high they are off for any high level above VDD minus about 0.6 V, and with LP low they act as switches whose drop sets only a mirror's drain voltage. No buffer was added. This follows from the devices' thresholds and was not simulated with a weak LP level.
+     - None beyond the rows of the mode.
+   * - N4
+     - The mode's quiescent current at tt was 4.46 mA against 4.5 mA, with the margin work to raise it further.
+     - high
+     - Halving the replica current (N1) gives 4.08 mA at tt on the schematic.
+     - ``lp_iq`` at tt, to be run again in the margin work.
+   * - N5
+     - A mode write while en is still high during the ramp-down is refused without a flag, and the main bench would then measure both gains in the nominal mode.
+     - medium
+     - The main bench writes the mode 8 cycles after EN has fallen, and fails unless LP is high through the second enable. ``main_lp`` needs the low-power gain 3 dB below the nominal gain.
+     - main at every corner; the logic bench's writes in every ramp-down cycle, on the enabling edge and on the edge that clears en.
+   * - N6
+     - A tone kept only around the fall of EN leaves the ramp-down span undriven, and the thin drains keep moving after EN falls, so the stress can peak after a short window.
+     - medium
+     - The tone runs from 1.5 cycles before EN falls to 3.5 after, as the review of the drawn core asked, and the stress window runs on to the second enable, 11.5 cycles after EN falls. The stress there still rises slowly as the thin drains drift, so the bench also prints ``vmax_off_lv_v``, the stress of the disabled chip 2 us after power-up. No test fails a peak at the window's end.
+     - main prints ``vmax_disable_lv_v``, ``vmax_disable_end_lv_v`` and ``vmax_off_lv_v`` at every corner.
+   * - N7
+     - A tone started at the DFT window reads low by the chain's build-up time.
+     - low
+     - The tone starts 40 ns before the first of two 49-cycle windows, as before, and the two windows must agree within 0.1 dB.
+     - main at every corner.
+   * - N8
+     - The replica loop's margin in the mode was expected at 51 to 56 degrees, and the stack's fingers load the replica gate in the nominal mode.
+     - medium
+     - Halving the replica current lowers the loop's gain in the mode, and no fingers were added to the replica gate.
+     - ``bias_loop_pm`` and ``lp_bias_loop_pm`` at every corner with pa_bias extracted.
+   * - N9
+     - A reset with EN high drops en and lp together, which the pin rule did not allow for.
+     - low
+     - The datasheet's rule for LP names a reset of pa_ctrl as its exception, as for RF.
+     - The logic bench's resets in every phase with lp set.

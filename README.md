@@ -110,7 +110,7 @@ The evaluation board in `board/board.sp` is never part of the IP. It holds the b
 
 RF must be removed before EN falls. pa_ctrl clears ready 8 clock cycles before it clears en, so the radio can ramp its drive down first.
 
-LP halves the replica's and the driver leg's mirrored currents in pa_bias, so the output pair and the driver run near half their nominal currents. It is meant for constant-envelope transmission near 0 dBm. The trim code is found in the nominal mode and kept while LP is raised. pa_ctrl writes the mode bit under the same rule as the trim code, only while en is low.
+LP halves the replica's and the driver leg's mirrored currents in pa_bias, so the output pair and the driver run near half their nominal currents. It is meant for constant-envelope transmission near 0 dBm. The trim code is found in the nominal mode and kept while LP is raised. pa_ctrl writes the mode bit under the same rule as the trim code, only while en is low. A reset of pa_ctrl clears en and lp together.
 
 ## Use
 

@@ -50,7 +50,7 @@ Every figure is taken after trim. At each corner the code is chosen whose output
 
 ## Operation
 
-After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 34 cycles (1.0625 us) later, twice the slowest bias settling time (0.531 us at ss_cold). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles. A reset is the only exception. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
+After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 34 cycles (1.0625 us) later, twice the slowest bias settling time (0.531 us at ss_cold). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles, and LP may change only while EN is low. A reset of pa_ctrl is the only exception to both rules, because it clears en and lp together. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
 
 With EN low the gate feeds are pulled to VSS and every stage is off. If a small tone is left on while EN falls, the driver and output thin-oxide devices still stay below 1.27 V at every corner (`main.vmax_disable_lv_v` in the same run), against their 1.98 V limit. The stress under a full-power drive while EN falls has not been simulated.
 
