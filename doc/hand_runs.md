@@ -16,7 +16,11 @@ The improvement stays above the specification's 3 dB in both cases. At k = 0.4 t
 
 ## Crossings
 
-The benches of the blocks (iq and bias_loop for pa_bias, gain and pcomp for the signal path, stab, and main for the whole chain with pa_ctrl) were run once at four crossings that CI does not run, on a copy of the tree whose limits file had these corners added. They were last run on the schematic at commit c5b746b, after the driver cascodes were widened (see the note on compression with slow devices and low passives). The fifth crossing, slow devices with low passives, missed P1dB and PAE on the earlier driver and is now the CI corner ss_hot_lowrc. Its column is from the run of every bench at the five corners on the same commit. Every row that these benches feed was met.
+The benches of every block were run once with the core extracted (pa_bias, pa_output and pa_trap from their layout, the driver and interstage from their schematics) at the four crossings of the specification's ranges that CI does not run, in both modes. The crossings are corners of `benches/hand.toml`, and the runs were
+
+    signoff sim benches/hand.toml BENCH --corner x_ss_cold_lowrc,x_ff_hot_lowv,x_ff_cold_highrc,x_ss_hot_highv --samples 0 -j 4
+
+for each bench, at commit f6758f2, beside the load-mismatch and two-tone runs below. The fifth crossing of slow devices and low passives is the CI corner ss_hot_lowrc. The earlier runs of these crossings, on the schematic at commit c5b746b, met every row.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -24,28 +28,48 @@ The benches of the blocks (iq and bias_loop for pa_bias, gain and pcomp for the 
 | x_ff_hot_lowv | ff | 1.62 V | 85 C | low |
 | x_ff_cold_highrc | ff | 1.98 V | -20 C | high |
 | x_ss_hot_highv | ss | 1.98 V | 85 C | high |
-| ss_hot_lowrc (CI) | ss | 1.62 V | 85 C | low |
 
-| Figure | x_ss_cold_lowrc | x_ff_hot_lowv | x_ff_cold_highrc | x_ss_hot_highv | ss_hot_lowrc |
-|---|---|---|---|---|---|
-| iq.trim_code | 3 | 4 | 4 | 5 | 4 |
-| iq.idd_ma | 8.04 | 8.08 | 8.60 | 8.77 | 8.23 |
-| iq.trim_residual_pct | 1.1 | -1.4 | -0.1 | -2.2 | -1.4 |
-| bias_loop.pm_deg | 78.9 | 77.3 | 73.5 | 76.2 | 79.1 |
-| gain.s21_db | 20.49 | 19.13 | 23.72 | 19.62 | 17.82 |
-| pcomp.op1db_dbm | 8.00 | 8.16 | 9.60 | 9.66 | 7.19 |
-| pcomp.pae_pct | 26.5 | 25.3 | 26.3 | 25.1 | 22.1 |
-| pcomp.vmax_lv_v | 1.23 | 1.19 | 1.17 | 1.35 | 1.21 |
-| pcomp.vmax_hv_v | 2.63 | 2.54 | 3.11 | 3.08 | 2.57 |
-| pcomp.driver_vds_min_v | 0.345 | 0.445 | 0.749 | 0.626 | 0.365 |
-| stab.k_dm_min | 12.7 | 12.1 | 6.41 | 13.0 | 17.6 |
-| stab.delta_dm_max | 0.838 | 0.844 | 0.867 | 0.870 | 0.843 |
-| stab.k_cm_min | 4.35 | 4.47 | 1.55 | 4.68 | 6.79 |
-| stab.delta_cm_max | 0.832 | 0.837 | 0.861 | 0.867 | 0.839 |
-| main.gain_db | 20.23 | 19.29 | 23.51 | 19.54 | 18.03 |
-| main.settle_us | 0.327 | 0.276 | 0.437 | 0.405 | 0.268 |
+| Figure | x_ss_cold_lowrc | x_ff_hot_lowv | x_ff_cold_highrc | x_ss_hot_highv |
+|---|---|---|---|---|
+| iq.trim_code | 3 | 4 | 4 | 5 |
+| iq.idd_ma | 7.281 | 7.766 | 8.326 | 8.126 |
+| iq_lp.idd_ma | 3.706 | 4.038 | 4.372 | 4.224 |
+| iq_lp.iq_out_ma | 1.817 | 1.823 | 1.862 | 1.793 |
+| bias_loop.pm_deg | 80.01 | 79.63 | 75.13 | 77.22 |
+| bias_loop_lp.pm_deg | 80.15 | 81.08 | 76.94 | 79.64 |
+| gain.s21_db | 19.43 | 18.27 | 21.26 | 16.59 |
+| pcomp.op1db_dbm | 7.99 | 8.771 | 9.915 | 9.524 |
+| pcomp.pae_pct | 25.9 | 25.94 | 23.56 | 21.48 |
+| pcomp.vmax_lv_v | 1.283 | 1.261 | 1.259 | 1.424 |
+| pcomp.vmax_hv_v | 2.644 | 2.736 | 3.173 | 3.136 |
+| pcomp.idd_0dbm_ma | 8.884 | 9.588 | 10.17 | 10.25 |
+| pcomp_lp.op1db_dbm | 10.66 | 11.21 | 13.85 | not bracketed |
+| pcomp_lp.idd_0dbm_ma | 6.751 | 7.297 | 7.68 | not bracketed |
+| pcomp_lp.vmax_lv_v | 1.78 | 1.761 | 1.941 | not bracketed |
+| pcomp_lp.vmax_hv_v | 3.096 | 3.381 | 4.318 | not bracketed |
+| stab.k_dm_min | 8.363 | 8.915 | 13.44 | 18.12 |
+| stab.delta_dm_max | 0.8383 | 0.8439 | 0.8668 | 0.8703 |
+| stab.k_cm_min | 5.172 | 4.741 | 5.154 | 9.812 |
+| stab.delta_cm_max | 0.8322 | 0.8373 | 0.8611 | 0.8667 |
+| stab.cm_decay_db | 126.1 | 120.6 | 120.2 | 117.2 |
+| stab_lp.k_dm_min | 11.59 | 16.82 | 20.39 | 32.62 |
+| stab_lp.delta_dm_max | 0.8396 | 0.8459 | 0.8687 | 0.8714 |
+| stab_lp.k_cm_min | 8.495 | 9.14 | 9.777 | 18.61 |
+| stab_lp.delta_cm_max | 0.8363 | 0.8424 | 0.8656 | 0.8696 |
+| stab_lp.cm_decay_db | 122.2 | 120.6 | 119.3 | 118.8 |
+| main.gain_db | 19.41 | 18.3 | 20.93 | 16.11 |
+| main.gain_lp_db | 11.2 | 9.242 | 13.36 | 7.405 |
+| main.step_db | 8.208 | 9.055 | 7.567 | 8.71 |
+| main.settle_us | 0.3653 | 0.2912 | 0.4677 | 0.4298 |
+| main.vmax_disable_lv_v | 0.9489 | 1.145 | 1.263 | 1.349 |
+| gm3.offset_mv | 0.3588 | -30.92 | -13.41 | -7.226 |
+| gm3_lp.offset_mv | -52.47 | -91.71 | -61.26 | -68.52 |
 
-The lowest P1dB is 7.19 dBm at ss_hot_lowrc, and the lowest K_cm is 1.55 at ff, -20 C and 1.98 V with high passives, where the driver's gain is highest. The slowest settling (0.437 us) stays below the 0.530 us at ss_cold, extracted, that sets SETTLE. The main bench writes the nominal code 4 at every crossing, so its gain at x_ss_cold_lowrc and x_ss_hot_highv is taken one code away from the searched one. hd3 was not run at the crossings, because its row is held at tt only. These runs are on the schematic, and the drawn core was not run at the crossings.
+Every row of the specification and every nominal-mode row of the project is met at the crossings but one. The trimmed output gates sit 30.9 mV below the gm3 zero crossing at x_ff_hot_lowv, outside the project's 25 mV of `gm3_offset`. The trim holds the output current at its typical value, while the current at the zero crossing rises with fast devices and heat, so the offset follows the process and is not a fault of the replica. It is listed in `signoff/pending`. A target above the tt crossing, the first step of the margin and linearity work, moves every corner up by the same amount.
+
+In the low-power mode the supply current at 0 dBm out misses 7.0 mA at x_ff_hot_lowv and x_ff_cold_highrc and meets it at x_ss_cold_lowrc, as at the CI corners (see the note on the low-power mode). At x_ss_hot_highv the mode's gain at +4.5 dBm available, the top of its sweep, is still only 0.12 dB below its small-signal gain of 8.08 dB, after an expansion to 12.07 dB, so the sweep does not bracket the mode's P1dB. That P1dB lies above 12.46 dBm out there, which meets the mode's 0 dBm, but the stress at it was not measured and is listed in `signoff/pending`. The low-power gate bias sits 53 to 92 mV below the gm3 zero crossing at every CI corner and crossing (gm3_lp at the CI corners: -65.6 mV at tt, -57.3 at ss_hot, -53.1 at ss_cold, -60.7 at ff_cold and -60.4 at ss_hot_lowrc, `signoff sim benches/hand.toml gm3_lp` at commit f6758f2), as the mode intends.
+
+The main bench of these runs is that of commit f6758f2, whose stress window ended 6 cycles after EN fell. hd3 and model were not run at the crossings.
 
 ## Trim neighbours at ss_hot
 
