@@ -148,6 +148,17 @@ The least safe level is -6 dBm available, in the nominal mode into 150 ohm. Into
 
 The bench also prints the model bench's figures of the fit, its P1dB comparison, the back-off level and the trim code.
 
+### Results with the core extracted
+
+These are `make twotone CORNER=tt` and `make twotone CORNER=ss_hot` at commit 6aed071, with pa_bias, pa_output and pa_trap from their layout and the driver and interstage from their schematics. They ran beside the load-mismatch and crossing runs and took 69 min 13 s (tt) and 68 min 4 s (ss_hot), of which each two-tone run took about 35 minutes.
+
+| Corner | Back-off (dBm) | IMD3 with trap (dBc) | IMD3 without (dBc) | IMD3 benefit (dB) | IMD3 model (dBc) | IMD5 with trap (dBc) | IMD5 without (dBc) | IMD5 model (dBc) | Model P1dB error (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -14.02 | -27.86 | -34.54 | -6.68 | -29.00 | -38.56 | -35.86 | -39.40 | 0.02 |
+| ss_hot | -13.05 | -38.35 | -30.48 | 7.87 | -37.14 | -40.13 | -41.53 | -37.87 | 0.31 |
+
+With the core extracted the trap makes IMD3 at back-off 6.7 dB worse at tt and 7.9 dB better at ss_hot, as found in the review of the drawn core. The trimmed output gates sit about 10 mV below the gm3 zero crossing at tt and about 6 mV above it at ss_hot (`gm3_offset` of the sign-off run of e2487dc), and the trap's two-tone benefit follows the sign of that offset. The model reads IMD3 1.1 dB low at tt and 1.2 dB high at ss_hot against the transistors with the trap. The design fix, a bias that holds the zero crossing at every corner, belongs to the margin and linearity work.
+
 ### Results on the schematic
 
 These figures are from one run on the schematic at tt, at commit 7c35e67, which took 3 min 26 s on one core:
