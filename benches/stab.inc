@@ -60,6 +60,9 @@ set wr_singlescale
 wrdata stab_sp.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 
 save v(CSN) v(xdut.GOP) v(xdut.GON)
+* gear integration, because with the trapezoidal rule the step fell below 2 ps after the
+* ring had died out at ss_cold and the run did not end in 10 minutes
+option method=gear
 tran 5p 35n 0 10p
 wrdata stab_kick.txt v(csn) v(xdut.gop) v(xdut.gon)
 .endc

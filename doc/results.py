@@ -22,6 +22,9 @@ NETLISTS = {"layout": "extracted layout", "schematic": "schematic"}
 NO_NETLIST = {"logic": ("RTL in Icarus", "no corner"),
               "flow": ("routed pa_ctrl, OpenROAD on sky130hd", "slow and fast libraries")}
 DOCUMENTS = ("README.md", "doc/datasheet.md")
+MODES_BEGIN = "<!-- modes: written by doc/results.py -->"
+MODES_END = "<!-- end of modes -->"
+CORNER_NAMES = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_lowrc")
 
 
 def drawn_cells(config):
@@ -152,6 +155,40 @@ def corner_table(config, values, run):
     return "\n".join(lines)
 
 
+def printed(runs, bench, corner, name):
+    """A figure that a bench printed at one corner, from its run folder."""
+    for log in ("post.log", "run.log", "command.log"):
+        path = runs / bench / corner / log
+        if path.is_file():
+            found = re.findall(rf"^{name} = (\S+)\s*$", path.read_text(), re.MULTILINE)
+            if found:
+                return float(found[-1])
+    raise ValueError(f"{runs / bench / corner} holds no figure {name}")
+
+
+def extreme(runs, bench, name, pick):
+    """The least or largest of a printed figure over the five corners, with its corner."""
+    found = [(printed(runs, bench, corner, name), corner) for corner in CORNER_NAMES]
+    return pick(found)
+
+
+def modes_table(runs, run):
+    rows = [("nominal", "low", "iq", "main", "gain_db", "pcomp"), ("low power", "high", "iq_lp", "main", "gain_lp_db", "pcomp_lp")]
+    lines = [MODES_BEGIN,
+             f"Figures from {run}, with the core extracted as in the table of electrical characteristics.",
+             "",
+             "| Mode | LP | Output pair quiescent at tt (mA) | Quiescent supply at tt (mA) | Small-signal gain at tt (dB) "
+             "| Output P1dB, least (dBm) | Supply at 0 dBm out, largest (mA) |",
+             "|---|---|---|---|---|---|---|"]
+    for mode, pin, iq, main, gain, sweep in rows:
+        p1db, p1db_at = extreme(runs, sweep, "op1db_dbm", min)
+        idd, idd_at = extreme(runs, sweep, "idd_0dbm_ma", max)
+        lines.append(f"| {mode} | {pin} | {printed(runs, iq, 'tt', 'iq_out_ma'):.2f} | {printed(runs, iq, 'tt', 'idd_ma'):.2f} "
+                     f"| {printed(runs, main, 'tt', gain):.2f} | {p1db:.2f} ({p1db_at}) | {idd:.2f} ({idd_at}) |")
+    lines.append(MODES_END)
+    return "\n".join(lines)
+
+
 def replace(document, begin, end, new):
     text = document.read_text()
     pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
@@ -177,6 +214,8 @@ def main():
     for name in DOCUMENTS:
         replace(ROOT / name, BEGIN, END, new)
     replace(ROOT / DOCUMENTS[1], CORNERS_BEGIN, CORNERS_END, corner_table(config, values, arguments.run))
+    runs = (ROOT / arguments.values).parent
+    replace(ROOT / DOCUMENTS[1], MODES_BEGIN, MODES_END, modes_table(runs, arguments.run))
 
 
 if __name__ == "__main__":

@@ -54,6 +54,24 @@ After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en,
 
 With EN low the gate feeds are pulled to VSS and every stage is off. If a small tone is left on while EN falls, the driver and output thin-oxide devices still stay below 1.27 V at every corner (`main.vmax_disable_lv_v` in the same run), against their 1.98 V limit. The stress under a full-power drive while EN falls has not been simulated.
 
+## Modes
+
+<!-- modes: written by doc/results.py -->
+<!-- end of modes -->
+
+The gain is that of the main bench. LP halves the pfet currents that set the replica and the driver's bias leg, so the output pair and the driver run near half their nominal currents. The trim code is searched in the nominal mode and kept while LP is high, and the mode is written through pa_ctrl only while en is low. In the low-power mode the output gates sit 53 to 92 mV below the gm3 zero crossing, so the mode is meant for constant-envelope signals (GFSK, O-QPSK), where intermodulation does not matter. The chain then expands by 3 to 4 dB before it compresses, so the mode's 1 dB point lies at a higher output power than the nominal mode's, and the output-power step of the mode is its lower gain (`main_lp`). Near 0 dBm out the mode saves a fifth to a quarter of the supply current, which misses the project's goal of 7.0 mA (see Limitations).
+
+## Absolute maximum ratings
+
+| Parameter | Rating | Conditions |
+|---|---|---|
+| available RF input power, any load within 3:1 VSWR at any phase | -9 dBm | both modes, fast devices at 1.98 V, -20 C and 85 C |
+| available RF input power, 50 ohm load | -1.5 dBm | the same |
+| supply VDD | 1.98 V | the operating range; no figure above it was simulated |
+| temperature | -20 to 85 C | the operating range |
+
+The RF ratings are the highest input power at which no nfet_01v8 sees over 1.98 V and no g5v0d10v5 over 5.5 V between any two terminals, from `make stress` with the core extracted (recorded in `doc/hand_runs.md`). The loads had a reflection of 0.5 at 0, 90, 180 and 270 degrees, right at the carrier only. The output cascodes pass 5.5 V first into 150 ohm in the nominal mode, 1.3 dB past the input P1dB at ff_cold. Into 50 ohm the thin oxide of the output pair passes 1.98 V first. The ratings were not taken at the slow corners, where the supply is lower.
+
 ## Electrical characteristics
 
 Each row is held at every corner of the table below, unless it names fewer, and `p1db_mismatch` and `trim_code_mismatch` over 16 fixed-seed mismatch samples at tt. The Source column says whether a figure comes from the model, from the schematic or from an extracted layout. The output stage, the trap and the bias block are drawn and simulated from their extracted layout (capacitance only), and the driver and interstage from their schematics with estimated wire loads. Rows `trim_code`, `trim_code_mismatch` and `gm3_offset` are the project's own. The imd3 and imd5 rows are stretch goals, which are reported and gate nothing.
@@ -146,6 +164,10 @@ Rollett K and |delta| from 0.1 to 10 GHz in differential and common mode, at tt 
 
 ![K and delta against frequency](plots/stability.png)
 
+Supply current (the VDD pin, the transformer's centre tap and IREF) against output power in both modes, at tt and at ss_hot, the corner of the largest low-power current at 0 dBm out. The vertical line marks 0 dBm.
+
+![Supply current against output power in both modes](plots/supply_current.png)
+
 ## Behavioural model
 
 The model is a memory polynomial of 7 orders and 4 taps (one carrier period a tap) on the complex envelopes of the source drive and the load voltage at the carrier, with complex coefficients, so it carries both AM-AM and AM-PM. At each corner the `model` bench runs two records of the whole chain on the same netlists as the other rows, a random envelope up to 40 MHz and the stepped sweep of pcomp. The model is fitted on the first, and the row `model_p1db` compares its output P1dB with the transistors' P1dB from the second, which the fit has not seen. Two-tone IMD3 and IMD5 at 2 MHz spacing at back-off (input power 5 dB below the input P1dB, total for two tones) are taken from the model, because a transistor record of that length is too long for CI. The model's memory spans 1.6 ns, so it holds no bias memory at envelope frequencies of a few MHz. At tt on the schematic the transistor two-tone read IMD3 1.9 dB and IMD5 2.1 dB above the model (`make twotone`, recorded in `doc/hand_runs.md`), so the model's IMD figures are estimates that read low. The model and its fit are described in `doc/notes/model.md`.
@@ -164,6 +186,9 @@ The output stage, trap and bias block are drawn by klayout.db scripts in `layout
 
 ## Limitations
 
+- The low-power mode misses the project's goal of 7.0 mA at 0 dBm out at every corner (table of electrical characteristics). The output pair alone draws 4.9 to 5.2 mA there on the board's fixed load line (`doc/notes/low-power-mode.md`).
+- At the low-power mode's P1dB at ff_cold the output gates pass 1.98 V, because that P1dB lies deep in saturation after 3 to 4 dB of expansion. The ratings above hold the input power below that level.
+- At the crossing of fast devices, 1.62 V and 85 C the trimmed output gates sit 30.9 mV below the gm3 zero crossing, outside the project's window of 25 mV (`doc/hand_runs.md`).
 - The least margin is P1dB at ss_hot, 0.46 dB. The trim window there is estimated at about 0.7 dB of P1dB in the design review (G1), which is more than the margin.
 - The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot (design review, G4).
 - The two-tone figures come from the model, which reads IMD3 and IMD5 about 2 dB low against the transistors at tt.

@@ -112,6 +112,25 @@ For each mode and load the bench prints the per-level table of pcomp, whose `vma
 | `safe_pin_dbm` | the least of the ten, whose run is named after the figures |
 | `trim_code` | code of the trim searches, which must agree over every run of a corner |
 
+### Results with the core extracted
+
+These are from `make stress` at commit 6aed071, with pa_bias, pa_output and pa_trap from their layout and the driver and interstage from their schematics, run on two cores beside the crossing and two-tone runs (74 min 19 s). The searches picked code 4 at ff_cold and code 5 at x_ff_hot. Each cell is the highest available input power (dBm) up to which every level keeps both stress limits, and the figure that the next level breaks.
+
+| Mode | Load | ff_cold | x_ff_hot |
+|---|---|---|---|
+| nominal | 50 ohm | -1.5 (lv) | 0.0 (lv) |
+| nominal | 150 ohm | -9.0 (hv) | -6.0 (hv) |
+| nominal | 30 + j40 ohm | -3.0 (hv) | 0.0 (lv) |
+| nominal | 16.7 ohm | -1.5 (lv) | -1.5 (lv) |
+| nominal | 30 - j40 ohm | -1.5 (lv) | 0.0 (lv) |
+| low power | 50 ohm | 0.0 (lv) | 1.5 (lv) |
+| low power | 150 ohm | -6.0 (hv) | -3.0 (hv) |
+| low power | 30 + j40 ohm | 0.0 (lv and hv) | 1.5 (lv) |
+| low power | 16.7 ohm | 0.0 (lv) | 1.5 (lv) |
+| low power | 30 - j40 ohm | 0.0 (lv) | 1.5 (lv) |
+
+"lv" is the 1.98 V limit of the nfet_01v8 devices and "hv" the 5.5 V limit of the g5v0d10v5 devices. The least safe level is -9.0 dBm available, in the nominal mode into 150 ohm at ff_cold, where the output cascodes pass 5.5 V. That is 1.3 dB above the input P1dB of the sign-off sweep at ff_cold into 50 ohm (about -10.3 dBm). Into 50 ohm both modes hold up to -1.5 dBm or more, and the thin oxide of the output pair breaks first. The datasheet's absolute maximum ratings are taken from this table.
+
 ### Results on the schematic
 
 These figures are from one run on the schematic at ff_cold, at commit 7c35e67, which took 3 min 42 s on one core:
