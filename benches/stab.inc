@@ -62,7 +62,9 @@ wrdata stab_sp.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s
 save v(CSN) v(xdut.GOP) v(xdut.GON)
 * gear integration, because with the trapezoidal rule the step fell below 2 ps after the
 * ring had died out at ss_cold and the run did not end in 10 minutes
+* the 2.5 ps step keeps gear's own damping of a 3.4 GHz ring under 0.3 dB over the window,
+* where a 10 ps step would hide about 19 dB of an undamped ring
 option method=gear
-tran 5p 35n 0 10p
+tran 2.5p 35n 0 2.5p
 wrdata stab_kick.txt v(csn) v(xdut.gop) v(xdut.gon)
 .endc

@@ -73,3 +73,5 @@ A current kick into CSN follows with no RF. A 4 V pulse of 200 ps with 50 ps edg
 | `cm_decay_gate_db` | the same for the common mode of GOP and GON |
 
 The project row `cm_decay` requires `cm_decay_db` of at least 20 dB at every corner. A ring at 3.4 GHz passes only when its Q is below about 90.
+
+The kick is integrated with the gear method at a 2.5 ps maximum step. In the sign-off run of commit 8c9c8f3 the stab run at ss_cold, with the trapezoidal rule and a 10 ps step, never finished: once the ring had died out, 26 ns into the run, the step fell to 0.08 to 1.4 ps while every saved node stayed flat, and the run passed its 10 minutes. The gear method finished it in 45 s. Gear damps a ring by itself, by about 19 dB over the 20 ns window for an undamped 3.4 GHz ring at a 10 ps step, which could let a ring that does not decay pass the row, so the step is 2.5 ps, where that damping is under 0.3 dB. Both methods read `cm_decay_db` near 120 to 128 dB at tt (121.1 dB trapezoidal at 10 ps, 127.8 dB gear at 2.5 ps, `signoff sim signoff/elbalun_pa.toml stab --corner tt --samples 0`), which is the solver's floor rather than the ring, far above the 20 dB of the row. Each stab run took about 2 minutes, five at a time.
