@@ -17,6 +17,23 @@ The thick pmos sits at the drain side of each half because its gate then has the
 
 These are `signoff sim signoff/elbalun_pa.toml BENCH --corner tt --schematic --samples 0` runs of iq, iq_lp, main, pcomp, pcomp_lp, bias_loop and bias_loop_lp on the tree of commit 069b179. Figures with the core extracted are in the datasheet.
 
+## With the core extracted
+
+The sign-off run of commit 8c9c8f3, with pa_bias, pa_output and pa_trap extracted, gives these figures of the mode at the five corners (`signoff run signoff/elbalun_pa.toml` under `.ci/run`).
+
+| Row | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc | Limit |
+|---|---|---|---|---|---|---|
+| lp_idd_0dbm (mA) | 7.31 | 7.94 | 7.34 | 7.22 | 7.23 | at most 7.0 |
+| lp_iq (mA) | 4.08 | | | | | at most 4.5 |
+| lp_p1db (dBm) | 12.46 | 9.01 | 10.33 | 14.07 | 9.75 | at least 0 |
+| lp_vmax_lv (V) | 1.89 | 1.59 | 1.71 | 2.03 | 1.66 | at most 1.98 |
+| lp_vmax_hv (V) | 3.74 | 2.67 | 2.82 | 4.93 | 2.82 | at most 5.5 |
+| lp_k_cm | 10.7 | 21.3 | 17.7 | 4.94 | 10.6 | above 1 |
+| lp_bias_loop_pm (deg) | 78.7 | 81.7 | 81.0 | 78.5 | 81.0 | at least 45 |
+| main_lp (dB) | 8.04 | 8.91 | 8.50 | 7.32 | 8.82 | at least 3 |
+
+The nominal mode draws 9.7 to 9.9 mA at 0 dBm out in the same run, so the mode saves 20 % at ss_hot and 25 % at tt. Extraction adds 0.19 mA at ss_hot to the schematic's figure and raises the mode's P1dB at ff_cold from 12.84 to 14.07 dBm, where the output gates then reach 2.03 V against CSN at the +1.5 dBm level, the first at or above the mode's input P1dB of +0.10 dBm. The stress rows in the mode gave 1.86 to 2.06 V at tt or ff_cold on the schematic for every one of the five designs below, and the built design gave the lowest. Both `lp_idd_0dbm` and `lp_vmax_lv` stay pending.
+
 ## Expansion before compression
 
 With the output pair at half its quiescent current the chain expands by 3 to 4 dB before it compresses (13.1 dB of small-signal gain rising to 16.5 dB at tt on the schematic), so the 1 dB point lies deep in saturation, above the nominal mode's. At ss_hot the 18-level sweep of the nominal mode (up to 1.5 dBm available) ended 0.95 dB below the small-signal gain and did not bracket the point. The mode's sweep has two more levels, up to 4.5 dBm (`stepped.LOW_POWER_LEVELS_DBM`). At the mode's P1dB the output gates swing about 1.13 V about their bias at tt, and the largest nfet_01v8 stress is the output gate against CSN (1.87 V at tt), close to the 1.98 V limit.
