@@ -127,7 +127,9 @@ def table(config, values, run, areas):
             lines.append(f"| {row['name']} | `{row['figure']}` | {limit_text(row)} | {status} | | |")
             continue
         value, where, netlist = worst(row, measured)
-        lines.append(f"| {row['name']} | `{row['figure']}` | {limit_text(row)} | {value:.4g} | {where} | {netlist} |")
+        missed = value < row.get("min", -math.inf) or value > row.get("max", math.inf)
+        note = (" (missed, stretch)" if row.get("stretch") else " (missed)") if missed else ""
+        lines.append(f"| {row['name']} | `{row['figure']}` | {limit_text(row)} | {value:.4g}{note} | {where} | {netlist} |")
     lines += area_table(areas)
     lines.append(END)
     return "\n".join(lines)

@@ -50,16 +50,22 @@ Every figure is taken after trim. At each corner the code is chosen whose output
 
 ## Operation
 
-After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 34 cycles (1.0625 us) later, twice the slowest bias settling time (0.531 us at ss_cold). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles, and LP may change only while EN is low. A reset of pa_ctrl is the only exception to both rules, because it clears en and lp together. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
+After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 34 cycles (1.0625 us) later, about twice the slowest bias settling time (0.537 us at ss_cold in the run below, 1 % more than half of SETTLE). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles, and LP may change only while EN is low. A reset of pa_ctrl is the only exception to both rules, because it clears en and lp together. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
 
-With EN low the gate feeds are pulled to VSS and every stage is off. If a small tone is left on while EN falls, the driver and output thin-oxide devices still stay below 1.27 V at every corner (`main.vmax_disable_lv_v` in the same run), against their 1.98 V limit. The stress under a full-power drive while EN falls has not been simulated.
+With EN low the gate feeds are pulled to VSS and every stage is off. If a small tone is left on while EN falls, the driver and output thin-oxide devices still stay below 1.30 V at every corner up to the next enable (`main.vmax_disable_lv_v` in the same run), and the disabled chip settles at 1.34 V or less (`main.vmax_off_lv_v`, 2 us after power-up), against their 1.98 V limit. The stress under a full-power drive while EN falls has not been simulated.
 
 ## Modes
 
 <!-- modes: written by doc/results.py -->
+Figures from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit f5c88d8, with the core extracted as in the table of electrical characteristics.
+
+| Mode | LP | Output pair quiescent at tt (mA) | Quiescent supply at tt (mA) | Small-signal gain at tt (dB) | Output P1dB, least (dBm) | Supply at 0 dBm out, largest (mA) |
+|---|---|---|---|---|---|---|
+| nominal | low | 3.79 | 7.88 | 19.74 | 6.50 (ss_hot) | 9.90 (ff_cold) |
+| low power | high | 1.83 | 4.08 | 11.70 | 9.01 (ss_hot) | 7.94 (ss_hot) |
 <!-- end of modes -->
 
-The gain is that of the main bench. LP halves the pfet currents that set the replica and the driver's bias leg, so the output pair and the driver run near half their nominal currents. The trim code is searched in the nominal mode and kept while LP is high, and the mode is written through pa_ctrl only while en is low. In the low-power mode the output gates sit 53 to 92 mV below the gm3 zero crossing, so the mode is meant for constant-envelope signals (GFSK, O-QPSK), where intermodulation does not matter. The chain then expands by 3 to 4 dB before it compresses, so the mode's 1 dB point lies at a higher output power than the nominal mode's, and the output-power step of the mode is its lower gain (`main_lp`). Near 0 dBm out the mode saves a fifth to a quarter of the supply current, which misses the project's goal of 7.0 mA (see Limitations).
+The gain is that of the main bench. LP halves the pfet currents that set the replica and the driver's bias leg, so the output pair and the driver run near half their nominal currents. The trim code is searched in the nominal mode and kept while LP is high, and the mode is written through pa_ctrl only while en is low. In the low-power mode the output gates sit 53 to 92 mV below the gm3 zero crossing, so the mode is meant for constant-envelope signals (GFSK, O-QPSK), where intermodulation does not matter. The chain then expands by 3 to 4 dB before it compresses, so the mode's 1 dB point lies at a higher output power than the nominal mode's, and the output-power step of the mode is its lower gain (`main_lp`). Near 0 dBm out the mode saves 19 to 27 % of the supply current, which misses the project's goal of 7.0 mA (see Limitations).
 
 ## Absolute maximum ratings
 
@@ -70,7 +76,7 @@ The gain is that of the main bench. LP halves the pfet currents that set the rep
 | supply VDD | 1.98 V | the operating range; no figure above it was simulated |
 | temperature | -20 to 85 C | the operating range |
 
-The RF ratings are the highest input power at which no nfet_01v8 sees over 1.98 V and no g5v0d10v5 over 5.5 V between any two terminals, from `make stress` with the core extracted (recorded in `doc/hand_runs.md`). The loads had a reflection of 0.5 at 0, 90, 180 and 270 degrees, right at the carrier only. The output cascodes pass 5.5 V first into 150 ohm in the nominal mode, 1.3 dB past the input P1dB at ff_cold. Into 50 ohm the thin oxide of the output pair passes 1.98 V first. The ratings were not taken at the slow corners, where the supply is lower.
+The RF ratings are the highest input power at which no nfet_01v8 sees over 1.98 V and no g5v0d10v5 over 5.5 V between any two terminals, from `make stress` with the core extracted (recorded in `doc/hand_runs.md`). The loads had a reflection of 0.5 at 0, 90, 180 and 270 degrees, right at the carrier only. The output cascodes pass 5.5 V first into 150 ohm in the nominal mode, 1.9 dB past the input P1dB at ff_cold (-10.89 dBm). Into 50 ohm the thin oxide of the output pair passes 1.98 V first. The ratings were not taken at the slow corners, where the supply is lower.
 
 ## Electrical characteristics
 
@@ -85,73 +91,97 @@ Each row is held at every corner of the table below, unless it names fewer, and 
 | ss_hot_lowrc | slow | 1.62 V | 85 C | low |
 
 <!-- results: written by doc/results.py -->
-Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit e2487dc.
+Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit f5c88d8.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| main_tt | `main.gain_db` | at least 12 dB | 19.78 | tt | pa_bias, pa_output, pa_trap extracted |
-| main | `main.gain_db` | at least 12 dB | 15.39 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 73.83 | tt | pa_bias, pa_output, pa_trap extracted |
-| cm_decay | `stab.cm_decay_db` | at least 20 dB | 117.4 | ss_hot_lowrc | pa_bias, pa_output, pa_trap extracted |
-| gain | `gain.s21_db` | at least 12 dB | 15.88 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 6.456 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.457 | tt sample 6 | pa_bias, pa_output, pa_trap extracted |
-| pae | `pcomp.pae_pct` | at least 15 % | 17.81 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| hd3_trap | `hd3.improvement_db` | at least 3 dB | 5.074 | tt | pa_bias, pa_output, pa_trap extracted |
-| k_dm | `stab.k_dm_min` | at least 1 | 6.885 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| main_tt | `main.gain_db` | at least 12 dB | 19.74 | tt | pa_bias, pa_output, pa_trap extracted |
+| main | `main.gain_db` | at least 12 dB | 15.32 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.55 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| cm_decay | `stab.cm_decay_db` | at least 20 dB | 125.8 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| gain | `gain.s21_db` | at least 12 dB | 15.82 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 6.495 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.326 | tt sample 5 | pa_bias, pa_output, pa_trap extracted |
+| pae | `pcomp.pae_pct` | at least 15 % | 17.92 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| hd3_trap | `hd3.improvement_db` | at least 3 dB | 4.98 | tt | pa_bias, pa_output, pa_trap extracted |
+| k_dm | `stab.k_dm_min` | at least 1 | 6.892 | ff_cold | pa_bias, pa_output, pa_trap extracted |
 | delta_dm | `stab.delta_dm_max` | at most 1 | 0.8699 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| k_cm | `stab.k_cm_min` | at least 1 | 2.817 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| k_cm | `stab.k_cm_min` | at least 1 | 2.91 | ff_cold | pa_bias, pa_output, pa_trap extracted |
 | delta_cm | `stab.delta_cm_max` | at most 1 | 0.8659 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.28 | tt | pa_bias, pa_output, pa_trap extracted |
-| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.125 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| iq | `iq.idd_ma` | at most 12 mA | 7.907 | tt | pa_bias, pa_output, pa_trap extracted |
-| imd3 | `model.imd3_dbc` | at most -30 dBc | -29.06 | tt | model fitted on pa_bias, pa_output, pa_trap extracted |
-| imd5 | `model.imd5_dbc` | at most -42 dBc | -35.88 | ss_hot_lowrc | model fitted on pa_bias, pa_output, pa_trap extracted |
-| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3164 | ss_hot | model fitted on pa_bias, pa_output, pa_trap extracted |
+| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.279 | tt | pa_bias, pa_output, pa_trap extracted |
+| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.12 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| iq | `iq.idd_ma` | at most 12 mA | 7.875 | tt | pa_bias, pa_output, pa_trap extracted |
+| imd3 | `model.imd3_dbc` | at most -30 dBc | -29 (missed, stretch) | tt | model fitted on pa_bias, pa_output, pa_trap extracted |
+| imd5 | `model.imd5_dbc` | at most -42 dBc | -35.83 (missed, stretch) | ss_hot_lowrc | model fitted on pa_bias, pa_output, pa_trap extracted |
+| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3072 | ss_hot | model fitted on pa_bias, pa_output, pa_trap extracted |
 | logic_bench | `logic.failures` | at most 0 | 0 | no corner | RTL in Icarus |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 | no corner | RTL in Icarus |
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | 15.61 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
-| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.1144 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
+| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.1024 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | flow_route | `flow.route_violations` | at most 0 | 0 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 9 | pa_bias, pa_output, pa_trap extracted |
-| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.62 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 6 | tt sample 11 | pa_bias, pa_output, pa_trap extracted |
+| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.79 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 7.938 (missed) | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.081 | tt | pa_bias, pa_output, pa_trap extracted |
+| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 9.01 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 9.231 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8712 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 4.941 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.869 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 120.7 | ss_cold | pa_bias, pa_output, pa_trap extracted |
+| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 78.54 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 2.031 (missed) | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.929 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| main_lp | `main.step_db` | at least 3 dB | 7.322 | ff_cold | pa_bias, pa_output, pa_trap extracted |
 
 | Block | Drawn area (um2) |
 |---|---|
 | pa_output | 10471 |
 | pa_trap | 1090 |
-| pa_bias | 6557 |
-| core, the three drawn blocks | 18118 |
+| pa_bias | 7165 |
+| core, the three drawn blocks | 18726 |
 <!-- end of results -->
 
 ### Figures at each corner
 
 <!-- corners: written by doc/results.py -->
-Value of each row at each corner, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit e2487dc.
+Value of each row at each corner, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit f5c88d8.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc |
 |---|---|---|---|---|---|---|
-| main_tt | at least 12 dB | 19.78 |  |  |  |  |
-| main | at least 12 dB | 19.78 | 15.39 | 17.91 | 22.07 | 16.87 |
-| bias_loop_pm | at least 45 deg | 73.83 | 79.09 | 79.74 | 74.15 | 76.98 |
-| cm_decay | at least 20 dB | 121 | 119.1 | 121.7 | 121.9 | 117.4 |
-| gain | at least 12 dB | 20 | 15.88 | 18.37 | 22.12 | 16.83 |
-| p1db | at least 6 dBm | 9.696 | 6.456 | 7.877 | 9.92 | 7.36 |
-| pae | at least 15 % | 26.61 | 17.81 | 23.29 | 25.63 | 22.04 |
-| hd3_trap | at least 3 dB | 5.074 |  |  |  |  |
-| k_dm | at least 1 | 11.77 | 19.27 | 17.83 | 6.885 | 9.432 |
+| main_tt | at least 12 dB | 19.74 |  |  |  |  |
+| main | at least 12 dB | 19.74 | 15.32 | 17.81 | 22.04 | 16.82 |
+| bias_loop_pm | at least 45 deg | 76.77 | 84.13 | 83.99 | 76.55 | 80.57 |
+| cm_decay | at least 20 dB | 127.8 | 125.8 | 126.8 | 136.6 | 133.6 |
+| gain | at least 12 dB | 19.97 | 15.82 | 18.28 | 22.09 | 16.78 |
+| p1db | at least 6 dBm | 9.714 | 6.495 | 7.92 | 9.938 | 7.381 |
+| pae | at least 15 % | 26.7 | 17.92 | 23.47 | 25.72 | 22.12 |
+| hd3_trap | at least 3 dB | 4.98 |  |  |  |  |
+| k_dm | at least 1 | 11.79 | 19.34 | 17.9 | 6.892 | 9.453 |
 | delta_dm | at most 1 | 0.8572 | 0.8699 | 0.8661 | 0.8395 | 0.8434 |
-| k_cm | at least 1 | 5.741 | 10.59 | 8.796 | 2.817 | 5.955 |
+| k_cm | at least 1 | 5.867 | 10.9 | 9.121 | 2.91 | 6.156 |
 | delta_cm | at most 1 | 0.8518 | 0.8659 | 0.8612 | 0.8322 | 0.8385 |
-| vmax_lv | at most 1.98 V | 1.28 | 1.232 | 1.258 | 1.197 | 1.274 |
-| vmax_hv | at most 5.5 V | 2.865 | 2.542 | 2.6 | 3.125 | 2.592 |
-| iq | at most 12 mA | 7.907 |  |  |  |  |
-| imd3 | at most -30 dBc | -29.06 | -37.13 | -35.94 | -29.36 | -37.2 |
-| imd5 | at most -42 dBc | -39.42 | -38.04 | -37.69 | -45.82 | -35.88 |
-| model_p1db | at most 1 dB | 0.008784 | 0.3164 | 0.1748 | 0.05968 | 0.1653 |
+| vmax_lv | at most 1.98 V | 1.279 | 1.231 | 1.255 | 1.196 | 1.273 |
+| vmax_hv | at most 5.5 V | 2.863 | 2.541 | 2.599 | 3.12 | 2.592 |
+| iq | at most 12 mA | 7.875 |  |  |  |  |
+| imd3 | at most -30 dBc | -29 | -37.14 | -35.62 | -29.36 | -37.3 |
+| imd5 | at most -42 dBc | -39.4 | -37.87 | -37.47 | -45.88 | -35.83 |
+| model_p1db | at most 1 dB | 0.01512 | 0.3072 | 0.1496 | 0.05866 | 0.1648 |
 | trim_code | at least 1, at most 6 | 4 | 3 | 3 | 4 | 4 |
-| gm3_offset | at least -25 mV, at most 25 mV | -10.38 | 5.705 | -0.1733 | -12.62 | 2.267 |
+| gm3_offset | at least -25 mV, at most 25 mV | -10.59 | 5.039 | -0.7422 | -12.79 | 1.842 |
+| lp_idd_0dbm | at most 7.0 mA | 7.308 | 7.938 | 7.341 | 7.224 | 7.228 |
+| lp_iq | at most 4.5 mA | 4.081 |  |  |  |  |
+| lp_p1db | at least 0 dBm | 12.46 | 9.01 | 10.33 | 14.07 | 9.75 |
+| lp_k_dm | at least 1 | 19.27 | 34.79 | 28.01 | 9.231 | 17.52 |
+| lp_delta_dm | at most 1 | 0.8587 | 0.8712 | 0.8674 | 0.8414 | 0.8447 |
+| lp_k_cm | at least 1 | 10.74 | 21.28 | 17.73 | 4.941 | 10.56 |
+| lp_delta_cm | at most 1 | 0.8558 | 0.869 | 0.8647 | 0.8375 | 0.8421 |
+| lp_cm_decay | at least 20 dB | 121.1 | 122 | 120.7 | 121.3 | 123.5 |
+| lp_bias_loop_pm | at least 45 deg | 78.66 | 81.69 | 80.98 | 78.54 | 81 |
+| lp_vmax_lv | at most 1.98 V | 1.891 | 1.592 | 1.705 | 2.031 | 1.657 |
+| lp_vmax_hv | at most 5.5 V | 3.745 | 2.665 | 2.823 | 4.929 | 2.822 |
+| main_lp | at least 3 dB | 8.039 | 8.906 | 8.502 | 7.322 | 8.817 |
 <!-- end of corners -->
 
 ### Curves
@@ -170,7 +200,7 @@ Supply current (the VDD pin, the transformer's centre tap and IREF) against outp
 
 ## Behavioural model
 
-The model is a memory polynomial of 7 orders and 4 taps (one carrier period a tap) on the complex envelopes of the source drive and the load voltage at the carrier, with complex coefficients, so it carries both AM-AM and AM-PM. At each corner the `model` bench runs two records of the whole chain on the same netlists as the other rows, a random envelope up to 40 MHz and the stepped sweep of pcomp. The model is fitted on the first, and the row `model_p1db` compares its output P1dB with the transistors' P1dB from the second, which the fit has not seen. Two-tone IMD3 and IMD5 at 2 MHz spacing at back-off (input power 5 dB below the input P1dB, total for two tones) are taken from the model, because a transistor record of that length is too long for CI. The model's memory spans 1.6 ns, so it holds no bias memory at envelope frequencies of a few MHz. At tt on the schematic the transistor two-tone read IMD3 1.9 dB and IMD5 2.1 dB above the model (`make twotone`, recorded in `doc/hand_runs.md`), so the model's IMD figures are estimates that read low. The model and its fit are described in `doc/notes/model.md`.
+The model is a memory polynomial of 7 orders and 4 taps (one carrier period a tap) on the complex envelopes of the source drive and the load voltage at the carrier, with complex coefficients, so it carries both AM-AM and AM-PM. At each corner the `model` bench runs two records of the whole chain on the same netlists as the other rows, a random envelope up to 40 MHz and the stepped sweep of pcomp. The model is fitted on the first, and the row `model_p1db` compares its output P1dB with the transistors' P1dB from the second, which the fit has not seen. Two-tone IMD3 and IMD5 at 2 MHz spacing at back-off (input power 5 dB below the input P1dB, total for two tones) are taken from the model, because a transistor record of that length is too long for CI. The model's memory spans 1.6 ns, so it holds no bias memory at envelope frequencies of a few MHz. With the core extracted the transistor two-tone reads IMD3 1.1 dB above the model at tt and 1.2 dB below it at ss_hot (`make twotone`, recorded in `doc/hand_runs.md`), so the model's IMD figures are estimates. The model and its fit are described in `doc/notes/model.md`.
 
 ## Control logic
 
@@ -189,8 +219,8 @@ The output stage, trap and bias block are drawn by klayout.db scripts in `layout
 - The low-power mode misses the project's goal of 7.0 mA at 0 dBm out at every corner (table of electrical characteristics). The output pair alone draws 4.9 to 5.2 mA there on the board's fixed load line (`doc/notes/low-power-mode.md`).
 - At the low-power mode's P1dB at ff_cold the output gates pass 1.98 V, because that P1dB lies deep in saturation after 3 to 4 dB of expansion. The ratings above hold the input power below that level.
 - At the crossing of fast devices, 1.62 V and 85 C the trimmed output gates sit 30.9 mV below the gm3 zero crossing, outside the project's window of 25 mV (`doc/hand_runs.md`).
-- The least margin is P1dB at ss_hot, 0.46 dB. The trim window there is estimated at about 0.7 dB of P1dB in the design review (G1), which is more than the margin.
+- The least margin is P1dB at ss_hot, 0.50 dB. The trim window there is estimated at about 0.7 dB of P1dB in the design review (G1), which is more than the margin.
 - The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot (design review, G4).
-- The two-tone figures come from the model, which reads IMD3 and IMD5 about 2 dB low against the transistors at tt.
+- The two-tone figures come from the model, which reads IMD3 1.1 dB low against the transistors at tt with the core extracted. At tt the trap makes the transistors' IMD3 at back-off 6.7 dB worse, and at ss_hot 7.9 dB better (`make twotone`).
 - The driver, the interstage and the routes between blocks are simulated from schematics with estimated wire loads.
 - The noise of the amplifier is not characterised. ngspice has no periodic noise analysis.

@@ -84,7 +84,7 @@ Each bench was run alone with `signoff sim ... --samples 0 -j 1` on an otherwise
 | pcomp | ss_hot | 01ebbb6 | 3 min 2 s |
 | main | tt | bcaedc7 | 13 min 41 s |
 
-The whole .ci/run of commit 01ebbb6 on a fresh clone took 26 min 37 s, of which 24 min went to the sign-off of the whole chain, where the five main runs set the length. The whole .ci/run of commit e2487dc, with the model, logic and flow benches, the trim search in main and two more planted faults, took 40 min 32 s (240 min of CPU time). Of that, the rows of the whole chain took 28 min, with each main run taking 13 to 16.5 min on the loaded machine and each model run about 6.5 min, and the planted faults 11 min.
+The whole .ci/run of commit 01ebbb6 on a fresh clone took 26 min 37 s, of which 24 min went to the sign-off of the whole chain, where the five main runs set the length. The whole .ci/run of commit e2487dc, with the model, logic and flow benches, the trim search in main and two more planted faults, took 40 min 32 s (240 min of CPU time). The whole .ci/run of commit f5c88d8, with the low-power mode's benches and rows, took 45 min 32 s on a fresh clone on an idle machine, of which the rows of the whole chain took 34 min 53 s and the planted faults 9 min 27 s. In the first run of the mode (commit 8c9c8f3, 43 min) the main runs took 12 to 15 min a corner, the 21 pcomp runs 88 min of CPU time, the five model runs 29 min and the five pcomp_lp runs 21 min. Of that, the rows of the whole chain took 28 min, with each main run taking 13 to 16.5 min on the loaded machine and each model run about 6.5 min, and the planted faults 11 min.
 
 ## Load-mismatch stress
 
@@ -129,7 +129,7 @@ These are from `make stress` at commit 6aed071, with pa_bias, pa_output and pa_t
 | low power | 16.7 ohm | 0.0 (lv) | 1.5 (lv) |
 | low power | 30 - j40 ohm | 0.0 (lv) | 1.5 (lv) |
 
-"lv" is the 1.98 V limit of the nfet_01v8 devices and "hv" the 5.5 V limit of the g5v0d10v5 devices. The least safe level is -9.0 dBm available, in the nominal mode into 150 ohm at ff_cold, where the output cascodes pass 5.5 V. That is 1.3 dB above the input P1dB of the sign-off sweep at ff_cold into 50 ohm (about -10.3 dBm). Into 50 ohm both modes hold up to -1.5 dBm or more, and the thin oxide of the output pair breaks first. The datasheet's absolute maximum ratings are taken from this table.
+"lv" is the 1.98 V limit of the nfet_01v8 devices and "hv" the 5.5 V limit of the g5v0d10v5 devices. The least safe level is -9.0 dBm available, in the nominal mode into 150 ohm at ff_cold, where the output cascodes pass 5.5 V. That is 1.9 dB above the input P1dB of pcomp at ff_cold into 50 ohm (-10.89 dBm in the sign-off run of f5c88d8). Into 50 ohm both modes hold up to -1.5 dBm or more, and the thin oxide of the output pair breaks first. The datasheet's absolute maximum ratings are taken from this table.
 
 ### Results on the schematic
 
@@ -176,7 +176,7 @@ These are `make twotone CORNER=tt` and `make twotone CORNER=ss_hot` at commit 6a
 | tt | -14.02 | -27.86 | -34.54 | -6.68 | -29.00 | -38.56 | -35.86 | -39.40 | 0.02 |
 | ss_hot | -13.05 | -38.35 | -30.48 | 7.87 | -37.14 | -40.13 | -41.53 | -37.87 | 0.31 |
 
-With the core extracted the trap makes IMD3 at back-off 6.7 dB worse at tt and 7.9 dB better at ss_hot, as found in the review of the drawn core. The trimmed output gates sit about 10 mV below the gm3 zero crossing at tt and about 6 mV above it at ss_hot (`gm3_offset` of the sign-off run of e2487dc), and the trap's two-tone benefit follows the sign of that offset. The model reads IMD3 1.1 dB low at tt and 1.2 dB high at ss_hot against the transistors with the trap. The design fix, a bias that holds the zero crossing at every corner, belongs to the margin and linearity work.
+With the core extracted the trap makes IMD3 at back-off 6.7 dB worse at tt and 7.9 dB better at ss_hot, as found in the review of the drawn core. The trimmed output gates sit about 10 mV below the gm3 zero crossing at tt and about 6 mV above it at ss_hot (`gm3_offset` of the sign-off runs of e2487dc and f5c88d8), and the trap's two-tone benefit follows the sign of that offset. The model reads IMD3 1.1 dB low at tt and 1.2 dB high at ss_hot against the transistors with the trap. The design fix, a bias that holds the zero crossing at every corner, belongs to the margin and linearity work.
 
 ### Results on the schematic
 

@@ -19,7 +19,7 @@ These are `signoff sim signoff/elbalun_pa.toml BENCH --corner tt --schematic --s
 
 ## With the core extracted
 
-The sign-off run of commit 8c9c8f3, with pa_bias, pa_output and pa_trap extracted, gives these figures of the mode at the five corners (`signoff run signoff/elbalun_pa.toml` under `.ci/run`).
+The sign-off runs of commits 8c9c8f3 and f5c88d8, with pa_bias, pa_output and pa_trap extracted, give these figures of the mode at the five corners (`signoff run signoff/elbalun_pa.toml` under `.ci/run`). The two runs agree on every figure of the table.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc | Limit |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The sign-off run of commit 8c9c8f3, with pa_bias, pa_output and pa_trap extracte
 | lp_bias_loop_pm (deg) | 78.7 | 81.7 | 81.0 | 78.5 | 81.0 | at least 45 |
 | main_lp (dB) | 8.04 | 8.91 | 8.50 | 7.32 | 8.82 | at least 3 |
 
-The nominal mode draws 9.7 to 9.9 mA at 0 dBm out in the same run, so the mode saves 20 % at ss_hot and 25 % at tt. Extraction adds 0.19 mA at ss_hot to the schematic's figure and raises the mode's P1dB at ff_cold from 12.84 to 14.07 dBm, where the output gates then reach 2.03 V against CSN at the +1.5 dBm level, the first at or above the mode's input P1dB of +0.10 dBm. The stress rows in the mode gave 1.86 to 2.06 V at tt or ff_cold on the schematic for every one of the five designs below, and the built design gave the lowest. Both `lp_idd_0dbm` and `lp_vmax_lv` stay pending.
+The nominal mode draws 9.19 to 9.90 mA at 0 dBm out in the same run (9.66 mA at tt, 9.78 mA at ss_hot), so the mode saves 19 % at ss_hot to 27 % at ff_cold. Extraction adds 0.19 mA at ss_hot to the schematic's figure and raises the mode's P1dB at ff_cold from 12.84 to 14.07 dBm, where the output gates then reach 2.03 V against CSN at the +1.5 dBm level, the first at or above the mode's input P1dB of +0.10 dBm. The stress rows in the mode gave 1.86 to 2.06 V at tt or ff_cold on the schematic for every one of the five designs below, and the built design gave the lowest. Both `lp_idd_0dbm` and `lp_vmax_lv` stay pending.
 
 ## Expansion before compression
 
