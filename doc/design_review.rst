@@ -181,7 +181,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - L1
      - The first goal of the mode's supply current at 0 dBm (5.5 mA) cannot be met, because the drains see about 226 ohm differential, so 0 dBm needs about 3.4 mA of fundamental current a side, and a pair that conducts at least half the cycle draws 4.0 to 4.3 mA.
      - high
-     - The goal is 7.0 mA at every corner. The built mode misses it, 7.3 to 7.8 mA, because the output pair draws 4.9 to 5.2 mA at 0 dBm and the driver's current rises with its drive. Five designs were run (``doc/notes/low-power-mode.md``).
+     - The goal is 7.0 mA at every corner. The built mode misses it, 7.2 to 7.9 mA with the core extracted, because the output pair draws 4.9 to 5.2 mA at 0 dBm and the driver's current rises with its drive. Five designs were run (``doc/notes/low-power-mode.md``).
      - Row ``lp_idd_0dbm`` at every corner, pending with its best figure and the five attempts.
    * - L2
      - A trim search with LP high runs to code 0, because the nominal target lies above every code's current in the mode.

@@ -57,3 +57,7 @@ The best design that keeps the stress limit is attempt 4, with 7.75 mA at ss_hot
 ## Switched stack of the plan
 
 The plan's stack was a copy of the replica at code 4 (18 fingers) with its own cascode and a thick-oxide switch at its base. With 18 fingers the output pair came out at 51.5 % of its nominal current (1.955 mA at tt), because the CSN bond wire's 0.77 ohm degenerates the output pair by 2.9 mV at the nominal current and by half that in the mode. The base switch dropped 3.7 mV and a switch under the cascode 48 mV, each costing a few percent of the stack's current. Twenty fingers brought the pair to 1.89 mA and the mode's quiescent current to 4.40 mA at tt, against 4.08 mA with the halved replica current.
+
+## Run limit of the mode's sweep
+
+The mode's sweep runs deeper into compression, where the solver takes shorter steps. Beside five other runs, `pcomp_lp` at ss_hot passed the 10 minutes that pcomp had, and signoff voided it. Its limit is now 20 minutes, and pcomp's 15. In the sign-off run of f5c88d8 the five `pcomp_lp` runs took 4 to 5 minutes each.
