@@ -89,6 +89,7 @@ The 2.45 GHz tone set most of the run's length. It now runs only over the two ga
 |---|---|---|
 | the bench of commit e2487dc (0.6 us of tone, one mode) | tt | 13 min 41 s idle, 15 min 8 s in CI |
 | the bench of commit 95e3c09 (both modes, 0.34 us of tone), beside five other runs | tt | 13 min 24 s |
+| the bench of commit f5c88d8, in its sign-off run on 8 cores | tt, ss_hot, ss_cold, ff_cold, ss_hot_lowrc | 12.1, 9.8, 9.8, 11.8 and 9.5 min |
 
 A TRIM pin driven low read -1.9e-8 V at ss_hot on the schematic, which the check of an unread pin (`lt 0`) took for a missing value and voided the run. Unread pins keep -1, so the checks now test `lt -0.5`.
 

@@ -60,4 +60,4 @@ The plan's stack was a copy of the replica at code 4 (18 fingers) with its own c
 
 ## Run limit of the mode's sweep
 
-The mode's sweep runs deeper into compression, where the solver takes shorter steps. Beside five other runs, `pcomp_lp` at ss_hot passed the 10 minutes that pcomp had, and signoff voided it. Its limit is now 20 minutes, and pcomp's 15. In the sign-off run of f5c88d8 the five `pcomp_lp` runs took 4 to 5 minutes each.
+The mode's sweep runs deeper into compression, where the solver takes shorter steps. Beside five other runs, `pcomp_lp` at ss_hot passed the 10 minutes that pcomp had, and signoff voided it. Its limit is now 20 minutes, and pcomp's 15. In the sign-off run of f5c88d8 the five `pcomp_lp` runs took 5.0 to 5.4 minutes each.
