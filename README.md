@@ -146,7 +146,7 @@ Pass the tests of the measurement code and the control logic:
 | `make twotone CORNER=tt` | the transistor two-tone with and without the trap beside the model's, at one corner (tt by default), outside CI |
 | `make results RUN="words naming the run"` | the results tables of this file and of `doc/datasheet.md`, and the datasheet's curves, from one sign-off run under `build/signoff` (or `RUNS=folder`) |
 
-`make stress` and `make twotone` run command benches of `benches/hand.toml`, which includes the sign-off configuration and adds the corner x_ff_hot (fast devices, 1.98 V, 85 C, low passives). CI runs only the configurations under `signoff/`.
+`make stress` and `make twotone` run command benches of `benches/hand.toml`, which includes the sign-off configuration and adds the crossings that CI does not run and the corner x_ff_hot (fast devices, 1.98 V, 85 C, low passives), with the bench `gm3_lp`. CI runs only the configurations under `signoff/`.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # Runs made outside CI
 
-These runs are not part of CI and are repeated when the design they cover changes. Most are made by hand on a copy of the tree with one change, through `signoff sim ... --samples 0` on the schematic. `make stress` and `make twotone` run command benches of `benches/hand.toml` instead, which includes the sign-off configuration and adds the corner x_ff_hot, so they run on the extracted core as CI does.
+These runs are not part of CI and are repeated when the design they cover changes. The older ones were made by hand on a copy of the tree with one change, through `signoff sim ... --samples 0` on the schematic. The crossings, `make stress` and `make twotone` run benches of `benches/hand.toml` instead, which includes the sign-off configuration and adds the crossings and the corner x_ff_hot, so they run on the extracted core as CI does.
 
 ## Trap wire coupling
 
