@@ -219,6 +219,7 @@ The output stage, trap and bias block are drawn by klayout.db scripts in `layout
 - The low-power mode misses the project's goal of 7.0 mA at 0 dBm out at every corner (table of electrical characteristics). The output pair alone draws 4.9 to 5.2 mA there on the board's fixed load line (`doc/notes/low-power-mode.md`).
 - At the low-power mode's P1dB at ff_cold the output gates pass 1.98 V, because that P1dB lies deep in saturation after 3 to 4 dB of expansion. The ratings above hold the input power below that level.
 - At the crossing of fast devices, 1.62 V and 85 C the trimmed output gates sit 30.9 mV below the gm3 zero crossing, outside the project's window of 25 mV (`doc/hand_runs.md`).
+- SETTLE (34 cycles) is 1.98 times the slowest bias settling time, 0.537 us at ss_cold, against the rule of twice. ready still rises after the output current has settled at every corner.
 - The least margin is P1dB at ss_hot, 0.50 dB. The trim window there is estimated at about 0.7 dB of P1dB in the design review (G1), which is more than the margin.
 - The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot (design review, G4).
 - The two-tone figures come from the model, which reads IMD3 1.1 dB low against the transistors at tt with the core extracted. At tt the trap makes the transistors' IMD3 at back-off 6.7 dB worse, and at ss_hot 7.9 dB better (`make twotone`).
