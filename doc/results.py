@@ -24,7 +24,6 @@ NO_NETLIST = {"logic": ("RTL in Icarus", "no corner"),
 DOCUMENTS = ("README.md", "doc/datasheet.md")
 MODES_BEGIN = "<!-- modes: written by doc/results.py -->"
 MODES_END = "<!-- end of modes -->"
-CORNER_NAMES = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_lowrc")
 
 
 def drawn_cells(config):
@@ -168,13 +167,12 @@ def printed(runs, bench, corner, name):
     raise ValueError(f"{runs / bench / corner} holds no figure {name}")
 
 
-def extreme(runs, bench, name, pick):
-    """The least or largest of a printed figure over the five corners, with its corner."""
-    found = [(printed(runs, bench, corner, name), corner) for corner in CORNER_NAMES]
-    return pick(found)
+def extreme(runs, bench, name, pick, names):
+    """The least or largest of a printed figure over the corners, with its corner."""
+    return pick((printed(runs, bench, corner, name), corner) for corner in names)
 
 
-def modes_table(runs, run):
+def modes_table(config, runs, run):
     rows = [("nominal", "low", "iq", "main", "gain_db", "pcomp"), ("low power", "high", "iq_lp", "main", "gain_lp_db", "pcomp_lp")]
     lines = [MODES_BEGIN,
              f"Figures from {run}, with the core extracted as in the table of electrical characteristics.",
@@ -183,8 +181,8 @@ def modes_table(runs, run):
              "| Output P1dB, least (dBm) | Supply at 0 dBm out, largest (mA) |",
              "|---|---|---|---|---|---|---|"]
     for mode, pin, iq, main, gain, sweep in rows:
-        p1db, p1db_at = extreme(runs, sweep, "op1db_dbm", min)
-        idd, idd_at = extreme(runs, sweep, "idd_0dbm_ma", max)
+        p1db, p1db_at = extreme(runs, sweep, "op1db_dbm", min, corners(config))
+        idd, idd_at = extreme(runs, sweep, "idd_0dbm_ma", max, corners(config))
         lines.append(f"| {mode} | {pin} | {printed(runs, iq, 'tt', 'iq_out_ma'):.2f} | {printed(runs, iq, 'tt', 'idd_ma'):.2f} "
                      f"| {printed(runs, main, 'tt', gain):.2f} | {p1db:.2f} ({p1db_at}) | {idd:.2f} ({idd_at}) |")
     lines.append(MODES_END)
@@ -217,7 +215,7 @@ def main():
         replace(ROOT / name, BEGIN, END, new)
     replace(ROOT / DOCUMENTS[1], CORNERS_BEGIN, CORNERS_END, corner_table(config, values, arguments.run))
     runs = (ROOT / arguments.values).parent
-    replace(ROOT / DOCUMENTS[1], MODES_BEGIN, MODES_END, modes_table(runs, arguments.run))
+    replace(ROOT / DOCUMENTS[1], MODES_BEGIN, MODES_END, modes_table(config, runs, arguments.run))
 
 
 if __name__ == "__main__":
