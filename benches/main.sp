@@ -4,7 +4,7 @@ elbalun_pa main bench: power-up, trim write, enable and a small tone, with pa_ct
 .include benches/trim.inc
 
 * these must equal SETTLE and RAMPDOWN of pa_ctrl, which the sequence checks enforce
-.param settle_cycles=34
+.param settle_cycles=36
 .param rampdown_cycles=8
 
 .param tclk=31.25n

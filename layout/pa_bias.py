@@ -6,8 +6,8 @@ import klayout.db as db
 MIRROR_P_WIDTH = 10.0
 MIRROR_P_LENGTH = 1.0
 MIRROR_P_DIODE_FINGERS = 4
-MIRROR_P_REPLICA_FINGERS = 21
-MIRROR_P_DRIVER_FINGERS = 3
+MIRROR_P_REPLICA_FINGERS = {"repa": 29, "repb": 13}
+MIRROR_P_DRIVER_FINGERS = {"drva": 2, "drvb": 10}
 MIRROR_N_WIDTH = 4.0
 MIRROR_N_LENGTH = 1.0
 MIRROR_N_REFERENCE_FINGERS = 8
@@ -25,7 +25,7 @@ SWITCH_WIDTH = 10.0
 SWITCH_FINGERS = {"s1": 2, "s2": 4, "s4": 8}
 SWITCH_GATES = {"s1": "TRIM0", "s2": "TRIM1", "s4": "TRIM2"}
 MODE_SWITCH_WIDTH = 10.0
-MODE_SWITCHES = [("repa", "repd", 20), ("repb", "repd", 20), ("drva", "drvg", 4), ("drvb", "drvg", 4)]
+MODE_SWITCHES = [("repa", "repd", 29), ("repb", "repd", 13), ("drva", "drvg", 3), ("drvb", "drvg", 13)]
 MODE_SWITCH_GATES = {"repa": "VSS", "repb": "LP", "drva": "VSS", "drvb": "LP"}
 PULL_DOWN_WIDTH = 1.0
 INVERTER_P_WIDTH = 2.0
@@ -319,28 +319,29 @@ def shared(common, others, start=None):
     return diffs
 
 
-# left island of the pfet mirror from its outer end
-# the right island is its mirror image with the halves swapped, and these runs put the centroid of
-# each replica half within 0.07 um of the diode's
-MIRROR_P_LEFT_RUNS = [("repa", 1), ("repb", 2), ("repa", 2), ("repb", 2), ("repa", 2), ("repb", 4), ("repa", 4),
-                      ("repb", 2), ("repa", 2), ("pgate", 2), ("drvb", 2), ("drva", 1)]
-TWINS = {"repa": "repb", "repb": "repa", "drva": "drvb", "drvb": "drva", "pgate": "pgate"}
+# pfet mirror islands from left to right, as runs of drains
+# found by a search over orders of finger pairs, which puts both replica branches within
+# 0.07 um of the diode's centroid and the driver branches within 0.6 um
+MIRROR_P_RUNS = [
+    [("repb", 1), ("drvb", 2), ("repa", 4), ("drvb", 2), ("repb", 2), ("repa", 6), ("pgate", 2), ("repa", 2),
+     ("repb", 2), ("repa", 6), ("drva", 2)],
+    [("repb", 6), ("drvb", 2), ("pgate", 2), ("repa", 4), ("drvb", 4), ("repa", 2), ("repb", 2), ("repa", 5)],
+]
 
 
 def pmos_mirror():
-    # every half leg has an odd count, so the row is two islands with those ends at the island ends
-    left = [net for net, count in MIRROR_P_LEFT_RUNS for _ in range(count)]
-    right = [TWINS[net] for net in reversed(left)]
-    counts = {net: (left + right).count(net) for net in TWINS}
-    assert counts == {"repa": MIRROR_P_REPLICA_FINGERS, "repb": MIRROR_P_REPLICA_FINGERS, "pgate": MIRROR_P_DIODE_FINGERS,
-                      "drva": MIRROR_P_DRIVER_FINGERS, "drvb": MIRROR_P_DRIVER_FINGERS}, counts
-    islands = []
-    for drains in (left, right):
-        # the end dummies take the net of the drain beside them, so LVS drops them
-        diffs = shared("VDD", drains, drains[0])
+    islands, counts = [], {}
+    for runs in MIRROR_P_RUNS:
+        drains = [net for net, count in runs for _ in range(count)]
+        for net in drains:
+            counts[net] = counts.get(net, 0) + 1
+        # an odd first run starts the island on its drain
+        diffs = shared("VDD", drains, drains[0] if runs[0][1] % 2 else None)
+        # the end dummies take the net of the diffusion beside them, so LVS drops them
         diffs = [diffs[0]] + diffs + [diffs[-1]]
         gates = [diffs[0]] + ["pgate"] * len(drains) + [diffs[-1]]
         islands.append((MIRROR_P_WIDTH, MIRROR_P_LENGTH, diffs, gates, (0, len(gates) - 1)))
+    assert counts == {"pgate": MIRROR_P_DIODE_FINGERS, **MIRROR_P_REPLICA_FINGERS, **MIRROR_P_DRIVER_FINGERS}, counts
     return islands + [(DISABLE_WIDTH, DISABLE_LENGTH, ["VDD", "pgate"], ["EN"], ())]
 
 

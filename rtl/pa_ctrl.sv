@@ -2,7 +2,7 @@
 
 module pa_ctrl #(
     parameter logic [2:0] NOMINAL_TRIM = 3'd4,
-    parameter int SETTLE = 34,
+    parameter int SETTLE = 36,
     parameter int RAMPDOWN = 8
 ) (
     input  logic       clk,

@@ -21,13 +21,16 @@ xmsink repg ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * 12.5 uA a finger of 10/1 um, wide for drain headroom at 1.62 V
 xmpd pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 nf=4 l=1 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpoff pgate EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 525 uA in two halves, of which 25 uA leaves through the level shift
-* LP cuts one half, so the replica and with it the output pair run near half density
-xmprep repa pgate VDD VDD sky130_fd_pr__pfet_01v8 w=210 nf=21 l=1 ad=31.9 as=31.9 pd=226.38 ps=226.38
-xmpreph repb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=210 nf=21 l=1 ad=31.9 as=31.9 pd=226.38 ps=226.38
-* 75 uA in two halves, which sets the driver pair near 3.1 mA, or 1.55 mA with LP high
-xmpdrv drva pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 nf=3 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xmpdrvh drvb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 nf=3 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* 525 uA, of which 25 uA leaves through the level shift
+* LP cuts the 13-finger branch, so the output pair runs near 68 % of its current in the mode;
+* at half its current the mode expanded so far before it compressed that the output gates
+* passed 1.98 V at its P1dB
+xmprep repa pgate VDD VDD sky130_fd_pr__pfet_01v8 w=290 nf=29 l=1 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xmpreph repb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=130 nf=13 l=1 ad=20.3 as=20.3 pd=144.06 ps=144.06
+* 150 uA, which sets the driver pair near 6.2 mA, twice the current at which it led the compression
+* LP cuts the 125 uA branch, so the mode's driver runs at 1 mA and pays for the replica's share
+xmpdrv drva pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 nf=2 l=1 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpdrvh drvb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=100 nf=10 l=1 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * output replica
 * 16.8 kohm at 25 uA holds the replica drain 0.42 V above its gate, which keeps the
@@ -54,12 +57,13 @@ xmdrv drvg drvg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * mode switches
 * each thick pmos, gate on VSS or LP, works as a cascode with its drain a threshold above
-* ground, and the always-on twins keep both halves of each leg at one drain voltage
+* ground, and the always-on twins keep both branches of each leg at one drain voltage
 * an nmos here would have too little gate drive above repd and drvg at 1.62 V
-xswrepa repd VSS repa repa sky130_fd_pr__pfet_g5v0d10v5 w=200 nf=20 l=0.5 ad=29 as=31.9 pd=205.8 ps=226.38
-xswrepb repd LP repb repb sky130_fd_pr__pfet_g5v0d10v5 w=200 nf=20 l=0.5 ad=29 as=31.9 pd=205.8 ps=226.38
-xswdrva drvg VSS drva drva sky130_fd_pr__pfet_g5v0d10v5 w=40 nf=4 l=0.5 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xswdrvb drvg LP drvb drvb sky130_fd_pr__pfet_g5v0d10v5 w=40 nf=4 l=0.5 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* widths follow their branch currents
+xswrepa repd VSS repa repa sky130_fd_pr__pfet_g5v0d10v5 w=290 nf=29 l=0.5 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xswrepb repd LP repb repb sky130_fd_pr__pfet_g5v0d10v5 w=130 nf=13 l=0.5 ad=20.3 as=20.3 pd=144.06 ps=144.06
+xswdrva drvg VSS drva drva sky130_fd_pr__pfet_g5v0d10v5 w=30 nf=3 l=0.5 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xswdrvb drvg LP drvb drvb sky130_fd_pr__pfet_g5v0d10v5 w=130 nf=13 l=0.5 ad=20.3 as=20.3 pd=144.06 ps=144.06
 
 * pull-downs while disabled
 xrdoff repd enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -11,7 +11,8 @@ xcinp INP GDP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn INN GDN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * class-A pair
-* 1.55 mA a side at 31 uA/um, past the gm3 zero crossing and away from the gm2 peak
+* 3.1 mA a side at 62 uA/um, past the gm3 zero crossing and away from the gm2 peak
+* (0.52 mA a side in the low-power mode)
 * a wider pair lowers the gate swing at P1dB but raises the common-mode gain, so K_cm sets the width
 * 25 fingers of 2 um as m copies, so the corner shifts are those of the drawn bias leg's 2 um finger;
 * mult scales the shared mismatch draw to the whole width

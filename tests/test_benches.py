@@ -75,8 +75,11 @@ def test_stress_covers_every_device_of_the_chip():
     assert drains == {"xdut.xdriver.sp", "xdut.xdriver.sn"}
 
 
-@pytest.mark.parametrize("deck, levels_dbm", [("pcomp.sp", stepped.LEVELS_DBM),
-                                               ("pcomp_lp.sp", stepped.LOW_POWER_LEVELS_DBM)])
+@pytest.mark.parametrize("deck, levels_dbm", [
+    ("pcomp.sp", stepped.LEVELS_DBM),
+    ("pcomp_lp.sp", stepped.LOW_POWER_LEVELS_DBM),
+    ("pcomp_lp_half.sp", [level + 0.25 for level in stepped.LOW_POWER_LEVELS_DBM]),
+])
 def test_deck_drive_is_the_plan(deck, levels_dbm):
     text = (ROOT / "benches" / deck).read_text()
     assert stepped.deck_pwl(levels_dbm) in text
@@ -89,8 +92,21 @@ def test_deck_drive_is_the_plan(deck, levels_dbm):
     assert stepped.stop_time(levels_dbm) <= stop < stepped.stop_time(levels_dbm) + 0.1e-9
 
 
-def test_low_power_sweep_extends_the_nominal_one():
-    assert stepped.LOW_POWER_LEVELS_DBM[: len(stepped.LEVELS_DBM)] == stepped.LEVELS_DBM
+@pytest.mark.parametrize("levels_dbm", [stepped.LEVELS_DBM, stepped.LOW_POWER_LEVELS_DBM])
+def test_sweep_steps_finely_near_p1db(levels_dbm):
+    steps = np.diff(levels_dbm)
+    assert np.all(steps > 0)
+    fine = np.flatnonzero(np.isclose(steps, stepped.FINE_STEP_DB))
+    assert fine.size >= 12 and np.all(np.diff(fine) == 1)
+    assert levels_dbm[0] == stepped.LEVELS_DBM[0]
+
+
+def test_grid_reaches_both_ends():
+    levels = stepped.grid([-20.0], -10.0, -8.0, [-5.0])
+    assert levels == [-20.0, -10.0, -9.5, -9.0, -8.5, -8.0, -5.0]
+
+
+def test_low_power_sweep_runs_further():
     assert stepped.LOW_POWER_LEVELS_DBM[-1] > stepped.LEVELS_DBM[-1]
 
 

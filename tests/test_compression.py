@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from elbalun import MeasurementError
+from elbalun import MeasurementError, stepped
 from elbalun.compression import at_output_power, compression
 
 LEVELS = [-20.0, -17.0, -14.0, -12.0, -10.0, -9.0, -8.0, -7.0, -6.0, -5.0, -4.0, -3.0, -2.0, -1.0, 0.0]
@@ -133,3 +133,25 @@ def test_output_power_with_a_missing_level_fails():
         at_output_power([-2.0, float("nan"), 2.0], [1.0, 2.0, 3.0], 0.0)
     with pytest.raises(MeasurementError):
         at_output_power([-2.0, 0.5, 2.0], [1.0, 2.0], 0.0)
+
+
+def sweep_compressing_at(ip1db_dbm, levels_dbm):
+    # flat 20 dB, then 1 dB less for every dB of drive past ip1db_dbm - 1
+    pin = np.array(levels_dbm)
+    return pin, pin + 20.0 - np.clip(pin - (ip1db_dbm - 1.0), 0.0, None)
+
+
+@pytest.mark.parametrize("ip1db_dbm, late_db", [(-8.2, 0.2), (-8.0, 0.0), (-7.6, 0.1)])
+def test_stress_read_within_a_fine_step(ip1db_dbm, late_db):
+    levels = stepped.grid([-24.0, -22.5], -13.0, -4.5, [-3.0, -1.5])
+    result = compression(*sweep_compressing_at(ip1db_dbm, levels))
+    assert result.ip1db_dbm == pytest.approx(ip1db_dbm, abs=1e-9)
+    assert stepped.read_past_p1db_db(result) == pytest.approx(late_db, abs=1e-9)
+
+
+@pytest.mark.parametrize("ip1db_dbm", [-4.2, -2.9])
+def test_stress_read_past_the_fine_steps_fails(ip1db_dbm):
+    levels = stepped.grid([-24.0, -22.5], -13.0, -4.5, [-3.0, -1.5])
+    result = compression(*sweep_compressing_at(ip1db_dbm, levels))
+    with pytest.raises(MeasurementError, match="past the input P1dB"):
+        stepped.read_past_p1db_db(result)

@@ -13,9 +13,22 @@ from .spectrum import average, tone
 
 FREQUENCY = 2.45e9
 PERIOD = 1.0 / FREQUENCY
-LEVELS_DBM = [-24.0 + 1.5 * step for step in range(18)]
+FINE_STEP_DB = 0.5
+
+
+def grid(coarse, fine_start, fine_stop, tail):
+    """Input levels: coarse ones, fine steps from fine_start to fine_stop, then the tail."""
+    count = round((fine_stop - fine_start) / FINE_STEP_DB) + 1
+    return [*coarse, *(fine_start + FINE_STEP_DB * step for step in range(count)), *tail]
+
+
+# the fine steps run from 1 dB below the lowest to 2 dB above the highest input P1dB
+# expected at the corners, so a stress read at the first level past P1dB is at most
+# one fine step late; the sweep ends at least 3 dB past the highest
+# the two lowest stay 1.5 dB apart, because the low-power mode already expands there
+LEVELS_DBM = grid([-24.0, -22.5, -19.5, -16.5], -13.0, -4.5, [-3.0, -1.5])
 # the low-power mode expands before it compresses, so its 1 dB point lies further up
-LOW_POWER_LEVELS_DBM = [-24.0 + 1.5 * step for step in range(20)]
+LOW_POWER_LEVELS_DBM = grid([-24.0, -22.5, -19.5, -16.5, -13.5, -10.5, -7.5, -5.0], -3.0, 6.0, [7.5])
 QUIET_CYCLES = 4
 LEVEL_CYCLES = 30
 # the first level also waits for the tanks and the balun to ring up from rest
@@ -240,6 +253,16 @@ def figures(levels):
         "driver_vds_min_v": result.least(levels["driver_vds_min_v"]),
         "idd_0dbm_ma": 1e3 * at_output_power(levels["pout_dbm"], levels["idd_a"], REFERENCE_OUTPUT_DBM),
     }
+
+
+def read_past_p1db_db(result, step_db=FINE_STEP_DB):
+    """How far past the input P1dB the stress figures are read, refused beyond one fine step."""
+    late = float(result.levels_dbm[result.last] - result.ip1db_dbm)
+    if late > step_db + 1e-9:
+        raise MeasurementError(
+            f"the stress is read {late:.2f} dB past the input P1dB of {result.ip1db_dbm:.2f} dBm, "
+            f"beyond the {step_db} dB steps of the sweep")
+    return late
 
 
 def table(levels, stream=sys.stdout):
