@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a 6.5 nH transformer primary and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files. H1 to H10 come from a review of the behavioural model, the main bench's trim search and the two planted faults added with them, by a reviewer who had only the specification, the plan and a description of the change, and who worked with hand arithmetic and small numerical models of its own. L1 to L4 come from a review of the plan of the low-power mode, and J1 to J4 from a review of the landed drawn core, model and logic, which ran the extracted core at corners and crossings outside CI. N1 to N9 come from a review of the low-power mode as it was about to be built (a switched replica stack of 18 fingers under its own cascode), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and operating points of single devices and bare stacks from the kit's models.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a 6.5 nH transformer primary and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files. H1 to H10 come from a review of the behavioural model, the main bench's trim search and the two planted faults added with them, by a reviewer who had only the specification, the plan and a description of the change, and who worked with hand arithmetic and small numerical models of its own. L1 to L4 come from a review of the plan of the low-power mode, and J1 to J4 from a review of the landed drawn core, model and logic, which ran the extracted core at corners and crossings outside CI. N1 to N9 come from a review of the low-power mode as it was about to be built (a switched replica stack of 18 fingers under its own cascode), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and operating points of single devices and bare stacks from the kit's models. P1 to P4 come from a review of the margin plan, which had the measured facts of held-out runs on the extracted core, and Q1 to Q7 from a review of the margin change as it was about to be built (the driver leg raised on the branch that LP cuts, wider driver and output cascodes, a new split of the replica mirror, a finer sweep grid and a longer SETTLE), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and small decks of single devices and a cascode pair.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +263,58 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - The datasheet's rule for LP names a reset of pa_ctrl as its exception, as for RF.
      - The logic bench's resets in every phase with lp set.
+   * - P1
+     - The margin needs about 1.4 times the driver's class-A current at ss_hot. If LP halved the enlarged driver leg, the mode's quiescent current at tt would rise by about 0.6 mA to about 4.7 mA against ``lp_iq``'s 4.5 mA.
+     - high
+     - The current added for the margin sits on the mirror branch that LP switches off. The branch that stays on in the mode was cut from 37.5 to 25 uA, which pays for a larger replica share in the mode (Q3).
+     - ``iq_lp`` at tt and ``pcomp_lp`` at ff_cold before and after each change (note Low-power mode, section Stress at the mode's P1dB), and ``lp_iq`` at tt.
+   * - P2
+     - ``lp_vmax_lv`` is read at the first sweep level at or past the mode's P1dB on a 1.5 dB grid, so the reading jumps from 1.84 to 2.03 V at ff_cold with a few tenths of a dB of P1dB. At x_ff_hot the mode expands by 4.4 dB and the stress at its P1dB is about 2.06 V between grid levels.
+     - medium
+     - Both sweeps step by 0.5 dB from 1 dB below the lowest to 2 dB above the highest input P1dB expected at the CI corners, and ``pcomp.py`` refuses a stress read more than one fine step past P1dB. The mode's replica share was raised to 29 of 42 fingers.
+     - ``pcomp_lp`` at ff_cold on the grid and on the grid moved by half a step (hand bench ``pcomp_lp_half``), and ``pcomp_lp`` at x_ff_hot (``doc/hand_runs.md``). ``lp_vmax_lv`` at every corner.
+   * - P3
+     - Widening the replica to reach the gm3 zero crossing at fast, hot and 1.62 V coarsens the trim steps near code 4 and costs up to 0.27 dB of P1dB at ss_hot.
+     - medium
+     - The linearity trim keeps the present replica. It has not been built yet.
+     - Not yet covered; the linearity trim's offset at every CI corner and ``iq.trim_residual_pct`` belong to that work.
+   * - P4
+     - The extracted driver and the finer grid each add several minutes to a CI run that took 26 minutes alone.
+     - low
+     - The fine steps cover only the region near the expected P1dB of the CI corners in each mode, and the coarse steps below it were thinned.
+     - The time of the closing CI run, run alone on the machine.
+   * - Q1
+     - A lower load line and a driver that compresses less both move the input P1dB up, so the output gates swing further at the stress rows' reading.
+     - high
+     - The load line was not lowered. The stress rows of both modes were read at ff_cold and x_ff_hot for each candidate on the fine grid.
+     - ``vmax_lv`` and ``lp_vmax_lv`` at every corner, ``pcomp_lp`` at x_ff_hot.
+   * - Q2
+     - Wider output cascodes add a pole at the output stack's thin drains, worth 0.7 dB at ss_hot and 1.2 dB in the mode, so the mode expands more and its stress rises.
+     - medium
+     - Confirmed by runs: with 1.5 mm drawn the mode's stress reached 2.16 V at ff_cold. The output cascodes stay at 1 mm, and the 300 um driver cascodes were dropped for the same reason (note P1dB margin).
+     - The attempts of the note P1dB margin, and ``lp_vmax_lv`` at every corner.
+   * - Q3
+     - The mode's quiescent current with a 24/18 split is about 4.41 mA against 4.5 mA, and the next split, 25/17, fails ``lp_iq``, so there is no fallback if x_ff_hot still misses.
+     - medium
+     - x_ff_hot still read 2.00 V with 24/18. The mode's driver branch was cut from 37.5 to 25 uA, which paid for a 29/13 split.
+     - ``iq_lp`` at tt (``lp_iq``) and ``pcomp_lp`` at x_ff_hot (``doc/hand_runs.md``).
+   * - Q4
+     - In the mode the replica loop is slower, so ready may rise before the bias has settled if SETTLE is set from the nominal mode's settling alone.
+     - medium
+     - The mode's replica current rose from 237.5 to 300 uA. The main bench measures the settling of both enables, and SETTLE is checked against the slower of the two.
+     - main at every corner prints ``settle_us`` and ``settle_lp_us``; the figures are in the datasheet.
+   * - Q5
+     - The fine grid is the union over the CI corners, so a corner whose P1dB lies above it would still be read on a coarse step.
+     - medium
+     - The mode's fine steps run to +6 dBm, past x_ff_hot's P1dB, and ``pcomp.py`` fails a run whose stress level is read more than one fine step past P1dB.
+     - ``tests/test_compression.py`` with P1dB inside and outside the fine steps; ``read_past_p1db_db`` printed by every pcomp run.
+   * - Q6
+     - A finer grid of about 26 levels instead of 18 may break the 30 minutes of CI.
+     - medium
+     - The nominal sweep has 24 levels and the mode's 28. One grid per corner was not built, so that each mode keeps one deck and one list of levels.
+     - The time of the closing CI run, run alone on the machine.
+   * - Q7
+     - The plan's own data does not support a lower load line first, and twice the driver current buys nothing at ss_hot_lowrc.
+     - low
+     - The load line was run once (0.04 dB) and not kept. Twice the driver current was kept, because it buys 0.2 dB at ss_hot, the corner of least P1dB, for 1.5 mA.
+     - The attempts of the note P1dB margin.
