@@ -127,7 +127,8 @@ def table(config, values, run, areas):
             continue
         value, where, netlist = worst(row, measured)
         missed = value < row.get("min", -math.inf) or value > row.get("max", math.inf)
-        note = (" (missed, stretch)" if row.get("stretch") else " (missed)") if missed else ""
+        kind = ", stretch" if row.get("stretch") else ", out of reach" if row.get("out_of_reach") else ""
+        note = f" (missed{kind})" if missed else ""
         lines.append(f"| {row['name']} | `{row['figure']}` | {limit_text(row)} | {value:.4g}{note} | {where} | {netlist} |")
     lines += area_table(areas)
     lines.append(END)

@@ -94,7 +94,7 @@ The mismatch run is 16 fixed-seed samples at tt. Figures are after trim: every b
 | Block | File | Contents |
 |---|---|---|
 | elbalun_pa | `spice/elbalun_pa.sp` | top level: the leaf blocks, estimated wire loads of the routes between blocks, 24 pF of damped VDD decoupling |
-| pa_bias | `spice/pa_bias.sp`, `layout/pa_bias.py` | master diode for IREF, pfet_01v8 mirror, trimmed output replica with its own cascode, class-A driver bias leg, thick pmos switches that halve the replica and driver legs in the low-power mode, VCAS feed, enable, 20 kohm gate feeds |
+| pa_bias | `spice/pa_bias.sp`, `layout/pa_bias.py` | master diode for IREF, pfet_01v8 mirror, trimmed output replica with its own cascode, class-A driver bias leg, thick pmos switches that cut part of the replica and driver legs in the low-power mode, VCAS feed, enable, 20 kohm gate feeds |
 | pa_driver | `spice/pa_driver.sp` | input termination and coupling, nfet_01v8 pair under g5v0d10v5 cascodes, drain-to-gate RC feedback |
 | pa_match | `spice/pa_match.sp` | kit centre-tapped inductor on VDD, tuning capacitance to VSS, series MIM to the output gates |
 | pa_output | `spice/pa_output.sp`, `layout/pa_output.py` | nfet_01v8 pair under 1 mm g5v0d10v5 cascodes, drain snubbers, cascode gate decoupling |
@@ -122,7 +122,7 @@ The evaluation board in `board/board.sp` is never part of the IP. It holds the b
 
 RF must be removed before EN falls. pa_ctrl clears ready 8 clock cycles before it clears en, so the radio can ramp its drive down first.
 
-LP halves the replica's and the driver leg's mirrored currents in pa_bias, so the output pair and the driver run near half their nominal currents. It is meant for constant-envelope transmission near 0 dBm. The trim code is found in the nominal mode and kept while LP is raised. pa_ctrl writes the mode bit under the same rule as the trim code, only while en is low. A reset of pa_ctrl clears en and lp together.
+LP switches off part of the replica's and the driver leg's mirrored currents in pa_bias, so the output pair runs at 68 % of its nominal current and the driver at a sixth of its own. It is meant for constant-envelope transmission near 0 dBm. The trim code is found in the nominal mode and kept while LP is raised. pa_ctrl writes the mode bit under the same rule as the trim code, only while en is low. A reset of pa_ctrl clears en and lp together.
 
 ## Use
 
@@ -144,9 +144,10 @@ Pass the tests of the measurement code and the control logic:
 | `make flow` | pa_ctrl through the stock OpenROAD flow, with its slacks and routing violations |
 | `make stress` | device stress driven past P1dB into a 3:1 load at four phases and into 50 ohm, in both modes, at ff_cold and x_ff_hot, outside CI |
 | `make twotone CORNER=tt` | the transistor two-tone with and without the trap beside the model's, at one corner (tt by default), outside CI |
+| `make budget RECORD=path/pcomp.txt` | each stage's gain change and least thin-oxide drain at every level of a pcomp record (`LOW_POWER=1` for a pcomp_lp record) |
 | `make results RUN="words naming the run"` | the results tables of this file and of `doc/datasheet.md`, and the datasheet's curves, from one sign-off run under `build/signoff` (or `RUNS=folder`) |
 
-`make stress` and `make twotone` run command benches of `benches/hand.toml`, which includes the sign-off configuration and adds the crossings that CI does not run and the corner x_ff_hot (fast devices, 1.98 V, 85 C, low passives), with the bench `gm3_lp`. CI runs only the configurations under `signoff/`.
+`make stress` and `make twotone` run command benches of `benches/hand.toml`, which includes the sign-off configuration and adds the crossings that CI does not run and the corner x_ff_hot (fast devices, 1.98 V, 85 C, low passives), with the benches `gm3_lp` and `pcomp_lp_half` (the low-power sweep on a grid moved by half a step). CI runs only the configurations under `signoff/`.
 
 ## Documents
 

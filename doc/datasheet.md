@@ -50,7 +50,7 @@ Every figure is taken after trim. At each corner the code is chosen whose output
 
 ## Operation
 
-After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 34 cycles (1.0625 us) later, about twice the slowest bias settling time (0.537 us at ss_cold in the run below, 1 % more than half of SETTLE). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles, and LP may change only while EN is low. A reset of pa_ctrl is the only exception to both rules, because it clears en and lp together. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
+After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 36 cycles (1.125 us) later, at least twice the slowest bias settling time (SETTLE_MARGIN). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles, and LP may change only while EN is low. A reset of pa_ctrl is the only exception to both rules, because it clears en and lp together. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
 
 With EN low the gate feeds are pulled to VSS and every stage is off. If a small tone is left on while EN falls, the driver and output thin-oxide devices still stay below 1.30 V at every corner up to the next enable (`main.vmax_disable_lv_v` in the same run), and the disabled chip settles at 1.34 V or less (`main.vmax_off_lv_v`, 2 us after power-up), against their 1.98 V limit. The stress under a full-power drive while EN falls has not been simulated.
 
@@ -65,7 +65,7 @@ Figures from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh c
 | low power | high | 1.83 | 4.08 | 11.70 | 9.01 (ss_hot) | 7.94 (ss_hot) |
 <!-- end of modes -->
 
-The gain is that of the main bench. LP halves the pfet currents that set the replica and the driver's bias leg, so the output pair and the driver run near half their nominal currents. The trim code is searched in the nominal mode and kept while LP is high, and the mode is written through pa_ctrl only while en is low. In the low-power mode the output gates sit 53 to 92 mV below the gm3 zero crossing, so the mode is meant for constant-envelope signals (GFSK, O-QPSK), where intermodulation does not matter. The chain then expands by 3 to 4 dB before it compresses, so the mode's 1 dB point lies at a higher output power than the nominal mode's, and the output-power step of the mode is its lower gain (`main_lp`). Near 0 dBm out the mode saves 19 to 27 % of the supply current, which misses the project's goal of 7.0 mA (see Limitations).
+The gain is that of the main bench. LP switches off 13 of the 42 pfet mirror fingers that feed the replica and 125 of the 150 uA of the driver's bias leg, so the output pair runs at 68 % of its nominal current and the driver at a sixth of its own. The trim code is searched in the nominal mode and kept while LP is high, and the mode is written through pa_ctrl only while en is low. In the low-power mode the output gates sit 53 to 92 mV below the gm3 zero crossing, so the mode is meant for constant-envelope signals (GFSK, O-QPSK), where intermodulation does not matter. The chain then expands before it compresses, so the mode's 1 dB point lies at a higher output power than the nominal mode's, and the output-power step of the mode is its lower gain (`main_lp`). Near 0 dBm out the mode saves SAVING of the supply current, which still misses the project's goal of 7.0 mA at four of the five corners (see Limitations).
 
 ## Absolute maximum ratings
 

@@ -18,9 +18,9 @@ The improvement stays above the specification's 3 dB in both cases. At k = 0.4 t
 
 The benches of every block were run once with the core extracted (pa_bias, pa_output and pa_trap from their layout, the driver and interstage from their schematics) at the four crossings of the specification's ranges that CI does not run, in both modes. The crossings are corners of `benches/hand.toml`, and the runs were
 
-    signoff sim benches/hand.toml BENCH --corner x_ss_cold_lowrc,x_ff_hot_lowv,x_ff_cold_highrc,x_ss_hot_highv --samples 0 -j 4
+    signoff sim benches/hand.toml main pcomp pcomp_lp stab stab_lp iq iq_lp bias_loop bias_loop_lp gain gm3 gm3_lp --corner x_ss_cold_lowrc,x_ff_hot_lowv,x_ff_cold_highrc,x_ss_hot_highv --samples 0 -j 7
 
-for each bench, at commit f6758f2, beside the load-mismatch and two-tone runs below. The fifth crossing of slow devices and low passives is the CI corner ss_hot_lowrc. The earlier runs of these crossings, on the schematic at commit c5b746b, met every row.
+at commit 0db0d70, with the driver leg at twice its former current and the low-power split of 29 to 13 replica fingers, beside the load-mismatch runs below. The fifth crossing of slow devices and low passives is the CI corner ss_hot_lowrc. The earlier runs of commit f6758f2, before the margin work, met the same rows.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -32,44 +32,54 @@ for each bench, at commit f6758f2, beside the load-mismatch and two-tone runs be
 | Figure | x_ss_cold_lowrc | x_ff_hot_lowv | x_ff_cold_highrc | x_ss_hot_highv |
 |---|---|---|---|---|
 | iq.trim_code | 3 | 4 | 4 | 5 |
-| iq.idd_ma | 7.281 | 7.766 | 8.326 | 8.126 |
-| iq_lp.idd_ma | 3.706 | 4.038 | 4.372 | 4.224 |
-| iq_lp.iq_out_ma | 1.817 | 1.823 | 1.862 | 1.793 |
-| bias_loop.pm_deg | 80.01 | 79.63 | 75.13 | 77.22 |
-| bias_loop_lp.pm_deg | 80.15 | 81.08 | 76.94 | 79.64 |
-| gain.s21_db | 19.43 | 18.27 | 21.26 | 16.59 |
-| pcomp.op1db_dbm | 7.99 | 8.771 | 9.915 | 9.524 |
-| pcomp.pae_pct | 25.9 | 25.94 | 23.56 | 21.48 |
-| pcomp.vmax_lv_v | 1.283 | 1.261 | 1.259 | 1.424 |
-| pcomp.vmax_hv_v | 2.644 | 2.736 | 3.173 | 3.136 |
-| pcomp.idd_0dbm_ma | 8.884 | 9.588 | 10.17 | 10.25 |
-| pcomp_lp.op1db_dbm | 10.66 | 11.21 | 13.85 | not bracketed |
-| pcomp_lp.idd_0dbm_ma | 6.751 | 7.297 | 7.68 | not bracketed |
-| pcomp_lp.vmax_lv_v | 1.78 | 1.761 | 1.941 | not bracketed |
-| pcomp_lp.vmax_hv_v | 3.096 | 3.381 | 4.318 | not bracketed |
-| stab.k_dm_min | 8.363 | 8.915 | 13.44 | 18.12 |
-| stab.delta_dm_max | 0.8383 | 0.8439 | 0.8668 | 0.8703 |
-| stab.k_cm_min | 5.172 | 4.741 | 5.154 | 9.812 |
-| stab.delta_cm_max | 0.8322 | 0.8373 | 0.8611 | 0.8667 |
-| stab.cm_decay_db | 126.1 | 120.6 | 120.2 | 117.2 |
-| stab_lp.k_dm_min | 11.59 | 16.82 | 20.39 | 32.62 |
-| stab_lp.delta_dm_max | 0.8396 | 0.8459 | 0.8687 | 0.8714 |
-| stab_lp.k_cm_min | 8.495 | 9.14 | 9.777 | 18.61 |
-| stab_lp.delta_cm_max | 0.8363 | 0.8424 | 0.8656 | 0.8696 |
-| stab_lp.cm_decay_db | 122.2 | 120.6 | 119.3 | 118.8 |
-| main.gain_db | 19.41 | 18.3 | 20.93 | 16.11 |
-| main.gain_lp_db | 11.2 | 9.242 | 13.36 | 7.405 |
-| main.step_db | 8.208 | 9.055 | 7.567 | 8.71 |
-| main.settle_us | 0.3653 | 0.2912 | 0.4677 | 0.4298 |
-| main.vmax_disable_lv_v | 0.9489 | 1.145 | 1.263 | 1.349 |
-| gm3.offset_mv | 0.3588 | -30.92 | -13.41 | -7.226 |
-| gm3_lp.offset_mv | -52.47 | -91.71 | -61.26 | -68.52 |
+| iq.idd_ma | 10.01 | 10.68 | 11.56 | 11.39 |
+| iq_lp.idd_ma | 4.092 | 4.356 | 4.624 | 4.467 |
+| iq_lp.iq_out_ma | 2.569 | 2.574 | 2.624 | 2.531 |
+| bias_loop.pm_deg | 79.79 | 79.01 | 74.77 | 76.75 |
+| bias_loop_lp.pm_deg | 79.4 | 79.69 | 75.61 | 77.99 |
+| gain.s21_db | 20.8 | 19.62 | 22.59 | 17.93 |
+| pcomp.op1db_dbm | 8.293 | 9.025 | 10.7 | 10.72 |
+| pcomp.ip1db_dbm | -11.21 | -9.568 | -10.58 | -5.997 |
+| pcomp.pae_pct | 23.18 | 23.47 | 23.06 | 22.5 |
+| pcomp.vmax_lv_v | 1.262 | 1.236 | 1.271 | 1.506 |
+| pcomp.vmax_hv_v | 2.63 | 2.679 | 3.199 | 3.274 |
+| pcomp.idd_0dbm_ma | 11.63 | 12.47 | 13.38 | 13.52 |
+| pcomp.read_past_p1db_db | 0.2108 | 0.06823 | 0.07551 | 0.4969 |
+| pcomp_lp.op1db_dbm | 10.41 | 11.18 | 13.7 | 12.57 |
+| pcomp_lp.ip1db_dbm | -0.6321 | 1.546 | 0.1634 | 4.532 |
+| pcomp_lp.idd_0dbm_ma | 6.732 | 7.238 | 7.549 | 7.94 |
+| pcomp_lp.vmax_lv_v | 1.593 | 1.71 | 1.761 | 1.895 |
+| pcomp_lp.vmax_hv_v | 2.931 | 3.416 | 4.269 | 3.839 |
+| pcomp_lp.read_past_p1db_db | 0.1321 | 0.4538 | 0.3366 | 0.4679 |
+| stab.k_dm_min | 7.852 | 8.39 | 12.89 | 17.27 |
+| stab.delta_dm_max | 0.8384 | 0.844 | 0.8669 | 0.8703 |
+| stab.k_cm_min | 2.491 | 2.77 | 3.473 | 7.288 |
+| stab.delta_cm_max | 0.8324 | 0.8375 | 0.8613 | 0.8669 |
+| stab.cm_decay_db | 149.6 | 134.4 | 124.5 | 124.8 |
+| stab_lp.k_dm_min | 11.66 | 14.54 | 18.68 | 27.98 |
+| stab_lp.delta_dm_max | 0.839 | 0.845 | 0.8678 | 0.8708 |
+| stab_lp.k_cm_min | 11.75 | 11.04 | 10.89 | 19.61 |
+| stab_lp.delta_cm_max | 0.8345 | 0.8402 | 0.8636 | 0.8683 |
+| stab_lp.cm_decay_db | 127.9 | 126.5 | 121.1 | 122.6 |
+| main.gain_db | 20.75 | 19.62 | 22.31 | 17.51 |
+| main.gain_lp_db | 12.21 | 10.7 | 14.26 | 8.584 |
+| main.step_db | 8.538 | 8.921 | 8.049 | 8.925 |
+| main.settle_us | 0.3673 | 0.2912 | 0.4631 | 0.4258 |
+| main.vmax_disable_lv_v | 1.042 | 1.183 | 1.29 | 1.39 |
+| gm3.offset_mv | 0.4098 | -30.86 | -13.36 | -7.181 |
+| gm3_lp.offset_mv | -28.83 | -64.2 | -39.87 | -41.08 |
 
-Every row of the specification and every nominal-mode row of the project is met at the crossings but one. The trimmed output gates sit 30.9 mV below the gm3 zero crossing at x_ff_hot_lowv, outside the project's 25 mV of `gm3_offset`. The trim holds the output current at its typical value, while the current at the zero crossing rises with fast devices and heat, so the offset follows the process and is not a fault of the replica. It is listed in `signoff/pending`. A target above the tt crossing, the first step of the margin and linearity work, moves every corner up by the same amount.
+Every row of the specification and every nominal-mode row of the project is met at the crossings but one. The trimmed output gates sit 30.9 mV below the gm3 zero crossing at x_ff_hot_lowv, outside the project's 25 mV of `gm3_offset`. The trim holds the output current at its typical value, while the current at the zero crossing rises with fast devices and heat, so the offset follows the process. It is listed in `signoff/pending` until the linearity trim, a second rule for the same code, is built. Every P1dB lies inside the fine steps of its sweep (`read_past_p1db_db` at most 0.5 dB), and `p1db_margin` holds with 1.29 dB or more.
 
-In the low-power mode the supply current at 0 dBm out misses 7.0 mA at x_ff_hot_lowv and x_ff_cold_highrc and meets it at x_ss_cold_lowrc, as at the CI corners (see the note on the low-power mode). At x_ss_hot_highv the mode's gain at +4.5 dBm available, the top of its sweep, is still only 0.12 dB below its small-signal gain of 8.08 dB, after an expansion to 12.07 dB, so the sweep does not bracket the mode's P1dB. That P1dB lies above 12.46 dBm out there, which meets the mode's 0 dBm, but the stress at it was not measured and is listed in `signoff/pending`. The low-power gate bias sits 53 to 92 mV below the gm3 zero crossing at every CI corner and crossing (gm3_lp at the CI corners: -65.6 mV at tt, -57.3 at ss_hot, -53.1 at ss_cold, -60.7 at ff_cold and -60.4 at ss_hot_lowrc, `signoff sim benches/hand.toml gm3_lp` at commit f6758f2), as the mode intends.
+In the low-power mode every stress row holds at the crossings, and the sweep now brackets the mode's P1dB at x_ss_hot_highv (+4.53 dBm available, 1.90 V), which the sweep of commit f6758f2 did not. The supply current at 0 dBm out misses 7.0 mA at x_ff_hot_lowv, x_ff_cold_highrc and x_ss_hot_highv and meets it at x_ss_cold_lowrc, as at the CI corners (note Low-power mode). The low-power gate bias sits 29 to 64 mV below the gm3 zero crossing at the crossings, closer than the 53 to 92 mV of the first build because the mode's pair now runs at 68 % of its nominal current.
 
-The main bench of these runs is that of commit f6758f2, whose stress window ended 6 cycles after EN fell. hd3 and model were not run at the crossings.
+hd3 and model were not run at the crossings.
+
+## Low-power stress on a moved grid
+
+`signoff sim benches/hand.toml pcomp_lp_half gm3_lp --corner ff_cold --samples 0` at commit 0db0d70 runs the low-power sweep with every level 0.25 dB higher, so that its fine steps fall halfway between those of `pcomp_lp`. The stress at the first level at or past the mode's P1dB then reads 1.636 V (input P1dB -1.590 dBm, read 0.34 dB past it), against 1.610 V on the sign-off grid (-1.574 dBm, read 0.07 dB past it) from `signoff sim benches/hand.toml pcomp_lp` at the same commit. The two readings agree within 0.03 V, and both hold 1.98 V. The first build read 2.031 V there on its 1.5 dB grid (sign-off run of f5c88d8). The mode's gate bias sits 39.3 mV below the gm3 zero crossing at ff_cold in the same run.
+
+The same `pcomp_lp` run at the hand corner x_ff_hot (fast, 1.98 V, 85 C, low passives) reads 1.948 V, with the input P1dB at +2.27 dBm and the reading 0.23 dB past it. The design steps that led there are in the note on the low-power mode.
 
 ## Trim neighbours at ss_hot
 

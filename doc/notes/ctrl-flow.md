@@ -58,6 +58,8 @@ The violation count is read from the router's log and must equal the number of e
 
 ## Results
 
+With SETTLE raised from 34 to 36 cycles, `make flow` on the RTL of commit 0db0d70 gave a setup slack of 15.612 ns (slow 15.670, fast 15.612), a hold slack of 0.0991 ns at the fast corner (0.7531 ns slow), no routing violation, 163 standard cells and 1268.7 um² of cell area at 37.7 % utilisation. The table below is from the earlier run.
+
 The figures are from `make flow` at commit 87fe9a5, the first run with the mode bit. `signoff sim signoff/elbalun_pa.toml flow --out build/helper_flow` at the same commit printed the same figures and met the rows flow_setup, flow_hold and flow_route.
 
 | Corner | Setup, registers (ns) | Setup, `rst_n` bound (ns) | Recovery (ns) | Hold, registers (ns) | Removal (ns) |

@@ -19,7 +19,7 @@ The clock period is 31.25 ns. Every stimulus changes half a period after a risin
 | 3.516 us, then every 42 cycles | four trim probes, each a write of one code, `tx_on` high for 27 cycles and a read of the output current over the last 4 of them |
 | 9.266 us | the chosen code is written |
 | 9.766 us | `tx_on` rises, EN rises at the next edge |
-| EN + 34 cycles | `ready` rises |
+| EN + 36 cycles | `ready` rises |
 | 11.078 us | 2.45 GHz tone starts at -30 dBm available from 50 ohm |
 | tone + 40 to 80 ns | two DFT windows of 49 cycles |
 | 11.203 us | `tx_on` falls with the tone on, `ready` falls at the next edge |

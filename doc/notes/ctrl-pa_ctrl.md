@@ -27,7 +27,7 @@ The d_cosim instance of the main bench still lists the seven inputs and five out
 | Parameter | Value | Basis |
 |---|---|---|
 | NOMINAL_TRIM | 4 | nominal code of the output replica, the code that the trim search picks at tt (3 at ss_hot and ss_cold, 4 at ff_cold and ss_hot_lowrc in the sign-off run of e2487dc) |
-| SETTLE | 34 cycles (1.0625 us) | twice the longest bias settling time, 0.5312 us at ss_cold with the core extracted, rounded up to a whole cycle |
+| SETTLE | 36 cycles (1.125 us) | at least twice the longest bias settling time, 0.543 us at ss_cold with the core extracted, rounded up with a cycle to spare |
 | RAMPDOWN | 8 cycles (250 ns) | placeholder for the radio's ramp-down time |
 
 ## Operation
@@ -53,7 +53,7 @@ A write (the strobe high at a rising edge) loads the data only while `en` is low
 
 ## Settle and ramp-down counts
 
-The settle time is the time from EN rising at the pin until the output stage's quiescent current stays within 2% of its final value. The main bench measures it at every corner, at its first trim probe from power-up and at the final enable, and ss_cold is the slowest. SETTLE was set from the main bench with pa_bias, pa_output and pa_trap extracted (the sign-off run of commit bcaedc7, where ss_cold gave 0.530 us against 0.490 us on the schematic). In the sign-off run of e2487dc the longest was 0.5312 us, from power-up at ss_cold, and twice that is 1.0625 us, exactly 34 cycles, so SETTLE holds with no spare. It must be measured again whenever pa_bias changes its gate feeds or decoupling. The main bench prints no figures when the current has not settled by the time `ready` rises.
+The settle time is the time from EN rising at the pin until the output stage's quiescent current stays within 2% of its final value. The main bench measures it at every corner, at its first trim probe from power-up and at the final enable, and ss_cold is the slowest. SETTLE was set from the main bench with pa_bias, pa_output and pa_trap extracted (the sign-off run of commit bcaedc7, where ss_cold gave 0.530 us against 0.490 us on the schematic). In the sign-off run of e2487dc the longest was 0.5312 us, from power-up at ss_cold, and twice that is 1.0625 us, exactly 34 cycles, so SETTLE holds with no spare. The low-power mode's sign-off run of f5c88d8 gave 0.537 us, 1 % over half of 34 cycles, so SETTLE became 36 cycles. With the driver at twice its current the main bench gave 0.543 us from power-up at ss_cold (`signoff sim signoff/elbalun_pa.toml main --corner ss_cold,tt` at commit 0db0d70), 0.541 us at the final enable and 0.537 us at the low-power enable, and 36 cycles are 2.07 times the longest. It must be measured again whenever pa_bias changes its gate feeds or decoupling. The main bench prints no figures when the current has not settled by the time `ready` rises.
 
 The specification gives no ramp-down time for the radio, so RAMPDOWN is a placeholder. With the small tone left on while EN falls, the thin-oxide devices of the driver and output stage stay below 1.34 V at every corner run, so the count does not guard stress at small drive. It must be set from the radio's own ramp-down time.
 

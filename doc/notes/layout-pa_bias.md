@@ -9,20 +9,22 @@
 | left | nfet mirror: dummy, xmref 4, xmfeed 2, xmref 4, dummy, xmsink | p-tap on VSS |
 | left | thick pull-downs xinvn, xnoff, xrdoff, xrgoff, xdoff | p-tap on VSS, hvi |
 | left, top | xppass in its own n-well | n-tap on IREF |
-| left, above the pfet mirror | mode switches xswrepa, xswrepb (20 fingers of 10/0.5 um each), xswdrva, xswdrvb (4 fingers each), in that order from the nfet mirror outwards, each in its own n-well | n-tap on its source (repa, repb, drva, drvb), hvi |
+| left, above the pfet mirror | mode switches xswrepa (29 fingers of 10/0.5 um), xswrepb (13), xswdrva (3) and xswdrvb (13), in that order from the nfet mirror outwards, each in its own n-well | n-tap on its source (repa, repb, drva, drvb), hvi |
 | left, over the above | xccomp and xccas, lower plates joined to the VSS trunk on met3 | |
 | right, bottom | cascode xmcas, 24 fingers of 10/0.5 um | p-tap on VSS, hvi |
 | right | replica row and xmdrv | p-tap on VSS |
 | right | switches xsw1, xsw4, xsw2, in the order of their legs above | p-tap on VSS, hvi |
 | right, top | xinvp in a thick-oxide n-well | n-tap on VDD, hvi |
 
-The pfet mirror holds 52 fingers of 10/1 um in two islands 0.8 um apart. Every half leg has an odd finger count (21 for xmprep and xmpreph, 3 for xmpdrv and xmpdrvh), and a row whose fingers share their sources can end a device on an odd count only at an end of its diffusion. The left island runs from its outer end as follows: dummy, xmprep 1, xmpreph 2, xmprep 2, xmpreph 2, xmprep 2, xmpreph 4, xmprep 4, xmpreph 2, xmprep 2, xmpd 2, xmpdrvh 2, xmpdrv 1, dummy. The right island is its mirror image with each half swapped for its twin, so the single fingers of the replica halves sit at the outer ends and those of the driver halves face each other across the gap. Each end dummy has its gate and both diffusions on the drain beside it, and LVS drops it. From the drawn finger positions, the centroid of each replica half lies 0.07 um from that of xmpd, and the driver halves lie 2.1 um either side of it, with their sum centred on it.
+The pfet mirror holds 58 fingers of 10/1 um in two islands 0.8 um apart, 4 for xmpd, 29 for xmprep, 13 for xmpreph, 2 for xmpdrv and 10 for xmpdrvh. A row whose fingers share their sources can end a device on an odd count only at an end of its diffusion, so the two odd counts, xmprep and xmpreph, each take one island end. Between the ends the fingers come in pairs that share a drain. The order of the pairs was found by a search that brings each branch's centroid close to the diode's, weighting the replica branches twice as much as the driver's. In a single island the diode's centroid would sit at least half a finger pitch from the middle of the row, and the gap between the islands is what lets the centroids meet.
+
+The left island runs from its outer end as follows: dummy, xmpreph 1, xmpdrvh 2, xmprep 4, xmpdrvh 2, xmpreph 2, xmprep 6, xmpd 2, xmprep 2, xmpreph 2, xmprep 6, xmpdrv 2, dummy. The right island runs from the gap as follows: dummy, xmpreph 6, xmpdrvh 2, xmpd 2, xmprep 4, xmpdrvh 4, xmprep 2, xmpreph 2, xmprep 5, dummy. Each end dummy has its gate and both diffusions on the net of the diffusion beside it, and LVS drops all four. From the drawn finger positions, the centroids of xmprep, xmpreph, xmpdrvh and xmpdrv lie 0.07, 0.02, 0.41 and 0.55 um from that of xmpd. The driver branches matter less, because the driver's current is not trimmed.
 
 The four mode switches are g5v0d10v5 pfets, each with its own n-well and n-tap ring on its source, which is also its body. They sit in a row left of the nfet mirror, under the capacitors, with each switch beside its twin. Their buses cross the blocks nearer the trunks on met2, so the script places each switch at the lowest height where its buses keep 0.65 um from every left bus drawn before it. Each LP-gated switch therefore sits 1.3 um above its twin. LP reaches both LP-gated switches through a trunk of its own.
 
 The replica row holds every finger of xmbase and the three legs at 2/0.15 um in one diffusion: dummy, leg 1, base 6, leg 4, base 8, leg 2, dummy. Each base half must hold an even number of fingers, because two neighbouring fingers share one source. Because leg 1 has a single finger, the row ends on s1 at one side and on repx at the other, so each end dummy has its gate and both diffusions on that end's net and LVS drops it. The nfet mirror is one row of one orientation, with xmfeed at the centroid of xmref. xmsink ends the nfet row on its drain without a dummy there, because a dummy tied to repg would load the replica loop's second pole.
 
-Every finger count and width is a constant at the top of the script, and the order of the pfet mirror's left island is a list of runs beside `pmos_mirror`, which checks the counts against the constants. Rows that share sources need an even finger count for every device except those at the ends of a diffusion, and the script stops with an error otherwise.
+Every finger count and width is a constant at the top of the script, and the order of both pfet mirror islands is a list of runs beside `pmos_mirror`, which checks the counts against the constants. Rows that share sources need an even finger count for every device except those at the ends of a diffusion, and the script stops with an error otherwise.
 
 ## Ports and probed nets
 
@@ -41,28 +43,27 @@ All of them appear by name in `build/extracted/pa_bias.spice` after `signoff ext
 
 ## Results
 
-`signoff run signoff/pa_bias.toml` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex, and the bias_loop_pm row on the extracted netlist. The figures below are from `signoff run signoff/pa_bias.toml -j 1` on the layout of commit e8e9ea5, in a working tree rather than through .ci/run. LVS matches 37 devices and 13 ports. The drawn area is 7165 um2 (118.3 by 60.6 um), which is over the 0.003 mm2 budget. The width is set by the 76.5 um pfet mirror row. Magic extracts 1134 fF of wiring. The sign-off run that .ci/run made on commit bcaedc7, before the mode switches, gave 6557 um2 and 729 fF.
+`signoff run signoff/pa_bias.toml` passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex, and the bias_loop_pm row on the extracted netlist. The figures below are from `signoff run -j 3 signoff/pa_bias.toml` on the tree of commit 0db0d70, in a working tree rather than through .ci/run. LVS matches 37 devices and 13 ports. The drawn area is 7634 um2, which is over the 0.003 mm2 budget, and the width is set by the pfet mirror row. Magic extracts 1211 fF of wiring. The layout of commit e8e9ea5, with equal halves, gave 7165 um2 (118.3 by 60.6 um) and 1134 fF of wiring. The sign-off run that .ci/run made on commit bcaedc7, before the mode switches, gave 6557 um2 and 729 fF.
 
 | Corner | bias_loop.pm_deg |
 |---|---|
-| tt | 76.76 |
-| ss_hot | 82.55 |
-| ss_cold | 83.25 |
-| ff_cold | 76.95 |
-| ss_hot_lowrc | 80.13 |
+| tt | 76.33 |
+| ss_hot | 81.84 |
+| ss_cold | 82.72 |
+| ff_cold | 76.67 |
+| ss_hot_lowrc | 79.60 |
 
-The whole chain simulates the extracted block in both modes. The figures below are from `signoff sim signoff/elbalun_pa.toml BENCH --corner tt` with the same layout, with pa_bias, pa_output and pa_trap extracted and pa_driver and pa_match on their schematics.
+The whole chain simulates the extracted block in both modes. The figures below are from `signoff sim signoff/elbalun_pa.toml BENCH --corner tt --samples 0` at commit 0db0d70, with pa_bias, pa_output and pa_trap extracted and pa_driver and pa_match on their schematics.
 
 | Bench | Figure | tt |
 |---|---|---|
-| iq | idd_ma | 7.88 |
+| iq | idd_ma | 10.93 |
 | iq | trim_code | 4 |
-| iq | trim_code over 16 mismatch samples | 3 to 6 |
-| iq_lp | idd_ma | 4.08 |
-| iq_lp | iq_out_ma | 1.83 |
-| bias_loop_lp | pm_deg | 78.66 |
+| iq_lp | idd_ma | 4.39 |
+| iq_lp | iq_out_ma | 2.58 |
+| bias_loop_lp | pm_deg | 77.27 |
 
-The first drawing of the mode switches and the split mirror passed both DRC decks and LVS without a change.
+The first drawing of the mode switches and the split mirror passed both DRC decks and LVS without a change, and so did the redrawing with unequal branches.
 
 ## Traps met
 

@@ -2,24 +2,26 @@
 
 ## Design
 
-LP (active high, written by pa_ctrl only while EN is low) halves the two mirrored currents that set the stage currents in pa_bias. The pfet_01v8 source of the replica (525 uA) and the driver bias leg (75 uA) are each split into two halves of equal fingers. Each half feeds its load through a pfet_g5v0d10v5 in its own n-well tied to its source. The switch of one half has its gate on LP and the twin of the other half has its gate on VSS, so both halves see the same drain voltage in the nominal mode and the split costs no matching. With LP high the replica carries 237.5 uA instead of 500 uA (the 25 uA of the level shift still flows), so the output pair runs near half its quiescent current, and the driver diode carries 37.5 uA. The code found by the trim search with LP low is kept while LP rises. pa_driver, pa_match, pa_output and pa_trap are unchanged.
+LP (active high, written by pa_ctrl only while EN is low) cuts part of the two mirrored currents that set the stage currents in pa_bias. The pfet_01v8 source of the replica (525 uA, 42 fingers of 12.5 uA) is split into an always-on branch of 29 fingers and a switched branch of 13. The driver bias leg (150 uA) is split into an always-on branch of 25 uA and a switched branch of 125 uA. Each branch feeds its load through a pfet_g5v0d10v5 in its own n-well tied to its source, sized to its branch current. The switched branches have their switch gates on LP and the always-on branches on VSS, so both branches of a leg see the same drain voltage in the nominal mode. With LP high the replica carries 337.5 uA instead of 500 uA (the 25 uA of the level shift still flows), so the output pair runs at 68 % of its quiescent current, and the driver diode carries 25 uA, a sixth of its nominal current. The code found by the trim search with LP low is kept while LP rises. pa_driver, pa_match, pa_output and pa_trap do not change with the mode.
 
-The thick pmos sits at the drain side of each half because its gate then has the full supply above its source. An nfet_g5v0d10v5 there would have its source at repd (1.31 V at ss_cold) or drvg (0.93 V), too little gate drive at 1.62 V. At ss_cold the replica halves' drains sit at 1.36 V, 0.26 V below the supply, against 0.31 V before the split.
+The mode was first built with equal halves of both legs (the replica at 237.5 uA and the driver leg at 37.5 uA in the mode). The section Stress at the mode's P1dB gives the reason for the present split, which came with the driver current of the margin work (note P1dB margin).
 
-| Figure, schematic at tt | Nominal | Low power |
+The thick pmos sits at the drain side of each branch because its gate then has the full supply above its source. An nfet_g5v0d10v5 there would have its source at repd (1.31 V at ss_cold) or drvg (0.93 V), too little gate drive at 1.62 V.
+
+| Figure, core extracted, tt | Nominal | Low power |
 |---|---|---|
-| output pair quiescent current (mA) | 3.79 | 1.83 |
-| quiescent supply current with IREF (mA) | 7.88 | 4.08 |
-| small-signal gain, main bench (dB) | 20.19 | 12.44 |
-| supply current at 0 dBm out (mA) | 9.72 | 7.28 |
-| output P1dB (dBm) | 9.68 | 11.67 |
-| replica loop phase margin (deg) | 77.4 | 79.9 |
+| output pair quiescent current (mA) | 3.79 | 2.58 |
+| quiescent supply current with IREF (mA) | 10.93 | 4.39 |
+| small-signal gain, main bench (dB) | 21.02 | 12.81 |
+| supply current at 0 dBm out (mA) | 12.74 | 7.15 |
+| output P1dB (dBm) | 10.12 | 12.26 |
+| replica loop phase margin (deg) | 76.3 | 77.3 |
 
-These are `signoff sim signoff/elbalun_pa.toml BENCH --corner tt --schematic --samples 0` runs of iq, iq_lp, main, pcomp, pcomp_lp, bias_loop and bias_loop_lp on the tree of commit 069b179. Figures with the core extracted are in the datasheet.
+These are `signoff sim` runs of iq, iq_lp, main, pcomp, pcomp_lp, bias_loop and bias_loop_lp at tt on the tree of commit 0db0d70, with pa_bias, pa_output and pa_trap extracted and the driver and interstage on their schematics. The first build's figures on the schematic (commit 069b179) were 1.83 mA, 4.08 mA, 12.44 dB, 7.28 mA, 11.67 dBm and 79.9 degrees in the mode.
 
-## With the core extracted
+## First build with the core extracted
 
-The sign-off runs of commits 8c9c8f3 and f5c88d8, with pa_bias, pa_output and pa_trap extracted, give these figures of the mode at the five corners (`signoff run signoff/elbalun_pa.toml` under `.ci/run`). The two runs agree on every figure of the table.
+The sign-off runs of commits 8c9c8f3 and f5c88d8, with pa_bias, pa_output and pa_trap extracted, gave these figures of the mode as first built (equal halves) at the five corners (`signoff run signoff/elbalun_pa.toml` under `.ci/run`). The two runs agree on every figure of the table.
 
 | Row | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc | Limit |
 |---|---|---|---|---|---|---|
@@ -53,6 +55,25 @@ The mode's goal is 7.0 mA at every corner while delivering 0 dBm into 50 ohm. Th
 Supply current in mA at 0 dBm out. Attempt 2 shows that the output pair's current at 0 dBm hardly depends on its quiescent current, because the fixed load line asks for about 3.3 mA of fundamental current a side. The pair draws 4.9 mA at tt and 5.2 mA at ss_hot there, above the 4.0 to 4.3 mA of a pure class-B pair. Attempts 3 and 5 show that a smaller driver bias lowers the current by 0.4 mA, but the chain then reaches its P1dB at a higher drive and the output gates pass 1.98 V. A smaller driver bias also saves less at ss_hot, where the mode's gain is only 8.7 dB and the driver is driven hard at 0 dBm out. Halving the replica current (attempt 4) saves 0.26 mA of bias current at every level over the plan's switched stack, keeps the replica cascode at the output cascodes' density in the mode, and halves the replica loop's gain, so it was built.
 
 The best design that keeps the stress limit is attempt 4, with 7.75 mA at ss_hot on the schematic. The row `lp_idd_0dbm` stays pending with that analysis. A lower figure needs a higher drain load or less gate swing at the output, which pa_bias alone cannot give.
+
+A higher load line was run as a second attempt, on the extracted core outside the project's tree: the output transformer's secondary cut from 3.25 nH to 2.6 and 2.17 nH, a load 1.25 and 1.5 times higher at the drains. It saved only 0.24 and 0.40 mA at 0 dBm in the mode and cost the nominal mode 0.24 and 0.65 dB of P1dB at ss_hot. The third attempt is the design now built (next section), whose smaller driver branch in the mode saves about 0.3 mA at 0 dBm. With the core extracted it draws 7.15 mA at tt, 7.96 at ss_hot, 7.34 at ss_cold, 6.98 at ff_cold and 7.15 at ss_hot_lowrc (`signoff sim benches/hand.toml pcomp_lp` at commit 0db0d70). The row keeps its 7.0 mA and is marked out of reach with these three records, so it is printed as unmet with its best figure.
+
+## Stress at the mode's P1dB
+
+The row `lp_vmax_lv` reads the largest nfet_01v8 stress at the first sweep level at or past the mode's input P1dB. On the 1.5 dB grid of the first build that level lay 1.4 dB past P1dB at ff_cold, where the output gates reached 2.03 V against CSN. Both sweeps now step by 0.5 dB from 1 dB below the lowest to 2 dB above the highest input P1dB expected at the CI corners (-13 to -4.5 dBm in the nominal mode, -3 to +6 dBm in the mode), and `pcomp.py` fails a run whose reading lies more than one fine step past P1dB. On that grid alone the first build read 1.91 V at ff_cold.
+
+The grid did not close the hand corner x_ff_hot (fast, 1.98 V, 85 C, low passives), where the mode expands by more than 4 dB and its input P1dB lies near +2.3 dBm. A larger share of the replica in the mode lessens the expansion, but `lp_iq` allows little more current. These runs are copies of the tree with pa_bias on its schematic, `signoff sim benches/hand.toml pcomp_lp --corner x_ff_hot` and `iq_lp` at tt:
+
+| Replica fingers on in the mode | Driver leg in the mode | x_ff_hot (V) | lp_iq at tt (mA) |
+|---|---|---|---|
+| 21 of 42, first build | 37.5 uA | 2.02 at +3.0 dBm and 2.12 at +4.5 dBm (core extracted, 1.5 dB grid) | 4.08 |
+| 24 of 42 | 37.5 uA | 2.00 | 4.40 |
+| 27 of 42 | 25 uA | 2.04 | 4.17 |
+| 28 of 42 | 25 uA | 2.00 | 4.28 |
+| 29 of 42, built | 25 uA | 1.95 | 4.38 |
+| 30 of 42 | 25 uA | | 4.49 |
+
+The 24-finger split was also drawn and run with the core extracted, and read 2.00 V at x_ff_hot. Cutting the mode's driver branch from 37.5 to 25 uA pays for the replica's larger share, and it also lowers the current at 0 dBm. 30 fingers leave only 0.01 mA to the row. With the built design and the core extracted, the mode reads 1.95 V at x_ff_hot and 1.61 to 1.75 V at the CI corners (`pcomp_lp` at commit 0db0d70).
 
 ## Switched stack of the plan
 
