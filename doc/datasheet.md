@@ -50,7 +50,7 @@ Every figure is taken after trim. At each corner the code is chosen whose output
 
 ## Operation
 
-After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 36 cycles (1.125 us) later, at least twice the slowest bias settling time (SETTLE_MARGIN). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles, and LP may change only while EN is low. A reset of pa_ctrl is the only exception to both rules, because it clears en and lp together. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
+After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 36 cycles (1.125 us) later, at least twice the slowest bias settling time (0.543 us at ss_cold, from power-up, in the main bench at commit 0db0d70). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles, and LP may change only while EN is low. A reset of pa_ctrl is the only exception to both rules, because it clears en and lp together. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
 
 With EN low the gate feeds are pulled to VSS and every stage is off. If a small tone is left on while EN falls, the driver and output thin-oxide devices still stay below 1.30 V at every corner up to the next enable (`main.vmax_disable_lv_v` in the same run), and the disabled chip settles at 1.34 V or less (`main.vmax_off_lv_v`, 2 us after power-up), against their 1.98 V limit. The stress under a full-power drive while EN falls has not been simulated.
 
@@ -65,7 +65,7 @@ Figures from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh c
 | low power | high | 1.83 | 4.08 | 11.70 | 9.01 (ss_hot) | 7.94 (ss_hot) |
 <!-- end of modes -->
 
-The gain is that of the main bench. LP switches off 13 of the 42 pfet mirror fingers that feed the replica and 125 of the 150 uA of the driver's bias leg, so the output pair runs at 68 % of its nominal current and the driver at a sixth of its own. The trim code is searched in the nominal mode and kept while LP is high, and the mode is written through pa_ctrl only while en is low. In the low-power mode the output gates sit 53 to 92 mV below the gm3 zero crossing, so the mode is meant for constant-envelope signals (GFSK, O-QPSK), where intermodulation does not matter. The chain then expands before it compresses, so the mode's 1 dB point lies at a higher output power than the nominal mode's, and the output-power step of the mode is its lower gain (`main_lp`). Near 0 dBm out the mode saves SAVING of the supply current, which still misses the project's goal of 7.0 mA at four of the five corners (see Limitations).
+The gain is that of the main bench. LP switches off 13 of the 42 pfet mirror fingers that feed the replica and 125 of the 150 uA of the driver's bias leg, so the output pair runs at 68 % of its nominal current and the driver at a sixth of its own. The trim code is searched in the nominal mode and kept while LP is high, and the mode is written through pa_ctrl only while en is low. In the low-power mode the output gates sit 53 to 92 mV below the gm3 zero crossing, so the mode is meant for constant-envelope signals (GFSK, O-QPSK), where intermodulation does not matter. The chain then expands before it compresses, so the mode's 1 dB point lies at a higher output power than the nominal mode's, and the output-power step of the mode is its lower gain (`main_lp`). Near 0 dBm out the mode saves 36 to 47 % of the supply current, which still misses the project's goal of 7.0 mA at four of the five corners (see Limitations).
 
 ## Absolute maximum ratings
 
@@ -216,12 +216,11 @@ The output stage, trap and bias block are drawn by klayout.db scripts in `layout
 
 ## Limitations
 
-- The low-power mode misses the project's goal of 7.0 mA at 0 dBm out at every corner (table of electrical characteristics). The output pair alone draws 4.9 to 5.2 mA there on the board's fixed load line (`doc/notes/low-power-mode.md`).
-- At the low-power mode's P1dB at ff_cold the output gates pass 1.98 V, because that P1dB lies deep in saturation after 3 to 4 dB of expansion. The ratings above hold the input power below that level.
-- At the crossing of fast devices, 1.62 V and 85 C the trimmed output gates sit 30.9 mV below the gm3 zero crossing, outside the project's window of 25 mV (`doc/hand_runs.md`).
-- SETTLE (34 cycles) is 1.98 times the slowest bias settling time, 0.537 us at ss_cold, against the rule of twice. ready still rises after the output current has settled at every corner.
-- The least margin is P1dB at ss_hot, 0.50 dB. The trim window there is estimated at about 0.7 dB of P1dB in the design review (G1), which is more than the margin.
+- The low-power mode misses the project's goal of 7.0 mA at 0 dBm out at four of the five corners (table of electrical characteristics). The output pair alone draws about 5 mA there on the board's fixed load line, and the row is marked out of reach with three recorded attempts (`doc/notes/low-power-mode.md`).
+- At the crossing of fast devices, 1.62 V and 85 C the trimmed output gates sit 30.9 mV below the gm3 zero crossing, outside the project's window of 25 mV (`doc/hand_runs.md`). The linearity trim is not built yet.
+- The least P1dB is 7.41 dBm at ss_hot, 1.41 dB over the specification, with the driver and interstage still on their schematics. The driver's current was doubled to reach it, which costs 3.1 mA of quiescent current at tt. The output stack is now the larger share of the compression at the slow corners, and wider output cascodes would cost the low-power mode its stress row (`doc/notes/margin.md`).
+- The common-mode K at ff_cold fell from 2.9 to 1.5 with the driver at twice its current. It is above 1 at every corner and crossing.
 - The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot (design review, G4).
-- The two-tone figures come from the model, which reads IMD3 1.1 dB low against the transistors at tt with the core extracted. At tt the trap makes the transistors' IMD3 at back-off 6.7 dB worse, and at ss_hot 7.9 dB better (`make twotone`).
+- The two-tone figures come from the model. With the core extracted and the driver at its former current, the transistors' IMD3 at back-off was 6.7 dB worse with the trap at tt and 7.9 dB better at ss_hot (`make twotone`), and that run has not been repeated since the driver's current was doubled.
 - The driver, the interstage and the routes between blocks are simulated from schematics with estimated wire loads.
 - The noise of the amplifier is not characterised. ngspice has no periodic noise analysis.

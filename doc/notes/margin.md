@@ -30,7 +30,41 @@ The input network expands by about 0.1 dB and the transformer loses nothing, so 
 | PAE at P1dB before (%) | 26.7 | 17.9 | 23.5 | 25.7 | 22.1 |
 | PAE at P1dB after (%) | 24.7 | 18.1 | 22.7 | 23.4 | 19.9 |
 
-The before figures are those of the sign-off run of commit f5c88d8. The cost of the change, with the sign-off run that gave each figure, is in the datasheet.
+The before figures are those of the sign-off run of commit f5c88d8.
+
+## Cost
+
+Before: the sign-off run of commit f5c88d8 (the low-power stress on its 1.5 dB grid). After: `signoff sim` runs of iq, iq_lp, pcomp, pcomp_lp, stab and stab_lp at the five corners at commit 0db0d70. Both with pa_bias, pa_output and pa_trap extracted.
+
+| Figure | Before | After |
+|---|---|---|
+| quiescent supply current at tt | 7.88 mA | 10.93 mA |
+| PAE at P1dB, ss_hot, ss_cold, ss_hot_lowrc | 17.9, 23.5, 22.1 % | 18.1, 22.7, 19.9 % |
+| least K, differential, nominal and low-power mode | 6.89, 9.23 (ff_cold) | 6.61, 8.91 (ff_cold) |
+| largest abs(delta), differential, both modes | 0.870, 0.871 (ss_hot) | 0.870, 0.871 (ss_hot) |
+| least K, common mode, both modes | 2.91, 4.94 (ff_cold) | 1.54, 6.51 (ff_cold) |
+| largest abs(delta), common mode, both modes | 0.866, 0.869 (ss_hot) | 0.866, 0.868 (ss_hot) |
+| nfet_01v8 stress at ff_cold, both modes | 1.20, 2.03 V | 1.20, 1.61 V |
+| g5v0d10v5 stress at ff_cold, both modes | 3.12, 4.93 V | 3.16, 4.36 V |
+| lp_iq at tt | 4.08 mA | 4.39 mA |
+| pa_bias drawn area | 7165 um2 | 7634 um2 |
+
+The common-mode K at ff_cold falls with the driver's transconductance, as the driver's own sizing note expects, and stays above 1 at every corner and crossing.
+
+`lp_iq` and `lp_vmax_lv` before and after each change, from `iq_lp` at tt and `pcomp_lp` at ff_cold on copies of the tree with pa_bias on its schematic and the 0.5 dB grid (the last line with the core extracted):
+
+| Step | lp_iq (mA) | lp_vmax_lv at ff_cold (V) |
+|---|---|---|
+| before, first build of the mode | 4.08 | 1.91 |
+| switched driver branch raised from 37.5 to 75 uA | 4.08 | 1.91 |
+| replica split 24/18, switched driver branch 75 or 112.5 uA | 4.40 | 1.74 |
+| always-on driver branch 25 uA, switched 125 uA, replica split 29/13 | 4.38 | 1.61 |
+| the same, drawn and extracted | 4.39 | 1.61 |
+| dropped: driver cascodes 300 um | 4.11 | 1.83 |
+| dropped: with output cascodes 1.5 mm drawn | 4.13 | 2.13 |
+| dropped: with the replica cascode widened to 38 fingers for them | 4.10 | 2.13 |
+
+The switched driver branch is off in the mode, so raising it leaves both figures where they were.
 
 ## Attempts
 
