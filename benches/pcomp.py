@@ -16,8 +16,9 @@ def main(levels_dbm):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     levels = stepped.measure_levels(read_wrdata(folder / "pcomp.txt", stepped.vectors()), levels_dbm)
     stepped.table(levels)
-    result, figures = stepped.figures(levels)
-    figures["read_past_p1db_db"] = stepped.read_past_p1db_db(result)
+    figures, withheld = stepped.judged_figures(levels)
+    if withheld:
+        print(f"stress figures withheld: {withheld}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

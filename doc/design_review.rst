@@ -161,7 +161,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The planted replica slip was expected to fail trim_code at every corner but not P1dB, because more quiescent current need not lower the output P1dB of a push-pull stage.
      - medium
      - Run on a faulted copy at ss_hot, the search picked code 7 at 4.49 mA against the 3.80 mA target, and P1dB fell from 6.46 to 5.34 dBm, so the p1db row catches it. A replica base of 20 fingers, the opposite slip, raised P1dB to 7.41 dBm and was not taken.
-     - ``[[fault]]`` ``replica_base_short``, which must fail ``spec:p1db``.
+     - ``[[fault]]`` ``replica_base_short``, which failed ``spec:p1db`` until the driver's current was doubled. The slip then kept 6.5 dBm or more at every corner (the CI run of commit 9c6d6df read 6.52 dBm at ss_hot_lowrc), and the fault now must fail ``spec:trim_code``, where the search runs out at code 7 at every corner.
    * - H8
      - With 9 orders and 8 taps the basis had a condition number near 1e8, and most coefficients carried a standard error larger than their value.
      - low

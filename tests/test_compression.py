@@ -155,3 +155,31 @@ def test_stress_read_past_the_fine_steps_fails(ip1db_dbm):
     result = compression(*sweep_compressing_at(ip1db_dbm, levels))
     with pytest.raises(MeasurementError, match="past the input P1dB"):
         stepped.read_past_p1db_db(result)
+
+
+def sweep_levels(ip1db_dbm, levels_dbm):
+    pin, pout = sweep_compressing_at(ip1db_dbm, levels_dbm)
+    count = len(levels_dbm)
+    return {"pin_dbm": list(pin), "pout_dbm": list(pout), "pdc_w": [0.03] * count,
+            "idd_a": list(np.linspace(0.008, 0.02, count)), "vmax_lv_v": list(np.linspace(1.0, 2.0, count)),
+            "vmax_hv_v": list(np.linspace(2.0, 4.0, count)), "driver_vds_min_v": list(np.linspace(0.5, 0.2, count))}
+
+
+def test_stress_figures_stand_inside_the_fine_steps():
+    levels = stepped.grid([-24.0, -22.5], -13.0, -4.5, [-3.0, -1.5])
+    figures, withheld = stepped.judged_figures(sweep_levels(-8.2, levels))
+    assert withheld is None
+    assert figures["ip1db_dbm"] == pytest.approx(-8.2, abs=1e-9)
+    assert figures["read_past_p1db_db"] == pytest.approx(0.2, abs=1e-9)
+    at = levels.index(-8.0)
+    assert figures["vmax_lv_v"] == pytest.approx(np.linspace(1.0, 2.0, len(levels))[at])
+
+
+def test_stress_figures_withheld_past_the_fine_steps_while_p1db_stands():
+    levels = stepped.grid([-24.0, -22.5], -13.0, -4.5, [-3.0, -1.5])
+    figures, withheld = stepped.judged_figures(sweep_levels(-4.2, levels))
+    assert "past the input P1dB" in withheld
+    assert not set(stepped.STRESS_FIGURES) & set(figures)
+    assert "read_past_p1db_db" not in figures
+    assert figures["ip1db_dbm"] == pytest.approx(-4.2, abs=1e-9)
+    assert figures["op1db_dbm"] == pytest.approx(-4.2 + 19.0, abs=1e-9)

@@ -74,6 +74,8 @@ THICK_DEVICES = {
     "driver bias off": ("xdut.xbias.drvg", "xdut.xbias.enb", "0", "0"),
 }
 DRIVERS = ("driver p", "driver n")
+# figures read up to the first level at or past P1dB
+STRESS_FIGURES = ("vmax_lv_v", "vmax_hv_v", "driver_vds_min_v")
 SUPPLY_CURRENTS = ("i(l.xboard.xsupply.xw1.lw)", "i(l.xboard.xsupply.xw2.lw)", "i(vict)", "i(viref)")
 
 
@@ -263,6 +265,23 @@ def read_past_p1db_db(result, step_db=FINE_STEP_DB):
             f"the stress is read {late:.2f} dB past the input P1dB of {result.ip1db_dbm:.2f} dBm, "
             f"beyond the {step_db} dB steps of the sweep")
     return late
+
+
+def judged_figures(levels):
+    """figures() for the rows, with the stress figures withheld when they are read past the fine steps.
+
+    P1dB, PAE and the currents stand either way, and a withheld figure leaves its
+    rows without a value, so they fail. Returns the figures and the reason for
+    withholding, or None.
+    """
+    result, values = figures(levels)
+    try:
+        values["read_past_p1db_db"] = read_past_p1db_db(result)
+    except MeasurementError as error:
+        for name in STRESS_FIGURES:
+            del values[name]
+        return values, str(error)
+    return values, None
 
 
 def table(levels, stream=sys.stdout):

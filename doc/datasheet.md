@@ -72,11 +72,11 @@ The gain is that of the main bench. LP switches off 13 of the 42 pfet mirror fin
 | Parameter | Rating | Conditions |
 |---|---|---|
 | available RF input power, any load within 3:1 VSWR at any phase | -9 dBm | both modes, fast devices at 1.98 V, -20 C and 85 C |
-| available RF input power, 50 ohm load | -1.5 dBm | the same |
+| available RF input power, 50 ohm load | -3 dBm | the same |
 | supply VDD | 1.98 V | the operating range; no figure above it was simulated |
 | temperature | -20 to 85 C | the operating range |
 
-The RF ratings are the highest input power at which no nfet_01v8 sees over 1.98 V and no g5v0d10v5 over 5.5 V between any two terminals, from `make stress` with the core extracted (recorded in `doc/hand_runs.md`). The loads had a reflection of 0.5 at 0, 90, 180 and 270 degrees, right at the carrier only. The output cascodes pass 5.5 V first into 150 ohm in the nominal mode, 1.9 dB past the input P1dB at ff_cold (-10.89 dBm). Into 50 ohm the thin oxide of the output pair passes 1.98 V first. The ratings were not taken at the slow corners, where the supply is lower.
+The RF ratings are the highest input power at which no nfet_01v8 sees over 1.98 V and no g5v0d10v5 over 5.5 V between any two terminals, from `make stress` with the core extracted (recorded in `doc/hand_runs.md`). The loads had a reflection of 0.5 at 0, 90, 180 and 270 degrees, right at the carrier only. The output cascodes pass 5.5 V first into 150 ohm in the nominal mode, 2.5 dB past the input P1dB at ff_cold (-11.54 dBm). Into 50 ohm the thin oxide of the output pair passes 1.98 V first. The ratings were not taken at the slow corners, where the supply is lower.
 
 ## Electrical characteristics
 

@@ -122,7 +122,26 @@ For each mode and load the bench prints the per-level table of pcomp, whose `vma
 | `safe_pin_dbm` | the least of the ten, whose run is named after the figures |
 | `trim_code` | code of the trim searches, which must agree over every run of a corner |
 
-### Results with the core extracted
+### Results after the margin change
+
+These are from `make stress` at commit 0db0d70, with the driver leg at twice its former current and the low-power split of 29 to 13 replica fingers, pa_bias, pa_output and pa_trap from their layout and the driver and interstage from their schematics. It ran on two cores, beside the crossing runs for its first 15 minutes, and took about 39 minutes. The searches picked code 4 at ff_cold and code 5 at x_ff_hot.
+
+| Mode | Load | ff_cold | x_ff_hot |
+|---|---|---|---|
+| nominal | 50 ohm | -3.0 (lv) | -1.5 (lv) |
+| nominal | 150 ohm | -9.0 (hv) | -7.5 (hv) |
+| nominal | 30 + j40 ohm | -4.5 (hv) | -1.5 (lv) |
+| nominal | 16.7 ohm | -3.0 (lv) | -3.0 (lv) |
+| nominal | 30 - j40 ohm | -3.0 (lv) | -1.5 (lv) |
+| low power | 50 ohm | 1.5 (lv) | 1.5 (lv) |
+| low power | 150 ohm | -4.5 (hv) | -3.0 (hv) |
+| low power | 30 + j40 ohm | 0.0 (lv and hv) | 1.5 (lv) |
+| low power | 16.7 ohm | 0.0 (lv) | 1.5 (lv) |
+| low power | 30 - j40 ohm | 0.0 (lv) | 1.5 (lv) |
+
+The least safe level is still -9.0 dBm available, in the nominal mode into 150 ohm at ff_cold, where the output cascodes pass 5.5 V, 2.5 dB above the input P1dB of pcomp there (-11.54 dBm at the same commit). The stronger driver lowers the nominal mode's safe level into 50 ohm at ff_cold from -1.5 to -3.0 dBm and into 150 ohm at x_ff_hot from -6.0 to -7.5 dBm. The low-power mode, with more of the replica on, holds 1.5 dB more into 50 ohm at ff_cold and 1.5 dB less into 150 ohm. The datasheet's absolute maximum ratings are taken from this table.
+
+### Results with the core extracted, before the margin change
 
 These are from `make stress` at commit 6aed071, with pa_bias, pa_output and pa_trap from their layout and the driver and interstage from their schematics, run on two cores beside the crossing and two-tone runs (74 min 19 s). The searches picked code 4 at ff_cold and code 5 at x_ff_hot. Each cell is the highest available input power (dBm) up to which every level keeps both stress limits, and the figure that the next level breaks.
 
@@ -139,7 +158,7 @@ These are from `make stress` at commit 6aed071, with pa_bias, pa_output and pa_t
 | low power | 16.7 ohm | 0.0 (lv) | 1.5 (lv) |
 | low power | 30 - j40 ohm | 0.0 (lv) | 1.5 (lv) |
 
-"lv" is the 1.98 V limit of the nfet_01v8 devices and "hv" the 5.5 V limit of the g5v0d10v5 devices. The least safe level is -9.0 dBm available, in the nominal mode into 150 ohm at ff_cold, where the output cascodes pass 5.5 V. That is 1.9 dB above the input P1dB of pcomp at ff_cold into 50 ohm (-10.89 dBm in the sign-off run of f5c88d8). Into 50 ohm both modes hold up to -1.5 dBm or more, and the thin oxide of the output pair breaks first. The datasheet's absolute maximum ratings are taken from this table.
+"lv" is the 1.98 V limit of the nfet_01v8 devices and "hv" the 5.5 V limit of the g5v0d10v5 devices. The least safe level is -9.0 dBm available, in the nominal mode into 150 ohm at ff_cold, where the output cascodes pass 5.5 V. That is 1.9 dB above the input P1dB of pcomp at ff_cold into 50 ohm (-10.89 dBm in the sign-off run of f5c88d8). Into 50 ohm both modes hold up to -1.5 dBm or more, and the thin oxide of the output pair breaks first.
 
 ### Results on the schematic
 

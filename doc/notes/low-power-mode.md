@@ -56,7 +56,7 @@ Supply current in mA at 0 dBm out. Attempt 2 shows that the output pair's curren
 
 The best design that keeps the stress limit is attempt 4, with 7.75 mA at ss_hot on the schematic. The row `lp_idd_0dbm` stays pending with that analysis. A lower figure needs a higher drain load or less gate swing at the output, which pa_bias alone cannot give.
 
-A higher load line was run as a second attempt, on the extracted core outside the project's tree: the output transformer's secondary cut from 3.25 nH to 2.6 and 2.17 nH, a load 1.25 and 1.5 times higher at the drains. It saved only 0.24 and 0.40 mA at 0 dBm in the mode and cost the nominal mode 0.24 and 0.65 dB of P1dB at ss_hot. The third attempt is the design now built (next section), whose smaller driver branch in the mode saves about 0.3 mA at 0 dBm. With the core extracted it draws 7.15 mA at tt, 7.96 at ss_hot, 7.34 at ss_cold, 6.98 at ff_cold and 7.15 at ss_hot_lowrc (`signoff sim benches/hand.toml pcomp_lp` at commit 0db0d70). The row keeps its 7.0 mA and is marked out of reach with these three records, so it is printed as unmet with its best figure.
+A higher load line is the second attempt: the output transformer's secondary cut from 3.25 nH to 2.6 and 2.17 nH, a load 1.25 and 1.5 times higher at the drains. On the built design with the core extracted it saved 0.2 to 0.4 mA at 0 dBm in the mode, leaving ss_hot at 7.73 and 7.58 mA, and cost the nominal mode 0.30 and 0.72 dB of P1dB at ss_hot. The third attempt is the design now built (next section), whose smaller driver branch in the mode saves about 0.3 mA at 0 dBm. With the core extracted it draws 7.15 mA at tt, 7.96 at ss_hot, 7.34 at ss_cold, 6.98 at ff_cold and 7.15 at ss_hot_lowrc (`signoff sim benches/hand.toml pcomp_lp` at commit 0db0d70). The row keeps its 7.0 mA and is marked out of reach with these three records (`doc/records/`), so it is printed as unmet with its best figure.
 
 ## Stress at the mode's P1dB
 

@@ -87,3 +87,9 @@ The driver's current is the lever that works. Doubling it moves ss_hot by 0.87 d
 The plan named wider output cascodes as the lever for the output stack's headroom, and pa_output was redrawn with 1.5 mm a side (100 fingers of 15 um, DRC clean and LVS matched, 11345 um2). In the nominal mode the wider cascodes buy 0.15 to 0.57 dB at the slow corners. In the low-power mode they cost it its stress row. Each output cascode then carries about 1 mA, near weak inversion, where its transconductance follows the current and not the width, while the capacitance of its source node grows with the width. The pole at the thin drains falls towards the band, the mode's small-signal gain at ss_hot drops from 6.8 to 4.3 dB, and the chain reaches its 1 dB point at a much higher drive. The output gates then pass 1.98 V against CSN at ff_cold and ss_hot. The extracted drain-to-source coupling also rose from 77 to 114 fF a side, past the 80 fF that the drain snubbers were sized for. The output stage was returned to its 1 mm layout, and the driver's current alone was raised to twice.
 
 The same mechanism made the 300 um driver cascodes lose gain in the mode, and they were dropped too.
+
+## First sign-off run
+
+The first `.ci/run` of the change (commit 9c6d6df, on a fresh clone, alone on the machine) exited 1 after 33 min 0 s. Every row of the specification and every project row was met at every corner, but two items failed:
+- The planted replica slip, then judged on `p1db_margin`, moved the input P1dB at ff_cold to -14.32 dBm, below the fine steps of the sweep. `pcomp.py` refused the whole run because the stress would have been read 1.32 dB past P1dB, so the row had no value there and the fault did not count as caught. `pcomp.py` now withholds only the stress figures in that case, and P1dB and PAE stand. The fault was also moved to the row `trim_code` on the short iq bench, which it fails with code 7 at every corner, and that takes the 5 corners of pcomp out of the fault runs.
+- `out_of_reach` of `lp_idd_0dbm` held three sentences, where signoff reads the paths of three record files. The records are now files under `doc/records/`.

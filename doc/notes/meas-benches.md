@@ -18,13 +18,13 @@ The benches pcomp, hd3 and stab measure elbalun_pa on its evaluation board after
 
 The DFT resamples the record onto 64 points a period by linear interpolation, because ngspice steps are not uniform. The tone amplitude is the peak value, so a 1 V peak sine across 50 ohm reads 10 dBm.
 
-The compression module takes the small-signal gain as the mean gain of the two lowest levels, which must agree within 0.25 dB. The input P1dB is where the gain first falls 1 dB below that, interpolated linearly in input dBm between the two levels around the crossing, and the output P1dB is the input P1dB plus the small-signal gain less 1 dB. An error is raised when no level reaches the 1 dB point, when a level is missing or not finite, and when the input levels do not rise. Stress figures are the largest (or least) value over every level up to the first level at or above the input P1dB, so a sweep with coarser steps can only read higher stress.
+The compression module takes the small-signal gain as the mean gain of the two lowest levels, which must agree within 0.25 dB. The input P1dB is where the gain first falls 1 dB below that, interpolated linearly in input dBm between the two levels around the crossing, and the output P1dB is the input P1dB plus the small-signal gain less 1 dB. An error is raised when no level reaches the 1 dB point, when a level is missing or not finite, and when the input levels do not rise. Stress figures are the largest (or least) value over every level up to the first level at or above the input P1dB, so a sweep with coarser steps can only read higher stress. The first grid with fine steps spaced its two lowest levels 4 dB apart, and the low-power mode, which already expands there, failed the 0.25 dB test at five of six corners. The two lowest levels are again 1.5 dB apart.
 
 The mixed-mode conversion takes single-ended ports in the order INP, INN, OUTP, OUTN, with 100 ohm differential and 25 ohm common-mode references.
 
 ## pcomp
 
-The chain sits on the board of `board/board.sp`, driven by a 50 ohm source and loaded by 50 ohm. The source is an open-circuit sine whose envelope is a PWL of 18 levels from -24 to 1.5 dBm available power in 1.5 dB steps. Each level lasts 30 cycles of 2.45 GHz with a 0.2 ns ramp, after 4 quiet cycles, so the transient is 222 ns long at a maximum step of 10.2 ps (1/40 of a period). The same table is held in the `stepped` module, and a test checks that the deck and the module agree.
+The chain sits on the board of `board/board.sp`, driven by a 50 ohm source and loaded by 50 ohm. The source is an open-circuit sine whose envelope is a PWL of 24 levels from -24 to -1.5 dBm available power: -24, -22.5, -19.5 and -16.5 dBm, then 0.5 dB steps from -13 to -4.5 dBm, then -3 and -1.5 dBm. The low-power deck has 28 levels up to +7.5 dBm, with 0.5 dB steps from -3 to +6 dBm. The fine steps run from 1 dB below the lowest to 2 dB above the highest input P1dB expected at the CI corners in each mode, so the stress rows read at most one fine step past P1dB, and `pcomp.py` fails a run whose reading lies further past it (`read_past_p1db_db`). Each level lasts 30 cycles of 2.45 GHz with a 0.2 ns ramp, after 4 quiet cycles, so the nominal transient is 293 ns long at a maximum step of 10.2 ps (1/40 of a period). The same table is held in the `stepped` module, and a test checks that the deck and the module agree.
 
 RF is held off by the parameter `rf` during the trim search and switched on by `alterparam` after it, because the trim transients run the whole deck for 2 us and would otherwise measure the quiescent current under drive.
 

@@ -90,6 +90,8 @@ The planted fault `replica_base_short` draws the output replica's base with 8 fi
 
 The clean figures at tt are the refit of the 4b8d096 records, and those at ss_hot the run of f1eef95. The slip moves the model's P1dB by 1.5 dB at tt and 0.9 dB at ss_hot and its IMD3 by 2 to 3 dB, and the row `p1db` catches it at ss_hot, where the transistors' P1dB falls below 6 dBm.
 
+With the driver at twice its current the slip still moves the output bias and P1dB (8.73, 6.62, 7.93 and 6.52 dBm at tt, ss_hot, ss_cold and ss_hot_lowrc in the fault run of the CI run of commit 9c6d6df), but P1dB stays above the specification's 6 dBm, so the planted fault is now judged on the row `trim_code`, which fails with code 7 at every corner.
+
 ## Transistor two-tone
 
 `make twotone` runs the command bench `twotone` of `benches/hand.toml` (`benches/twotone.py`) at one corner under signoff, tt unless `CORNER` names another, so the core is extracted wherever the configuration extracts it. The bench runs the sweep and the multitone record and fits the model exactly as the model bench does. It then drives the transistors with two tones at 2.449 and 2.451 GHz in `benches/twotone.sp`, 5 dB below the sweep's input P1dB in total, once on the whole chain and once on `build/notrap/elbalun_pa.sp`, the same top level with the trap instance deleted, at the same drive. The transient is 1.5 us at a maximum step of 10.2 ps, and the spectrum is taken by single-bin DFTs over 1 us after 0.5 us. The mean output power of the window's two halves, one beat each, must agree within 0.05 dB. Each two-tone run may take 5400 s in ngspice, because on the extracted core it can run past 25 minutes on a loaded machine, and the bench may take 230 minutes, the sum of its runs' limits. The bench prints IMD3 and IMD5 with and without the trap, the trap's benefit (the figure without the trap minus that with it) and the model's IMD at the same level. It is not part of CI, and its runs are listed in Runs made outside CI.
