@@ -27,56 +27,57 @@ input balun 1:2                  +--------------- elbalun_pa ---------------+ ou
 The output stage, the trap and the bias block are drawn, and every transistor row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics. The routes between blocks keep their estimated wire loads. The Source column names the blocks that were extracted, and says where a figure comes from the behavioural model fitted on that netlist, from the RTL or from the routed logic. signoff itself labels such a run "schematic", because the driver and interstage have no layout. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations. `doc/datasheet.md` holds the same table from the same run, with each row at each corner.
 
 <!-- results: written by doc/results.py -->
-Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit f5c88d8.
+Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 5ac4b8a.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| main_tt | `main.gain_db` | at least 12 dB | 19.74 | tt | pa_bias, pa_output, pa_trap extracted |
-| main | `main.gain_db` | at least 12 dB | 15.32 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.55 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| cm_decay | `stab.cm_decay_db` | at least 20 dB | 125.8 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| gain | `gain.s21_db` | at least 12 dB | 15.82 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 6.495 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.326 | tt sample 5 | pa_bias, pa_output, pa_trap extracted |
-| pae | `pcomp.pae_pct` | at least 15 % | 17.92 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| hd3_trap | `hd3.improvement_db` | at least 3 dB | 4.98 | tt | pa_bias, pa_output, pa_trap extracted |
-| k_dm | `stab.k_dm_min` | at least 1 | 6.892 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| main_tt | `main.gain_db` | at least 12 dB | 21.02 | tt | pa_bias, pa_output, pa_trap extracted |
+| main | `main.gain_db` | at least 12 dB | 16.66 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.27 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| cm_decay | `stab.cm_decay_db` | at least 20 dB | 125.7 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| gain | `gain.s21_db` | at least 12 dB | 17.12 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 7.412 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.917 | tt sample 5 | pa_bias, pa_output, pa_trap extracted |
+| pae | `pcomp.pae_pct` | at least 15 % | 18.08 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| hd3_trap | `hd3.improvement_db` | at least 3 dB | 3.459 | tt | pa_bias, pa_output, pa_trap extracted |
+| k_dm | `stab.k_dm_min` | at least 1 | 6.606 | ff_cold | pa_bias, pa_output, pa_trap extracted |
 | delta_dm | `stab.delta_dm_max` | at most 1 | 0.8699 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| k_cm | `stab.k_cm_min` | at least 1 | 2.91 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8659 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.279 | tt | pa_bias, pa_output, pa_trap extracted |
-| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.12 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| iq | `iq.idd_ma` | at most 12 mA | 7.875 | tt | pa_bias, pa_output, pa_trap extracted |
-| imd3 | `model.imd3_dbc` | at most -30 dBc | -29 (missed, stretch) | tt | model fitted on pa_bias, pa_output, pa_trap extracted |
-| imd5 | `model.imd5_dbc` | at most -42 dBc | -35.83 (missed, stretch) | ss_hot_lowrc | model fitted on pa_bias, pa_output, pa_trap extracted |
-| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3072 | ss_hot | model fitted on pa_bias, pa_output, pa_trap extracted |
+| k_cm | `stab.k_cm_min` | at least 1 | 1.535 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8661 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.341 | tt | pa_bias, pa_output, pa_trap extracted |
+| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.157 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| iq | `iq.idd_ma` | at most 12 mA | 10.93 | tt | pa_bias, pa_output, pa_trap extracted |
+| imd3 | `model.imd3_dbc` | at most -30 dBc | -28.19 (missed, stretch) | ff_cold | model fitted on pa_bias, pa_output, pa_trap extracted |
+| imd5 | `model.imd5_dbc` | at most -42 dBc | -35.98 (missed, stretch) | ss_hot_lowrc | model fitted on pa_bias, pa_output, pa_trap extracted |
+| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3013 | ff_cold | model fitted on pa_bias, pa_output, pa_trap extracted |
 | logic_bench | `logic.failures` | at most 0 | 0 | no corner | RTL in Icarus |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 | no corner | RTL in Icarus |
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | 15.61 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
-| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.1024 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
+| flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.0991 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | flow_route | `flow.route_violations` | at most 0 | 0 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 6 | tt sample 11 | pa_bias, pa_output, pa_trap extracted |
-| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.79 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 7.938 (missed) | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.081 | tt | pa_bias, pa_output, pa_trap extracted |
-| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 9.01 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 9.231 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8712 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 4.941 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.869 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 120.7 | ss_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 78.54 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 2.031 (missed) | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.929 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| main_lp | `main.step_db` | at least 3 dB | 7.322 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 2 | tt sample 12 | pa_bias, pa_output, pa_trap extracted |
+| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.74 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| p1db_margin | `pcomp.op1db_dbm` | at least 7.0 dBm | 7.412 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 7.963 (missed, out of reach) | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.385 | tt | pa_bias, pa_output, pa_trap extracted |
+| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 9.038 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 8.914 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8705 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 6.514 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.8676 | ss_hot | pa_bias, pa_output, pa_trap extracted |
+| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 122.9 | ss_cold | pa_bias, pa_output, pa_trap extracted |
+| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 77.12 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 1.753 | tt | pa_bias, pa_output, pa_trap extracted |
+| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.355 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| main_lp | `main.step_db` | at least 3 dB | 6.963 | ff_cold | pa_bias, pa_output, pa_trap extracted |
 
 | Block | Drawn area (um2) |
 |---|---|
 | pa_output | 10471 |
 | pa_trap | 1090 |
-| pa_bias | 7165 |
-| core, the three drawn blocks | 18726 |
+| pa_bias | 7634 |
+| core, the three drawn blocks | 19195 |
 <!-- end of results -->
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
