@@ -50,7 +50,7 @@ Before: the sign-off run of commit f5c88d8 (the low-power stress on its 1.5 dB g
 | pa_bias drawn area | 7165 um2 | 7634 um2 |
 | HD3 benefit of the trap at back-off, tt | 4.98 dB | 3.46 dB (CI run of 5ac4b8a) |
 
-The common-mode K at ff_cold falls with the driver's transconductance, as the driver's own sizing note expects, and stays above 1 at every corner and crossing. The trap's HD3 benefit at tt keeps 0.46 dB over the specification's 3 dB. The stronger driver moves the input P1dB at tt, and with it the back-off level, down by 0.3 dB, and its own third harmonic adds to the output's, which the trap does not remove.
+The common-mode K at ff_cold falls with the driver's transconductance, as the driver's own sizing note expects, and stays above 1 at every corner and crossing. The trap's HD3 benefit at tt keeps 0.46 dB over the specification's 3 dB. Why the benefit fell was not analysed. The hd3 bench drives both netlists 5 dB below the input P1dB, which was -9.86 dBm at tt in that run.
 
 `lp_iq` and `lp_vmax_lv` before and after each change, from `iq_lp` at tt and `pcomp_lp` at ff_cold on copies of the tree with pa_bias on its schematic and the 0.5 dB grid (the last line with the core extracted):
 
