@@ -282,7 +282,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The extracted driver and the finer grid each add several minutes to a CI run that took 26 minutes alone.
      - low
      - The fine steps cover only the region near the expected P1dB of the CI corners in each mode, and the coarse steps below it were thinned.
-     - The time of the closing CI run, run alone on the machine.
+     - The time of the closing CI run, run alone on the machine: 22 min 47 s for commit 5ac4b8a and 19 min 41 s for commit 9c172d0, each on a fresh clone.
    * - Q1
      - A lower load line and a driver that compresses less both move the input P1dB up, so the output gates swing further at the stress rows' reading.
      - high
@@ -312,7 +312,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A finer grid of about 26 levels instead of 18 may break the 30 minutes of CI.
      - medium
      - The nominal sweep has 24 levels and the mode's 28. One grid per corner was not built, so that each mode keeps one deck and one list of levels.
-     - The time of the closing CI run, run alone on the machine.
+     - The time of the closing CI run, run alone on the machine (see P4).
    * - Q7
      - The plan's own data does not support a lower load line first, and twice the driver current buys nothing at ss_hot_lowrc.
      - low
