@@ -3,8 +3,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import MeasurementError, stepped
-from .power import load_power_dbm, source_amplitude
-from .spectrum import average, tone
+from .power import load_power_dbm
+from .spectrum import tone
 
 # differential pairs at the stage edges, "0" for ground
 EDGES = {
@@ -73,20 +73,14 @@ def budget(data, levels_dbm=stepped.LEVELS_DBM):
             f"the record runs on to {time[-1]:.4g} s past the end of a {levels.size}-level sweep at "
             f"{stop_time:.4g} s, so levels are missing from the list")
 
-    waves = {edge: _voltage(data, positive) - _voltage(data, negative)
+    waves = {edge: stepped.node_voltage(data, positive) - stepped.node_voltage(data, negative)
              for edge, (positive, negative) in EDGES.items()}
     amplitudes = {edge: [] for edge in ["source", *EDGES]}
     least_drain = {stage: [] for stage in THIN_PAIRS}
     for index, level in enumerate(levels):
-        start, stop = stepped.level_start(index), stepped.level_start(index + 1)
-        window = stop - stepped.MEASURE_CYCLES * stepped.PERIOD
+        start, stop, window = stepped.level_window(index)
         _check_samples(time, start, stop, index, level)
-
-        drive = average(time, data["v(env)"], window, stop)
-        planned = float(source_amplitude(level, stepped.SOURCE_OHMS))
-        if not np.isclose(drive, planned, rtol=1e-3):
-            raise MeasurementError(f"level {index} drives {drive:.5g} V instead of {planned:.5g} V")
-        amplitudes["source"].append(drive)
+        amplitudes["source"].append(stepped.checked_drive(time, data["v(env)"], index, level))
 
         for edge, wave in waves.items():
             amplitude = abs(tone(time, wave, stepped.FREQUENCY, window, stepped.MEASURE_CYCLES))
@@ -146,7 +140,3 @@ def _check_samples(time, start, stop, index, level):
     if steps.max() > LARGEST_STEP:
         raise MeasurementError(
             f"level {index} ({level:.2f} dBm) misses samples, the record steps {steps.max() * 1e12:.1f} ps")
-
-
-def _voltage(data, node):
-    return np.zeros_like(data["time"]) if node == "0" else np.asarray(data[f"v({node})"], dtype=float)

@@ -108,6 +108,22 @@ def envelope_pwl(levels_dbm=LEVELS_DBM):
     return points
 
 
+def level_window(index):
+    """Start and end of a level, and the start of the window that measures it."""
+    start, stop = level_start(index), level_start(index + 1)
+    return start, stop, stop - MEASURE_CYCLES * PERIOD
+
+
+def checked_drive(time, envelope, index, level):
+    """Open-circuit drive of a level over its window, which must be the planned one."""
+    _, stop, window = level_window(index)
+    drive = average(time, envelope, window, stop)
+    planned = float(source_amplitude(level, SOURCE_OHMS))
+    if not np.isclose(drive, planned, rtol=1e-3):
+        raise MeasurementError(f"level {index} drives {drive:.5g} V instead of {planned:.5g} V")
+    return drive
+
+
 def signal_names(devices):
     return sorted({node for terminals in devices.values() for node in terminals if node != "0"})
 
@@ -117,7 +133,7 @@ def vectors():
     return ["time"] + [f"v({node})" for node in sorted(set(nodes))] + list(SUPPLY_CURRENTS)
 
 
-def _voltage(data, node):
+def node_voltage(data, node):
     if node == "0":
         return np.zeros_like(data["time"])
     if f"v({node})" not in data:
@@ -137,7 +153,7 @@ def terminal_stress(data, devices, start, stop):
     inside = _window(data["time"], start, stop)
     worst = []
     for terminals in devices.values():
-        waves = [_voltage(data, node)[inside] for node in terminals]
+        waves = [node_voltage(data, node)[inside] for node in terminals]
         for first in range(len(waves)):
             for second in range(first + 1, len(waves)):
                 worst.append(np.max(np.abs(waves[first] - waves[second])))
@@ -146,7 +162,7 @@ def terminal_stress(data, devices, start, stop):
 
 def least_vds(data, devices, start, stop):
     inside = _window(data["time"], start, stop)
-    return least([np.min(_voltage(data, drain)[inside] - _voltage(data, source)[inside])
+    return least([np.min(node_voltage(data, drain)[inside] - node_voltage(data, source)[inside])
                   for drain, _, source, _ in devices.values()])
 
 
@@ -164,18 +180,12 @@ def measure_levels(data, levels_dbm=LEVELS_DBM, load_ohms=LOAD_OHMS, load_node="
 
     current = sum(data[name] for name in SUPPLY_CURRENTS)
     supply = data["v(vbat)"] * current
-    output = _voltage(data, "rfout") - _voltage(data, load_node)
+    output = node_voltage(data, "rfout") - node_voltage(data, load_node)
     levels = {name: [] for name in ("pin_dbm", "pout_dbm", "pdc_w", "idd_a", "vmax_lv_v", "vmax_hv_v",
                                     "driver_vds_min_v")}
     for index, level in enumerate(levels_dbm):
-        start, stop = level_start(index), level_start(index + 1)
-        window = stop - MEASURE_CYCLES * PERIOD
-
-        # the applied drive must be the planned one
-        drive = average(time, data["v(env)"], window, stop)
-        planned = float(source_amplitude(level, SOURCE_OHMS))
-        if not np.isclose(drive, planned, rtol=1e-3):
-            raise MeasurementError(f"level {index} drives {drive:.5g} V instead of {planned:.5g} V")
+        start, stop, window = level_window(index)
+        checked_drive(time, data["v(env)"], index, level)
 
         # the tone must hold still over the last two windows of the level
         amplitude = tone(time, output, FREQUENCY, window, MEASURE_CYCLES)
