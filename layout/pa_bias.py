@@ -1,6 +1,6 @@
 import sys
 
-import klayout.db as db
+import drawing
 
 # finger sizes (um) and counts, as in spice/pa_bias.sp
 MIRROR_P_WIDTH = 10.0
@@ -45,15 +45,6 @@ RESISTORS = [  # near end on the trunk side, far end, body length
 COMPENSATION_CAP = (31.0, 31.0)
 CASCODE_CAP = (30.0, 33.0)
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
-    "rpm": (86, 20), "polyres": (66, 13),
-    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
-}
-
 # trunk order matters: a resistor's far end reaches its trunk before its near end does
 TRUNK_NETS = ["VSS", "VCAS", "repg", "repd", "VDD", "drvg", "pgate", "IREF", "ngate", "enb", "EN",
               "repx", "s1", "s2", "s4", "repa", "repb", "drva", "drvb", "LP"]
@@ -61,7 +52,6 @@ TRUNK_NETS = ["VSS", "VCAS", "repg", "repd", "VDD", "drvg", "pgate", "IREF", "ng
 # ports labelled on their met2 gate buses, as the TRIM pins are
 BUS_LABELS = ["LP"]
 
-GRID = 0.005
 SOURCE_DRAIN = 0.29      # contacted diffusion between gates and at island ends
 ISLAND_GAP = 0.8
 RING = 0.29
@@ -73,58 +63,29 @@ TRUNK = 0.4
 TRUNK_PITCH = 0.8
 BLOCK_GAP = 2.8          # covers hv to lv n-well spacing
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("pa_bias")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    top.shapes(index[layer]).insert(db.DBox(x0, y0, x1, y1))
-
-
-def label(net, x, y, metal):
-    top.shapes(index[metal + ".label"]).insert(db.DText(net, snap(x), snap(y)))
-
-
-def cut_array(layer, x0, y0, x1, y1, size, pitch):
-    """Cuts centred in a box; returns the box that they cover."""
-    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
-    bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            rect(layer, left + column * pitch, bottom + row * pitch, left + column * pitch + size, bottom + row * pitch + size)
-    return left, bottom, left + (columns - 1) * pitch + size, bottom + (rows - 1) * pitch + size
+cell = drawing.Drawing("pa_bias")
 
 
 def via(layer, x, y):
     half = {"via1": 0.075, "via2": 0.1, "via3": 0.1}[layer]
-    rect(layer, x - half, y - half, x + half, y + half)
+    cell.rect(layer, x - half, y - half, x + half, y + half)
 
 
 def poly_contact(x0, x1, y0, npc=True):
     """Poly pad 0.33 high with licons and li; returns the li box."""
-    rect("poly", x0, y0, x1, y0 + 0.33)
-    left, bottom, right, upper = cut_array("licon", x0 + 0.08, y0 + 0.08, x1 - 0.08, y0 + 0.25, 0.17, 0.34)
+    cell.rect("poly", x0, y0, x1, y0 + 0.33)
+    left, bottom, right, upper = cell.cut_array("licon", x0 + 0.08, y0 + 0.08, x1 - 0.08, y0 + 0.25, 0.17, 0.34)
     if npc:
-        rect("npc", left - 0.1, bottom - 0.1, right + 0.1, upper + 0.1)
-    rect("li", left - 0.08, bottom, right + 0.08, upper)
+        cell.rect("npc", left - 0.1, bottom - 0.1, right + 0.1, upper + 0.1)
+    cell.rect("li", left - 0.08, bottom, right + 0.08, upper)
     return left - 0.08, bottom, right + 0.08, upper
 
 
 def source_drain(x, y, width):
     """Licon, li and mcon column over one diffusion strip; returns the top of its met1."""
-    _, low, _, high = cut_array("licon", x - 0.085, y + 0.06, x + 0.085, y + width - 0.06, 0.17, 0.34)
-    rect("li", x - 0.085, low - 0.08, x + 0.085, high + 0.08)
-    _, low, _, high = cut_array("mcon", x - 0.085, low - 0.08, x + 0.085, high + 0.08, 0.17, 0.36)
+    _, low, _, high = cell.cut_array("licon", x - 0.085, y + 0.06, x + 0.085, y + width - 0.06, 0.17, 0.34)
+    cell.rect("li", x - 0.085, low - 0.08, x + 0.085, high + 0.08)
+    _, low, _, high = cell.cut_array("mcon", x - 0.085, low - 0.08, x + 0.085, high + 0.08, 0.17, 0.36)
     return high + 0.06
 
 
@@ -140,7 +101,7 @@ def finger_row(x, y, width, length, diffs, gates, dummies):
     neighbouring diffusion of the same net.
     """
     pitch = length + SOURCE_DRAIN
-    rect("diff", x, y, x + island_length(len(gates), length), y + width)
+    cell.rect("diff", x, y, x + island_length(len(gates), length), y + width)
     columns = []
     for position, net in enumerate(diffs):
         centre = x + SOURCE_DRAIN / 2 + position * pitch
@@ -149,14 +110,14 @@ def finger_row(x, y, width, length, diffs, gates, dummies):
     for position, net in enumerate(gates):
         x0 = x + SOURCE_DRAIN + position * pitch
         if position in dummies:
-            rect("poly", x0, y - 0.35, x0 + length, y + width + 0.13)
+            cell.rect("poly", x0, y - 0.35, x0 + length, y + width + 0.13)
             pad = max(length, 0.33)
             li = poly_contact(x0 + length / 2 - pad / 2, x0 + length / 2 + pad / 2, y - 0.68)
             neighbour = columns[position] if diffs[position] == net else columns[position + 1]
-            rect("li", min(li[0], neighbour[0] - 0.085), li[1], max(li[2], neighbour[0] + 0.085), li[3])
-            rect("li", neighbour[0] - 0.085, li[1], neighbour[0] + 0.085, y + width / 2)
+            cell.rect("li", min(li[0], neighbour[0] - 0.085), li[1], max(li[2], neighbour[0] + 0.085), li[3])
+            cell.rect("li", neighbour[0] - 0.085, li[1], neighbour[0] + 0.085, y + width / 2)
             continue
-        rect("poly", x0, y - 0.13, x0 + length, y + width + 0.16)
+        cell.rect("poly", x0, y - 0.13, x0 + length, y + width + 0.16)
         if pieces and pieces[-1][2] == net and abs(pieces[-1][1] + SOURCE_DRAIN - x0) < 1e-6:
             pieces[-1] = (pieces[-1][0], x0 + length, net)
         else:
@@ -172,7 +133,7 @@ trunk_reach = {}
 def trunk_via(net, y, stack=("via2",)):
     x = trunk_x[net]
     if "via1" in stack:
-        rect("met2", x - 0.2, y - BUS / 2, x + 0.2, y + BUS / 2)
+        cell.rect("met2", x - 0.2, y - BUS / 2, x + 0.2, y + BUS / 2)
     for layer in stack:
         via(layer, x, y)
     reach(net, y)
@@ -181,19 +142,6 @@ def trunk_via(net, y, stack=("via2",)):
 def reach(net, y):
     low, high = trunk_reach.get(net, (y, y))
     trunk_reach[net] = (min(low, y), max(high, y))
-
-
-def ring(x0, y0, x1, y1, implant):
-    sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0 + RING, x0 + RING, y1 - RING),
-             (x1 - RING, y0 + RING, x1, y1 - RING)]
-    for position, side in enumerate(sides):
-        for layer in ("tap", "li", "met1"):
-            rect(layer, *side)
-        # the upright sides keep their cuts clear of the corners
-        x_inset, y_inset = (0.15, 0.06) if position < 2 else (0.06, 0.3)
-        cut_array("licon", side[0] + x_inset, side[1] + y_inset, side[2] - x_inset, side[3] - y_inset, 0.17, 0.34)
-        cut_array("mcon", side[0] + x_inset, side[1] + y_inset, side[2] - x_inset, side[3] - y_inset, 0.17, 0.36)
-        rect(implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
 
 
 def block_size(islands, source_nets, gate_nets):
@@ -231,27 +179,27 @@ def block(x, y, kind, ring_net, islands, source_nets, gate_nets, trunk_side):
         for x0, x1, net in found[1]:
             centre, span = (x0 + x1) / 2, max(x1 - x0, 0.33)
             li = poly_contact(centre - span / 2, centre + span / 2, diff_y + island_width + 0.16, npc=False)
-            low, _, high, _ = cut_array("mcon", li[0] + 0.06, li[1], li[2] - 0.06, li[3], 0.17, 0.36)
-            rect("met1", min(li[0], low - 0.06), li[1] - 0.03, max(li[2], high + 0.06), li[3] + 0.03)
+            low, _, high, _ = cell.cut_array("mcon", li[0] + 0.06, li[1], li[2] - 0.06, li[3], 0.17, 0.36)
+            cell.rect("met1", min(li[0], low - 0.06), li[1] - 0.03, max(li[2], high + 0.06), li[3] + 0.03)
             pieces.append((centre, net, li[1] - 0.03))
-        rect("npc", cursor, diff_y + island_width + 0.14, cursor + island_length(len(gates), length), diff_y + island_width + 0.51)
+        cell.rect("npc", cursor, diff_y + island_width + 0.14, cursor + island_length(len(gates), length), diff_y + island_width + 0.51)
         cursor += island_length(len(gates), length) + ISLAND_GAP
     first, last = x + RING + RING_GAP, cursor - ISLAND_GAP
     margin = 0.185 if kind.startswith("thick") else 0.125
-    rect("psdm" if pfet else "nsdm", first - 0.125, diff_y - 0.125, last + 0.125, diff_y + tallest + 0.125)
+    cell.rect("psdm" if pfet else "nsdm", first - 0.125, diff_y - 0.125, last + 0.125, diff_y + tallest + 0.125)
     if kind == "thick n":
-        rect("hvntm", first - margin, diff_y - margin, last + margin, diff_y + tallest + margin)
+        cell.rect("hvntm", first - margin, diff_y - margin, last + margin, diff_y + tallest + margin)
 
     # sources and drains down, gates up
     for centre, net, met1_top in columns:
-        rect("met1", centre - STRIP / 2, bus_y[net] - 0.16, centre + STRIP / 2, met1_top)
+        cell.rect("met1", centre - STRIP / 2, bus_y[net] - 0.16, centre + STRIP / 2, met1_top)
         via("via1", centre, bus_y[net])
     for centre, net, met1_bottom in pieces:
-        rect("met1", centre - STRIP / 2, met1_bottom, centre + STRIP / 2, gate_y[net] + 0.16)
+        cell.rect("met1", centre - STRIP / 2, met1_bottom, centre + STRIP / 2, gate_y[net] + 0.16)
         via("via1", centre, gate_y[net])
 
     x1, y1 = x + width, y + height
-    ring(x, y, x1, y1, "nsdm" if pfet else "psdm")
+    cell.tap_ring(x, y, x1, y1, width=RING, implant="nsdm" if pfet else "psdm")
     side = x1 - RING / 2 if trunk_side == "right" else x + RING / 2
     via("via1", side, bus_y[ring_net])
     for levels, spots in ((bus_y, columns), (gate_y, pieces)):
@@ -259,12 +207,12 @@ def block(x, y, kind, ring_net, islands, source_nets, gate_nets, trunk_side):
             places = [centre for centre, name, _ in spots if name == net] + [side]
             buses.append((net, y_net, min(places) if trunk_side == "right" else max(places), max(places) if trunk_side == "right" else min(places)))
     if kind == "p":
-        rect("nwell", x - 0.18, y - 0.18, x1 + 0.18, y1 + 0.18)
+        cell.rect("nwell", x - 0.18, y - 0.18, x1 + 0.18, y1 + 0.18)
     if kind == "thick p":
-        rect("nwell", x - 0.33, y - 0.33, x1 + 0.33, y1 + 0.33)
-        rect("hvi", x - 0.33, y - 0.33, x1 + 0.33, y1 + 0.33)
+        cell.rect("nwell", x - 0.33, y - 0.33, x1 + 0.33, y1 + 0.33)
+        cell.rect("hvi", x - 0.33, y - 0.33, x1 + 0.33, y1 + 0.33)
     if kind == "thick n":
-        rect("hvi", x - 0.185, y - 0.185, x1 + 0.185, y1 + 0.185)
+        cell.rect("hvi", x - 0.185, y - 0.185, x1 + 0.185, y1 + 0.185)
     return height
 
 
@@ -275,34 +223,31 @@ def resistors(x_near, y):
         centre = y + 0.635 + position * pitch
         x0 = x_near - length - 4.16
         far_most = min(far_most, x0)
-        rect("poly", x0, centre - 0.175, x_near, centre + 0.175)
-        rect("polyres", x0 + 2.08, centre - 0.175, x0 + 2.08 + length, centre + 0.175)
-        rect("npc", x0 - 0.095, centre - 0.27, x_near + 0.095, centre + 0.27)
+        cell.rect("poly", x0, centre - 0.175, x_near, centre + 0.175)
+        cell.rect("polyres", x0 + 2.08, centre - 0.175, x0 + 2.08 + length, centre + 0.175)
+        cell.rect("npc", x0 - 0.095, centre - 0.27, x_near + 0.095, centre + 0.27)
         for end in (x0, x_near - 2.16):
-            rect("licon", end + 0.08, centre - 0.095, end + 2.08, centre + 0.095)
-            rect("li", end, centre - 0.175, end + 2.16, centre + 0.175)
-            cut_array("mcon", end + 0.08, centre - 0.085, end + 2.08, centre + 0.085, 0.17, 0.36)
-            rect("met1", end + 0.025, centre - 0.145, end + 2.135, centre + 0.145)
+            cell.rect("licon", end + 0.08, centre - 0.095, end + 2.08, centre + 0.095)
+            cell.rect("li", end, centre - 0.175, end + 2.16, centre + 0.175)
+            cell.cut_array("mcon", end + 0.08, centre - 0.085, end + 2.08, centre + 0.085, 0.17, 0.36)
+            cell.rect("met1", end + 0.025, centre - 0.145, end + 2.135, centre + 0.145)
         # near end on met1 under the far end's met2
-        rect("met1", x_near - 1.0, centre - 0.145, trunk_x[near_net] + 0.2, centre + 0.145)
+        cell.rect("met1", x_near - 1.0, centre - 0.145, trunk_x[near_net] + 0.2, centre + 0.145)
         trunk_via(near_net, centre, ("via1", "via2"))
         if far_net in trunk_x:
             via("via1", x0 + 1.08, centre)
             buses.append((far_net, centre, x0 + 1.08, x0 + 1.08))
         else:
-            label(far_net, x0 + 1.08, centre, "met1")
+            cell.label("met1", far_net, x0 + 1.08, centre)
     upper = y + 0.635 + (len(RESISTORS) - 1) * pitch
-    rect("psdm", far_most - 0.11, y + 0.35, x_near + 0.11, upper + 0.285)
-    rect("rpm", far_most - 0.2, y, x_near + 0.2, upper + 0.635)
+    cell.rect("psdm", far_most - 0.11, y + 0.35, x_near + 0.11, upper + 0.285)
+    cell.rect("rpm", far_most - 0.2, y, x_near + 0.2, upper + 0.635)
     return upper + 0.635 - y
 
 
 def capacitor(x, y, width, length):
-    """MIM with its via3 field; returns the met4 top plate box."""
-    rect("capm", x, y, x + width, y + length)
-    cut_array("via3", x + 0.4, y + 0.4, x + width - 0.4, y + length - 0.4, 0.2, 0.4)
-    rect("met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
-    return x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195
+    """MIM on the shared VSS sheet of met3, drawn below; returns the met4 top plate."""
+    return cell.mim(x, y, x + width, y + length, bottom=None, top=0.195, via=0.4)
 
 
 # device orders
@@ -416,7 +361,7 @@ def clear_height(low, islands, sources, gates):
         bus_y, _, gate_y = heights(y_block, islands, sources, gates)
         if all(abs(level - other) > BUS_PITCH - 1e-6 for level in [*bus_y.values(), *gate_y.values()] for other in taken):
             return y_block
-        y_block = snap(y_block + 0.05)
+        y_block = drawing.snap(y_block + 0.05)
     raise ValueError("no height clears the left buses")
 
 
@@ -448,21 +393,21 @@ for kind, ring_net, islands, sources, gates in RIGHT:
 right_y = []
 for net, y_net, far, near in buses:
     if net not in trunk_x:
-        rect("met2", min(far, near) - 0.2, y_net - BUS / 2, max(far, near) + 0.2, y_net + BUS / 2)
-        label(net, (far + near) / 2, y_net, "met2")
+        cell.rect("met2", min(far, near) - 0.2, y_net - BUS / 2, max(far, near) + 0.2, y_net + BUS / 2)
+        cell.label("met2", net, (far + near) / 2, y_net)
     elif far < trunk_x[net]:
-        rect("met2", far - 0.2, y_net - BUS / 2, trunk_x[net] + 0.2, y_net + BUS / 2)
+        cell.rect("met2", far - 0.2, y_net - BUS / 2, trunk_x[net] + 0.2, y_net + BUS / 2)
         trunk_via(net, y_net)
         if net in BUS_LABELS:
-            label(net, (far + near) / 2, y_net, "met2")
+            cell.label("met2", net, (far + near) / 2, y_net)
     else:
         # stacks alternate between two columns, since met3 pads need 0.3 um apart
         stack = right_x - 0.6 - 1.1 * (round(y_net / BUS_PITCH) % 2)
-        rect("met2", stack - 0.2, y_net - BUS / 2, far + 0.2, y_net + BUS / 2)
+        cell.rect("met2", stack - 0.2, y_net - BUS / 2, far + 0.2, y_net + BUS / 2)
         via("via2", stack, y_net)
-        rect("met3", stack - 0.35, y_net - 0.19, stack + 0.35, y_net + 0.19)
+        cell.rect("met3", stack - 0.35, y_net - 0.19, stack + 0.35, y_net + 0.19)
         via("via3", stack, y_net)
-        rect("met4", trunk_x[net] - 0.2, y_net - 0.17, stack + 0.2, y_net + 0.17)
+        cell.rect("met4", trunk_x[net] - 0.2, y_net - 0.17, stack + 0.2, y_net + 0.17)
         trunk_via(net, y_net, ("via3",))
         right_y.append(y_net)
 
@@ -482,22 +427,22 @@ comp_x = cas_x - 2.0 - COMPENSATION_CAP[0]
 cap_y = left_top - CASCODE_CAP[1] - 0.5
 cas_plate = capacitor(cas_x, cap_y, *CASCODE_CAP)
 comp_plate = capacitor(comp_x, cap_y - 4.0, *COMPENSATION_CAP)
-rect("met3", comp_x - 0.2, cap_y - 4.2, trunk_x["VSS"] + TRUNK / 2, cap_y + CASCODE_CAP[1] + 0.2)
+cell.rect("met3", comp_x - 0.2, cap_y - 4.2, trunk_x["VSS"] + TRUNK / 2, cap_y + CASCODE_CAP[1] + 0.2)
 reach("VSS", cap_y - 4.2)
 reach("VSS", cap_y + CASCODE_CAP[1])
 
 # top plates out on met4; the compensation strap passes under the cascode capacitor
 strap_y = free_y(cas_plate[1] + 0.3, cas_plate[3] - 0.3)
-rect("met4", cas_plate[2] - 1.0, strap_y - 0.3, trunk_x["VCAS"] + 0.3, strap_y + 0.3)
+cell.rect("met4", cas_plate[2] - 1.0, strap_y - 0.3, trunk_x["VCAS"] + 0.3, strap_y + 0.3)
 trunk_via("VCAS", strap_y, ("via3",))
 strap_y = free_y(comp_plate[1] + 0.3, cap_y - 0.5)
-rect("met4", comp_plate[2] - 1.0, strap_y - 0.3, trunk_x["repd"] + 0.3, strap_y + 0.3)
+cell.rect("met4", comp_plate[2] - 1.0, strap_y - 0.3, trunk_x["repd"] + 0.3, strap_y + 0.3)
 trunk_via("repd", strap_y, ("via3",))
 
 # trunks and their labels
 for net, (low, high) in trunk_reach.items():
-    rect("met3", trunk_x[net] - TRUNK / 2, low - 0.3, trunk_x[net] + TRUNK / 2, high + 0.3)
+    cell.rect("met3", trunk_x[net] - TRUNK / 2, low - 0.3, trunk_x[net] + TRUNK / 2, high + 0.3)
     if net not in BUS_LABELS:
-        label(net, trunk_x[net], (low + high) / 2, "met3")
+        cell.label("met3", net, trunk_x[net], (low + high) / 2)
 
-layout.write(sys.argv[1])
+cell.write(sys.argv[1])

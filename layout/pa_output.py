@@ -1,26 +1,20 @@
 import sys
 
-import klayout.db as db
+import drawing
 
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
-HVI, HVNTM, POLY, NPC = (75, 20), (125, 20), (66, 20), (95, 20)
-LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
-VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
-VIA3, MET4, CAPM = (70, 44), (71, 20), (89, 44)
-RPM, POLYRES = (86, 20), (66, 13)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-
-CUT_SIZE = {LICON: 0.17, MCON: 0.17, VIA1: 0.15, VIA2: 0.2, VIA3: 0.2}
-CUT_SPACE = {LICON: 0.17, MCON: 0.19, VIA1: 0.17, VIA2: 0.2, VIA3: 0.2}
 # widest enclosure that the metal on either side asks of each via
-VIA_MARGIN = {VIA1: 0.085, VIA2: 0.085, VIA3: 0.09}
-LEVELS = [MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4]
+VIA_MARGIN = {"via1": 0.085, "via2": 0.085, "via3": 0.09}
+LEVELS = ["met1", "via1", "met2", "via2", "met3", "via3", "met4"]
 
 # common-source pair: 36 two-finger cells a row, two rows, a dummy finger at each end
 THIN_LENGTH, THIN_WIDTH, THIN_PITCH, THIN_PAIRS = 0.15, 2.0, 0.48, 36
 # cascodes: 50 fingers a side in each of two rows
 THICK_LENGTH, THICK_WIDTH, THICK_PITCH, THICK_FINGERS = 0.5, 10.0, 0.79, 50
 RING = 0.6
+# tap cuts keep 0.12 um (licon) and 0.06 um (mcon) inside the strip, and clear of the
+# ends where strips meet
+TAP_INSETS = (0.12, 0.06)
+TAP_CLEAR = RING + 0.1
 STRAP = 1.2
 NECK = 0.5
 MIM_SIDE = 70.0
@@ -52,46 +46,14 @@ CSN_REACH = 23.0
 SNUBBER_OUTER = 36.4
 RESISTOR_CENTRE = 40.2
 
-layout = db.Layout()
-layout.dbu = 0.001
-cell = layout.create_cell("pa_output")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
-
-
-def label(layer, text, x, y):
-    cell.shapes(layout.layer(*TEXT[layer])).insert(db.DText(text, snap(x), snap(y)))
-
-
-def cuts(layer, x0, y0, x1, y1):
-    """As many cuts as fit in the rectangle, centred."""
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    size, space = CUT_SIZE[layer], CUT_SPACE[layer]
-    pitch = size + space
-    across = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    up = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    left = snap((x0 + x1 - across * pitch + space) / 2)
-    bottom = snap((y0 + y1 - up * pitch + space) / 2)
-    for i in range(across):
-        for j in range(up):
-            x, y = left + i * pitch, bottom + j * pitch
-            box(layer, x, y, x + size, y + size)
+cell = drawing.Drawing("pa_output")
 
 
 def via_cuts(layer, x0, y0, x1, y1):
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((y0, y1))
     margin = VIA_MARGIN[layer]
-    cuts(layer, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+    cell.cut_array(layer, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
 
 
 def stack(lower, upper, x0, y0, x1, y1):
@@ -100,7 +62,7 @@ def stack(lower, upper, x0, y0, x1, y1):
         if layer in VIA_MARGIN:
             via_cuts(layer, x0, y0, x1, y1)
         else:
-            box(layer, x0, y0, x1, y1)
+            cell.rect(layer, x0, y0, x1, y1)
 
 
 def crossing(layer, first, second):
@@ -114,49 +76,33 @@ def necked(layer, strap, neck):
     """A strap narrowed to NECK between the heights in neck."""
     x0, y0, x1, y1 = strap
     centre = (x0 + x1) / 2
-    box(layer, x0, y0, x1, neck[0])
-    box(layer, centre - NECK / 2, neck[0], centre + NECK / 2, neck[1])
-    box(layer, x0, neck[1], x1, y1)
+    cell.rect(layer, x0, y0, x1, neck[0])
+    cell.rect(layer, centre - NECK / 2, neck[0], centre + NECK / 2, neck[1])
+    cell.rect(layer, x0, neck[1], x1, y1)
 
 
-def tap_strip(x0, y0, x1, y1, clear=(0, 0)):
-    """Tap contacted up to metal1. Contacts keep clear of the ends where strips meet."""
-    for layer in (TAP, LI, MET1):
-        box(layer, x0, y0, x1, y1)
-    box(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    x0, y0, x1, y1 = x0 + clear[0], y0 + clear[1], x1 - clear[0], y1 - clear[1]
-    cuts(LICON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
-    cuts(MCON, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+def tap_insets(x_clear, y_clear):
+    """licon and mcon insets of a tap strip, with x_clear and y_clear added at its ends."""
+    return tuple((x_clear + inset, y_clear + inset) for inset in TAP_INSETS)
 
 
 def guard_ring(x0, y0, x1, y1, thick):
     """p+ substrate ring on VSS."""
-    tap_strip(x0, y0, x1, y0 + RING)
-    tap_strip(x0, y1 - RING, x1, y1)
-    tap_strip(x0, y0, x0 + RING, y1, clear=(0, RING + 0.1))
-    tap_strip(x1 - RING, y0, x1, y1, clear=(0, RING + 0.1))
+    cell.tap_ring(x0, y0, x1, y1, width=RING, across=tap_insets(0, 0), upright=tap_insets(0, TAP_CLEAR),
+                  full_height=True)
     if thick:
-        box(HVI, x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
-
-
-def mim(x0, y0, x1, y1):
-    """cap_mim_m3_1 on the capm rectangle, with its metal3 bottom plate and metal4 top plate."""
-    x0, x1 = sorted((x0, x1))
-    box(CAPM, x0, y0, x1, y1)
-    box(MET3, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    box(MET4, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
-    cuts(VIA3, x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3)
+        cell.rect("hvi", x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
 
 
 def resistor(x, y0):
     """res_high_po_5p73 upright from y0, as the kit draws it. Returns the metal1 of both heads."""
     half = RESISTOR_WIDTH / 2
     y1 = y0 + 2 * HEAD + RESISTOR_LENGTH
-    box(POLY, x - half, y0, x + half, y1)
-    box(POLYRES, x - half, y0 + HEAD, x + half, y1 - HEAD)
-    box(NPC, x - half - 0.095, y0 - 0.095, x + half + 0.095, y1 + 0.095)
-    box(PSDM, x - half - 0.11, y0 - 0.11, x + half + 0.11, y1 + 0.11)
-    box(RPM, x - half - 0.2, y0 - 0.2, x + half + 0.2, y1 + 0.2)
+    cell.rect("poly", x - half, y0, x + half, y1)
+    cell.rect("polyres", x - half, y0 + HEAD, x + half, y1 - HEAD)
+    cell.rect("npc", x - half - 0.095, y0 - 0.095, x + half + 0.095, y1 + 0.095)
+    cell.rect("psdm", x - half - 0.11, y0 - 0.11, x + half + 0.11, y1 + 0.11)
+    cell.rect("rpm", x - half - 0.2, y0 - 0.2, x + half + 0.2, y1 + 0.2)
     heads = []
     for end, inward in ((y0, 1), (y1, -1)):
         def y(offset):
@@ -164,30 +110,30 @@ def resistor(x, y0):
         slots = int((RESISTOR_WIDTH - 0.19) / 0.71 + 1e-6) + 1
         left = x - ((slots - 1) * 0.71 + 0.19) / 2
         for i in range(slots):
-            box(LICON, left + i * 0.71, y(0.08), left + i * 0.71 + 0.19, y(HEAD))
-        box(LI, x - half, y(0), x + half, y(HEAD + 0.08))
-        cuts(MCON, x - half + 0.08, y(0.09), x + half - 0.08, y(HEAD))
+            cell.rect("licon", left + i * 0.71, y(0.08), left + i * 0.71 + 0.19, y(HEAD))
+        cell.rect("li", x - half, y(0), x + half, y(HEAD + 0.08))
+        cell.cut_array("mcon", x - half + 0.08, y(0.09), x + half - 0.08, y(HEAD))
         low, high = sorted((y(0.06), y(HEAD + 0.025)))
         heads.append((x - half + 0.02, low, x + half - 0.02, high))
-        box(MET1, *heads[-1])
+        cell.rect("met1", *heads[-1])
     return heads
 
 
 def diffusion(columns, bottom, width, thick):
     """n+ diffusion under a row of source and drain columns, each contacted up to metal1."""
     left, right = columns[0] - 0.145, columns[-1] + 0.145
-    box(DIFF, left, bottom, right, bottom + width)
-    box(NSDM, left - 0.125, bottom - 0.125, right + 0.125, bottom + width + 0.125)
+    cell.rect("diff", left, bottom, right, bottom + width)
+    cell.rect("nsdm", left - 0.125, bottom - 0.125, right + 0.125, bottom + width + 0.125)
     if thick:
-        box(HVNTM, left - 0.185, bottom - 0.185, right + 0.185, bottom + width + 0.185)
+        cell.rect("hvntm", left - 0.185, bottom - 0.185, right + 0.185, bottom + width + 0.185)
     count = int((width - 0.12 + 0.17) / 0.34)
-    start = bottom + snap((width - count * 0.34 + 0.17) / 2)
+    start = bottom + drawing.snap((width - count * 0.34 + 0.17) / 2)
     end = start + count * 0.34 - 0.17
     middle = bottom + width / 2
     for index, x in enumerate(columns):
         for j in range(count):
-            box(LICON, x - 0.085, start + j * 0.34, x + 0.085, start + j * 0.34 + 0.17)
-        box(LI, x - 0.085, start - 0.08, x + 0.085, end + 0.08)
+            cell.rect("licon", x - 0.085, start + j * 0.34, x + 0.085, start + j * 0.34 + 0.17)
+        cell.rect("li", x - 0.085, start - 0.08, x + 0.085, end + 0.08)
         # cascode sources keep their metal1 to the lower half of the finger and drains to
         # the upper half, over their own metal2 strips, to halve the drain-to-source coupling
         metal, contacts = (bottom - 0.045, bottom + width + 0.045), (start - 0.05, end + 0.05)
@@ -195,14 +141,16 @@ def diffusion(columns, bottom, width, thick):
             metal, contacts = (metal[0], middle - 0.05), (contacts[0], middle - 0.1)
         elif thick:
             metal, contacts = (middle + 0.05, metal[1]), (middle + 0.1, contacts[1])
-        cuts(MCON, x - 0.085, contacts[0], x + 0.085, contacts[1])
-        box(MET1, x - 0.13, metal[0], x + 0.13, metal[1])
+        # the cascode mcon fields are centred on half-grid points, where the snap depends on
+        # how the field is measured, so they keep the measure they were drawn with
+        cell.cut_array("mcon", x - 0.085, contacts[0], x + 0.085, contacts[1], space=drawing.CUT_SPACE["mcon"])
+        cell.rect("met1", x - 0.13, metal[0], x + 0.13, metal[1])
 
 
 def tie(columns, y0, y1):
     """Via1 from metal1 columns into the metal2 strip between y0 and y1."""
     for x in columns:
-        via_cuts(VIA1, x - 0.16, y0, x + 0.16, y1)
+        via_cuts("via1", x - 0.16, y0, x + 0.16, y1)
 
 
 # common-source rows
@@ -221,41 +169,41 @@ def thin_row(edge, sign, first, tracks, strips):
     # sources and the dummies' outer sides reach the CSN bus
     for index, x in enumerate(columns):
         if index % 2 or index in (0, count - 1):
-            box(MET1, x - 0.13, y(0), x + 0.13, y(-0.5))
+            cell.rect("met1", x - 0.13, y(0), x + 0.13, y(-0.5))
 
     top = THIN_WIDTH
     for x in gates:
-        box(POLY, x - THIN_LENGTH / 2, y(-0.13), x + THIN_LENGTH / 2, y(top + 0.53))
-    box(NPC, gates[0] - 0.3, y(top + 0.18), gates[-1] + 0.3, y(top + 0.55))
+        cell.rect("poly", x - THIN_LENGTH / 2, y(-0.13), x + THIN_LENGTH / 2, y(top + 0.53))
+    cell.rect("npc", gates[0] - 0.3, y(top + 0.18), gates[-1] + 0.3, y(top + 0.55))
 
     # dummy gates tie to their own outer column, so drain, gate and source are all CSN
     # and the dummy drops out of the comparison
     for x, outer in ((gates[0], columns[0]), (gates[-1], columns[-1])):
-        box(POLY, x - 0.165, y(top + 0.2), x + 0.165, y(top + 0.53))
-        box(LICON, x - 0.085, y(top + 0.28), x + 0.085, y(top + 0.45))
-        box(LI, x, y(top + 0.26), outer, y(top + 0.47))
-        box(LI, x - 0.165, y(top + 0.26), x + 0.165, y(top + 0.47))
-        box(LI, outer - 0.085, y(top - 0.1), outer + 0.085, y(top + 0.47))
+        cell.rect("poly", x - 0.165, y(top + 0.2), x + 0.165, y(top + 0.53))
+        cell.rect("licon", x - 0.085, y(top + 0.28), x + 0.085, y(top + 0.45))
+        cell.rect("li", x, y(top + 0.26), outer, y(top + 0.47))
+        cell.rect("li", x - 0.165, y(top + 0.26), x + 0.165, y(top + 0.47))
+        cell.rect("li", outer - 0.085, y(top - 0.1), outer + 0.085, y(top + 0.47))
 
     strip_reach = (columns[2] - 0.2, columns[-3] + 0.2)
     for side in "PN":
-        box(MET2, strip_reach[0], y(strips[side][0]), strip_reach[1], y(strips[side][1]))
+        cell.rect("met2", strip_reach[0], y(strips[side][0]), strip_reach[1], y(strips[side][1]))
     for pair in range(THIN_PAIRS):
         drain = columns[2 * pair + 2]
         side = first if pair % 2 == 0 else "PN".replace(first, "")
-        box(POLY, drain - 0.315, y(top + 0.2), drain + 0.315, y(top + 0.53))
-        box(LICON, drain - 0.085, y(top + 0.28), drain + 0.085, y(top + 0.45))
-        box(LI, drain - 0.165, y(top + 0.26), drain + 0.165, y(top + 0.47))
-        box(MCON, drain - 0.085, y(top + 0.28), drain + 0.085, y(top + 0.45))
+        cell.rect("poly", drain - 0.315, y(top + 0.2), drain + 0.315, y(top + 0.53))
+        cell.rect("licon", drain - 0.085, y(top + 0.28), drain + 0.085, y(top + 0.45))
+        cell.rect("li", drain - 0.165, y(top + 0.26), drain + 0.165, y(top + 0.47))
+        cell.rect("mcon", drain - 0.085, y(top + 0.28), drain + 0.085, y(top + 0.45))
         track = tracks[side]
-        box(MET1, drain - 0.13, y(top + 0.22), drain + 0.13, y(track[1] - 0.14))
-        via_cuts(VIA1, drain - 0.16, y(track[0]), drain + 0.16, y(track[1]))
+        cell.rect("met1", drain - 0.13, y(top + 0.22), drain + 0.13, y(track[1] - 0.14))
+        via_cuts("via1", drain - 0.16, y(track[0]), drain + 0.16, y(track[1]))
         tie([drain], y(strips[side][0]), y(strips[side][1]))
 
     # gate tracks run out past the ring to the GOP and GON straps
     for side, track in tracks.items():
         reach = (-GATE_STRAP[1], strip_reach[1] + 0.1) if side == "P" else (strip_reach[0] - 0.1, GATE_STRAP[1])
-        box(MET2, reach[0], y(track[0]), reach[1], y(track[1]))
+        cell.rect("met2", reach[0], y(track[0]), reach[1], y(track[1]))
 
     def span(offsets):
         return tuple(sorted((y(offsets[0]), y(offsets[1]))))
@@ -269,22 +217,22 @@ lower_strips, lower_tracks = thin_row(-CSN_EDGE, -1, "N", {"P": FAR, "N": NEAR},
 
 # CSN bus between the rows
 csn_metal1 = (THIN_PAIRS + 1) * THIN_PITCH + 0.13
-box(MET1, -csn_metal1, -1.0, csn_metal1, 1.0)
-box(MET2, -CSN_REACH, -0.9, CSN_REACH, 0.9)
-via_cuts(VIA1, -csn_metal1, -0.9, csn_metal1, 0.9)
-label(MET2, "CSN", -CSN_REACH + 0.5, 0)
+cell.rect("met1", -csn_metal1, -1.0, csn_metal1, 1.0)
+cell.rect("met2", -CSN_REACH, -0.9, CSN_REACH, 0.9)
+via_cuts("via1", -csn_metal1, -0.9, csn_metal1, 0.9)
+cell.label("met2", "CSN", -CSN_REACH + 0.5, 0)
 
 guard_ring(-THIN_RING_SIDE, -THIN_RING, THIN_RING_SIDE, THIN_RING, thick=False)
-label(MET1, "VSS", 0, -THIN_RING + RING / 2)
+cell.label("met1", "VSS", 0, -THIN_RING + RING / 2)
 
 # GOP and GON straps join each gate's two tracks
 for side, sign, name in (("P", -1, "GOP"), ("N", 1, "GON")):
     tracks = [upper_tracks[side], lower_tracks[side]]
     strap = (sign * GATE_STRAP[0], min(min(t) for t in tracks), sign * GATE_STRAP[1], max(max(t) for t in tracks))
-    box(MET3, *strap)
+    cell.rect("met3", *strap)
     for track in tracks:
-        crossing(VIA2, strap, (-GATE_STRAP[1], track[0], GATE_STRAP[1], track[1]))
-    label(MET3, name, sign * sum(GATE_STRAP) / 2, 0)
+        crossing("via2", strap, (-GATE_STRAP[1], track[0], GATE_STRAP[1], track[1]))
+    cell.label("met3", name, sign * sum(GATE_STRAP) / 2, 0)
 
 
 # cascode rows
@@ -296,38 +244,38 @@ def thick_row(bottom):
         gates = [x + THICK_PITCH / 2 for x in columns[:-1]]
         diffusion(columns, bottom, THICK_WIDTH, thick=True)
         for x in gates:
-            box(POLY, x - THICK_LENGTH / 2, bottom - 0.55, x + THICK_LENGTH / 2, top + 0.55)
+            cell.rect("poly", x - THICK_LENGTH / 2, bottom - 0.55, x + THICK_LENGTH / 2, top + 0.55)
         for edge, outward in ((top, 1), (bottom, -1)):
             def y(offset):
                 return edge + outward * offset
-            box(POLY, gates[0] - 0.25, y(0.2), gates[-1] + 0.25, y(0.55))
-            box(NPC, gates[0] - 0.35, y(0.19), gates[-1] + 0.35, y(0.56))
-            box(LI, gates[0] - 0.165, y(0.29), gates[-1] + 0.165, y(0.46))
+            cell.rect("poly", gates[0] - 0.25, y(0.2), gates[-1] + 0.25, y(0.55))
+            cell.rect("npc", gates[0] - 0.35, y(0.19), gates[-1] + 0.35, y(0.56))
+            cell.rect("li", gates[0] - 0.165, y(0.29), gates[-1] + 0.165, y(0.46))
             for x in gates:
-                box(LICON, x - 0.085, y(0.29), x + 0.085, y(0.46))
-                box(MCON, x - 0.085, y(0.29), x + 0.085, y(0.46))
+                cell.rect("licon", x - 0.085, y(0.29), x + 0.085, y(0.46))
+                cell.rect("mcon", x - 0.085, y(0.29), x + 0.085, y(0.46))
         reach = (columns[0] - 0.2, columns[-1] + 0.2)
         sources, drains = columns[0::2], columns[1::2]
-        box(MET2, reach[0], bottom + 0.3, reach[1], bottom + 4.7)
-        box(MET2, reach[0], bottom + 5.3, reach[1], bottom + 9.7)
+        cell.rect("met2", reach[0], bottom + 0.3, reach[1], bottom + 4.7)
+        cell.rect("met2", reach[0], bottom + 5.3, reach[1], bottom + 9.7)
         tie(sources, bottom + 0.3, bottom + 4.7)
         tie(drains, bottom + 5.3, bottom + 9.7)
     for edge, outward in ((top, 1), (bottom, -1)):
         rail = sorted((edge + outward * 0.23, edge + outward * 0.52))
-        box(MET1, -VCAS_STRAP[1], rail[0], VCAS_STRAP[1], rail[1])
+        cell.rect("met1", -VCAS_STRAP[1], rail[0], VCAS_STRAP[1], rail[1])
         pad = sorted((edge + outward * 0.1, edge + outward * 0.8))
         for sign in (-1, 1):
-            stack(MET1, MET4, sign * VCAS_STRAP[0], pad[0], sign * VCAS_STRAP[1], pad[1])
+            stack("met1", "met4", sign * VCAS_STRAP[0], pad[0], sign * VCAS_STRAP[1], pad[1])
     return (bottom + 0.3, bottom + 4.7), (bottom + 5.3, bottom + 9.7)
 
 
 rows = [thick_row(bottom) for bottom in THICK_ROWS]
 guard_ring(-THICK_RING_SIDE, THICK_BOTTOM, THICK_RING_SIDE, THICK_TOP, thick=True)
 middle = (THICK_ROWS[0] + THICK_WIDTH + 0.95, THICK_ROWS[1] - 0.95)
-tap_strip(-THICK_RING_SIDE, middle[0], THICK_RING_SIDE, middle[1], clear=(RING + 0.1, 0))
+cell.tap(-THICK_RING_SIDE, middle[0], THICK_RING_SIDE, middle[1], *tap_insets(TAP_CLEAR, 0))
 
 # VSS between the two rings
-box(MET1, -THIN_RING_SIDE, THIN_RING - RING, THIN_RING_SIDE, THICK_BOTTOM + RING)
+cell.rect("met1", -THIN_RING_SIDE, THIN_RING - RING, THIN_RING_SIDE, THICK_BOTTOM + RING)
 
 # dp and dn straps on metal3, from the thin drains to the cascode sources
 # the straps here and the output straps below narrow where they cross the other
@@ -340,53 +288,53 @@ for sign, name in ((-1, "dp"), (1, "dn")):
         thin = [upper_strips[side], lower_strips[side]] if reaches_thin else []
         spans = thin + [row[0] for row in rows]
         strap = (centre - STRAP / 2, min(min(s) for s in spans), centre + STRAP / 2, max(max(s) for s in spans))
-        necked(MET3, strap, (rows[0][0][1], rows[1][0][0]))
+        necked("met3", strap, (rows[0][0][1], rows[1][0][0]))
         for span in spans:
-            crossing(VIA2, strap, (strap[0], span[0], strap[2], span[1]))
-    label(MET3, name, sign * 2.0, 0)
+            crossing("via2", strap, (strap[0], span[0], strap[2], span[1]))
+    cell.label("met3", name, sign * 2.0, 0)
 
 # OUTP and OUTN straps on metal4, from the cascode drains to the output buses
 for sign, name in ((-1, "OUTP"), (1, "OUTN")):
     for k in range(9):
         centre = sign * (4.0 + 4 * k)
         strap = (centre - STRAP / 2, rows[0][1][0], centre + STRAP / 2, OUTPUT_BUS[1])
-        necked(MET4, strap, (rows[0][1][1], rows[1][1][0]))
+        necked("met4", strap, (rows[0][1][1], rows[1][1][0]))
         for row in rows:
             pad = (strap[0], row[1][0], strap[2], row[1][1])
-            box(MET3, *pad)
-            via_cuts(VIA2, *pad)
-            via_cuts(VIA3, *pad)
+            cell.rect("met3", *pad)
+            via_cuts("via2", *pad)
+            via_cuts("via3", *pad)
     bus = (sign * 0.75, OUTPUT_BUS[0], sign * (4.0 + 4 * 8 + STRAP / 2), OUTPUT_BUS[1])
-    box(MET4, *bus)
-    label(MET4, name, sign * 18.0, sum(OUTPUT_BUS) / 2)
+    cell.rect("met4", *bus)
+    cell.label("met4", name, sign * 18.0, sum(OUTPUT_BUS) / 2)
 
 # drain snubbers
 # each mim sits under the outer end of its output bus, which is its top plate, with the
 # bottom plate 1.2 um above the drain pads on metal3. The resistor stands in the corner
 # beyond, its lower head on the cascode ring.
 for sign, name in ((-1, "snp"), (1, "snn")):
-    mim(sign * SNUBBER_OUTER, SNUBBER_BOTTOM, sign * (SNUBBER_OUTER - SNUBBER_SIDE), SNUBBER_BOTTOM + SNUBBER_SIDE)
+    cell.mim(sign * SNUBBER_OUTER, SNUBBER_BOTTOM, sign * (SNUBBER_OUTER - SNUBBER_SIDE), SNUBBER_BOTTOM + SNUBBER_SIDE)
     ground, node = resistor(sign * RESISTOR_CENTRE, RESISTOR_BOTTOM)
     # a head-wide join would make the ring wide metal1, too close to the VCAS pads below
-    box(MET1, sign * RESISTOR_CENTRE - 1.0, THICK_TOP - RING / 2, sign * RESISTOR_CENTRE + 1.0, ground[3])
-    stack(MET1, MET3, *node)
-    box(MET3, sign * (SNUBBER_OUTER + 0.2), node[1], sign * RESISTOR_CENTRE, node[3])
-    label(MET3, name, sign * (SNUBBER_OUTER - SNUBBER_SIDE / 2), SNUBBER_BOTTOM + SNUBBER_SIDE / 2)
+    cell.rect("met1", sign * RESISTOR_CENTRE - 1.0, THICK_TOP - RING / 2, sign * RESISTOR_CENTRE + 1.0, ground[3])
+    stack("met1", "met3", *node)
+    cell.rect("met3", sign * (SNUBBER_OUTER + 0.2), node[1], sign * RESISTOR_CENTRE, node[3])
+    cell.label("met3", name, sign * (SNUBBER_OUTER - SNUBBER_SIDE / 2), SNUBBER_BOTTOM + SNUBBER_SIDE / 2)
 
 # cascode gate decoupling
 # the bottom plate reaches the thin ring on a metal3 tab kept 2.8 um from the GOP and GON
 # straps, because other metal3 must stay 1.2 um from a bottom plate
 capm = (-MIM_SIDE / 2, CAPM_TOP - MIM_SIDE, MIM_SIDE / 2, CAPM_TOP)
-mim(*capm)
+cell.mim(*capm)
 tab = (-17.0, capm[3], 17.0, -THIN_RING + RING)
-box(MET3, *tab)
-stack(MET1, MET3, tab[0], -THIN_RING, tab[2], -THIN_RING + RING)
+cell.rect("met3", *tab)
+stack("met1", "met3", tab[0], -THIN_RING, tab[2], -THIN_RING + RING)
 
 # VCAS rails down the sides to the top plate
 rail_top = THICK_ROWS[1] + THICK_WIDTH + 0.8
 for sign in (-1, 1):
-    box(MET4, sign * VCAS_STRAP[0], capm[3] - 3.2, sign * VCAS_STRAP[1], rail_top)
-box(MET4, -VCAS_STRAP[1], capm[3] - 3.2, VCAS_STRAP[1], capm[3] - 0.2)
-label(MET4, "VCAS", -sum(VCAS_STRAP) / 2, 0)
+    cell.rect("met4", sign * VCAS_STRAP[0], capm[3] - 3.2, sign * VCAS_STRAP[1], rail_top)
+cell.rect("met4", -VCAS_STRAP[1], capm[3] - 3.2, VCAS_STRAP[1], capm[3] - 0.2)
+cell.label("met4", "VCAS", -sum(VCAS_STRAP) / 2, 0)
 
-layout.write(sys.argv[1])
+cell.write(sys.argv[1])

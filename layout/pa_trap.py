@@ -2,25 +2,7 @@ import sys
 
 import klayout.db as db
 
-TAP = (65, 44)
-PLUS_IMPLANT = (94, 20)
-LOCAL_CONTACT = (66, 44)
-LOCAL_INTERCONNECT = (67, 20)
-METAL1_CONTACT = (67, 44)
-METAL1 = (68, 20)
-METAL3 = (70, 20)
-VIA3 = (70, 44)
-METAL4 = (71, 20)
-MIM = (89, 44)
-LABEL = 5
-GRID = 0.005
-
-CONTACT_SIDE = 0.17
-CONTACT_SPACE = 0.33
-CONTACT_MARGIN = 0.165
-IMPLANT_MARGIN = 0.125
-VIA3_SIDE = 0.2
-VIA3_SPACE = 0.2
+import drawing
 
 CAPACITOR_SIDE = 23.3
 PLATE_MARGIN = 0.5
@@ -30,60 +12,21 @@ LANDING_GAP = 2.0
 NECK_WIDTH = 3.0
 RING_WIDTH = 0.5
 RING_CLEARANCE = 1.0
+CONTACT_INSET = (0.165, 0.165)
+CONTACT_PITCH = 0.5
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def draw(cell, layer, box):
-    cell.shapes(cell.layout().layer(*layer)).insert(box)
-
-
-def contact_array(cell, layer, box, size, space):
-    pitch = size + space
-    columns = int((box.width() - size) / pitch + 1e-9) + 1
-    rows = int((box.height() - size) / pitch + 1e-9) + 1
-    left = snap(box.left + (box.width() - size - (columns - 1) * pitch) / 2)
-    bottom = snap(box.bottom + (box.height() - size - (rows - 1) * pitch) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * pitch, bottom + row * pitch
-            draw(cell, layer, db.DBox(x, y, x + size, y + size))
-
-
-def guard_ring(cell, outer, width):
-    inner = outer.enlarged(-width, -width)
-    sides = [db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
-             db.DBox(outer.left, inner.top, outer.right, outer.top),
-             db.DBox(outer.left, inner.bottom, inner.left, inner.top),
-             db.DBox(inner.right, inner.bottom, outer.right, inner.top)]
-    for side in sides:
-        for layer in (TAP, LOCAL_INTERCONNECT, METAL1):
-            draw(cell, layer, side)
-        draw(cell, PLUS_IMPLANT, side.enlarged(IMPLANT_MARGIN, IMPLANT_MARGIN))
-        span = side.enlarged(-CONTACT_MARGIN, -CONTACT_MARGIN)
-        for layer in (LOCAL_CONTACT, METAL1_CONTACT):
-            contact_array(cell, layer, span, CONTACT_SIDE, CONTACT_SPACE)
-
-
-def label(cell, layer, text, box):
-    position = db.DTrans(box.center().x, box.center().y)
-    cell.shapes(cell.layout().layer(layer[0], LABEL)).insert(db.DText(text, position))
+def edges(box):
+    return box.left, box.bottom, box.right, box.top
 
 
 def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("pa_trap")
+    cell = drawing.Drawing("pa_trap")
 
     # capacitor, top plate on met4
     mim = db.DBox(0, 0, CAPACITOR_SIDE, CAPACITOR_SIDE)
     bottom_plate = mim.enlarged(PLATE_MARGIN, PLATE_MARGIN)
-    draw(cell, MIM, mim)
-    draw(cell, METAL3, bottom_plate)
-    draw(cell, METAL4, mim)
-    contact_array(cell, VIA3, mim.enlarged(-VIA3_MARGIN, -VIA3_MARGIN), VIA3_SIDE, VIA3_SPACE)
+    cell.mim(*edges(mim), bottom=PLATE_MARGIN, top=0, via=VIA3_MARGIN)
 
     # pad landings below the capacitor
     landing_top = bottom_plate.bottom - LANDING_GAP
@@ -92,19 +35,20 @@ def main(path):
     trap_neck = db.DBox(trap.left, trap.top, trap.left + NECK_WIDTH, bottom_plate.bottom)
     csn_neck = db.DBox(csn.right - NECK_WIDTH, csn.top, csn.right, mim.bottom)
     for box in (trap, trap_neck):
-        draw(cell, METAL3, box)
+        cell.rect("met3", *edges(box))
     for box in (csn, csn_neck):
-        draw(cell, METAL4, box)
+        cell.rect("met4", *edges(box))
 
     # substrate ring
     extent = bottom_plate + trap + csn
     ring = extent.enlarged(RING_CLEARANCE + RING_WIDTH, RING_CLEARANCE + RING_WIDTH)
-    guard_ring(cell, ring, RING_WIDTH)
+    insets = (CONTACT_INSET, CONTACT_INSET)
+    cell.tap_ring(*edges(ring), width=RING_WIDTH, across=insets, upright=insets, pitch=(CONTACT_PITCH, CONTACT_PITCH))
 
-    label(cell, METAL4, "CSN", csn)
-    label(cell, METAL3, "TRAP", trap)
-    label(cell, METAL1, "VSS", db.DBox(ring.left, ring.bottom, ring.right, ring.bottom + RING_WIDTH))
-    layout.write(path)
+    cell.label("met4", "CSN", csn.center().x, csn.center().y)
+    cell.label("met3", "TRAP", trap.center().x, trap.center().y)
+    cell.label("met1", "VSS", ring.center().x, ring.bottom + RING_WIDTH / 2)
+    cell.write(path)
 
 
 if __name__ == "__main__":
