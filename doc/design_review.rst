@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a 6.5 nH transformer primary and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files. H1 to H10 come from a review of the behavioural model, the main bench's trim search and the two planted faults added with them, by a reviewer who had only the specification, the plan and a description of the change, and who worked with hand arithmetic and small numerical models of its own. L1 to L4 come from a review of the plan of the low-power mode, and J1 to J4 from a review of the landed drawn core, model and logic, which ran the extracted core at corners and crossings outside CI. N1 to N9 come from a review of the low-power mode as it was about to be built (a switched replica stack of 18 fingers under its own cascode), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and operating points of single devices and bare stacks from the kit's models. P1 to P4 come from a review of the margin plan, which had the measured facts of held-out runs on the extracted core, and Q1 to Q7 from a review of the margin change as it was about to be built (the driver leg raised on the branch that LP cuts, wider driver and output cascodes, a new split of the replica mirror, a finer sweep grid and a longer SETTLE), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and small decks of single devices and a cascode pair.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a 6.5 nH transformer primary and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files. H1 to H10 come from a review of the behavioural model, the main bench's trim search and the two planted faults added with them, by a reviewer who had only the specification, the plan and a description of the change, and who worked with hand arithmetic and small numerical models of its own. L1 to L4 come from a review of the plan of the low-power mode, and J1 to J4 from a review of the landed drawn core, model and logic, which ran the extracted core at corners and crossings outside CI. N1 to N9 come from a review of the low-power mode as it was about to be built (a switched replica stack of 18 fingers under its own cascode), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and operating points of single devices and bare stacks from the kit's models. P1 to P4 come from a review of the margin plan, which had the measured facts of held-out runs on the extracted core, and Q1 to Q7 from a review of the margin change as it was about to be built (the driver leg raised on the branch that LP cuts, wider driver and output cascodes, a new split of the replica mirror, a finer sweep grid and a longer SETTLE), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and small decks of single devices and a cascode pair. W1 to W12 come from a review of the layout of pa_driver and pa_match as it was about to be drawn (the driver pair in one common-centroid row, both gate buses on the side away from the cascodes, MIMs turned so that no bottom plate lands on a gate, the inductor in its own leaf), by a reviewer who had only the specification, the plan and a description of the layout, and who worked by hand arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +318,63 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - The load line was run once (0.04 dB) and not kept. Twice the driver current was kept, because it buys 0.2 dB at ss_hot, the corner of least P1dB, for 1.5 mA.
      - The attempts of the note P1dB margin.
+   * - W1
+     - Source straps on met1 must cross a met1 gate bus above or below the pair, which shorts VSS to a gate or leaves gaps that DRC flags.
+     - high
+     - Both gate buses are on met2. The sources run down on met1 under them to the ring, and each cell's two gates share one poly bar.
+     - DRC and LVS in ``signoff/pa_driver.toml``.
+   * - W2
+     - End dummies with drain, gate and source on the end's drain net but the body on VSS might not be dropped by LVS.
+     - medium
+     - Not a fault here. signoff drops a device whose drain, gate and source are one net, as the LVS of pa_bias and pa_output already showed, so the dummies stay on the end's drain net.
+     - LVS in ``signoff/pa_driver.toml`` (13 devices and 8 ports match).
+   * - W3
+     - The two cascode halves end on their own thin drains, so one diffusion through the middle shorts sp to sn.
+     - medium
+     - A 2 um diffusion break separates the halves.
+     - LVS in ``signoff/pa_driver.toml``.
+   * - W4
+     - A gate bus between the pair and the cascodes is crossed by every thin-drain strap, so GDP and GDN differ and the feedback routes are unequal.
+     - medium
+     - Both gate buses run below the pair, away from the cascodes. P gates reach the farther bus on met1 columns, and the N columns run on as stubs, so both gates see the same met1.
+     - Extracted gate wiring 139.1 fF on GDP and 137.9 fF on GDN (note pa_driver layout). ``k_cm`` at every corner.
+   * - W5
+     - DP leaving beside the gate nets couples 1.5 to 3 fF into the gate, which gives negative input conductance below the tank's resonance.
+     - medium
+     - Inputs enter at the bottom edge and the drains leave at the top.
+     - Extracted drain-to-gate wiring 0.08 fF a side. ``k_dm`` in ``signoff/pa_driver.toml`` and in the whole chain.
+   * - W6
+     - The drawn driver has no cascode gate decoupling of its own, and capacitance-only extraction treats the VCAS route to the output stage's decoupling as a perfect wire.
+     - medium
+     - A 30 by 30 um MIM from VCAS to VSS (about 1.8 pF) was added to pa_driver, in its schematic and layout. The route's inductance stays outside what the benches model.
+     - ``k_cm`` and ``cm_decay`` at every corner.
+   * - W7
+     - The plan lists a centre-tap damping resistor and decoupling in pa_match, which the split would leave undrawn or lose.
+     - medium
+     - The built interstage never had them. The centre tap goes to VDD, which the top level decouples with 24 pF of damped MIM. pa_tank holds only the kit inductor, and pa_match lost its VDD pin.
+     - ``cm_decay`` and ``k_cm`` at every corner in both modes.
+   * - W8
+     - The rows chosen for the two blocks' own configurations can hardly fail, while the row at risk is P1dB at ss_hot (7.41 dBm against 7.0 dBm).
+     - medium
+     - Confirmed by runs. With the match extracted alone P1dB at ss_hot fell to 6.84 dBm, and with the whole core extracted to 6.53 dBm, because the drawn plates and drain detune the interstage low. The tuning capacitors went from 22 to 20.5 um (note pa_match layout). The blocks keep their rows (``k_dm`` for the driver, ``gain`` for the match), and ``p1db`` and ``p1db_margin`` hold P1dB with every drawn block extracted.
+     - pcomp at ss_hot and ss_hot_lowrc with each tuning size, and ``p1db_margin`` at every corner.
+   * - W9
+     - Dropping a block's wire loads with its layout key would lose the estimates of routes that stay undrawn, and the gate-side route from pa_bias's feed resistors to GDP and GDN has no estimate.
+     - medium
+     - Every estimate between blocks is kept, and 20 fF each was added on GDP and GDN.
+     - Whole-chain ``gain`` and ``p1db``.
+   * - W10
+     - The extracted driver and the two new configurations take CI past 30 minutes.
+     - medium
+     - The per-block rows run on short benches (stab and gain). The cascodes stay 20 fingers of 10 um, because the time stayed within 30 minutes.
+     - The time of the closing CI run, run alone on the machine.
+   * - W11
+     - A planted fault that draws a long route across the block is no slip, and a DRC error would hide which check caught it.
+     - low
+     - The fault changes one net in the call that draws the P side's feedback, landing its MIM on GDN. DRC stays clean.
+     - ``driver_feedback_gate`` in ``signoff/pa_driver.toml``, caught by LVS.
+   * - W12
+     - The tuning capacitors' current returns through a narrow tap ring, which lowers their Q, and capacitance-only extraction cannot show it.
+     - low
+     - The two tuning capacitors share one met3 bottom plate, so their differential current crosses from plate to plate, and only the common mode reaches the ring through an 8 um tie.
+     - Not simulated, because the extraction is capacitance only.

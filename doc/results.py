@@ -14,7 +14,7 @@ BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
 CORNERS_BEGIN = "<!-- corners: written by doc/results.py -->"
 CORNERS_END = "<!-- end of corners -->"
-BLOCKS = ("pa_output", "pa_trap", "pa_bias")
+BLOCKS = ("pa_driver", "pa_match", "pa_output", "pa_trap", "pa_bias")
 # signoff's words for the netlist that made a figure; a run with some blocks drawn and
 # others not is called schematic by signoff, and is named here by what was extracted
 NETLISTS = {"layout": "extracted layout", "schematic": "schematic"}
@@ -71,7 +71,9 @@ def read_values(path, figures, drawn=()):
                 source, where = NO_NETLIST[bench]
             elif record["netlist"] in NETLISTS:
                 source = NETLISTS[record["netlist"]]
-                if record["netlist"] == "schematic" and drawn:
+                if record["netlist"] == "schematic" and set(drawn) >= set(BLOCKS):
+                    source = "core extracted"
+                elif record["netlist"] == "schematic" and drawn:
                     source = f"{', '.join(drawn)} extracted"
                 if bench == "model":
                     source = f"model fitted on {source}"
@@ -109,7 +111,7 @@ def worst(row, measured):
 def area_table(areas):
     lines = ["", "| Block | Drawn area (um2) |", "|---|---|"]
     lines += [f"| {block} | {area:.0f} |" for block, area in areas.items()]
-    lines.append(f"| core, the three drawn blocks | {sum(areas.values()):.0f} |")
+    lines.append(f"| core, every drawn block | {sum(areas.values()):.0f} |")
     return lines
 
 

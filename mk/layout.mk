@@ -1,4 +1,4 @@
-LAYOUTS := pa_output pa_trap pa_bias
+LAYOUTS := pa_output pa_trap pa_bias pa_driver pa_match
 
 .PHONY: layout
 layout: $(LAYOUTS:%=build/layout/%.gds)

@@ -3,15 +3,19 @@
 
 xbias VDD VSS IREF EN TRIM2 TRIM1 TRIM0 LP VCAS GDP GDN GOP GON pa_bias
 xdriver INP INN GDP GDN VCAS DP DN VSS pa_driver
-xmatch VDD VSS DP DN GOP GON pa_match
+xtank DP DN VDD VSS pa_tank
+xmatch DP DN GOP GON VSS pa_match
 xoutput GOP GON VCAS OUTP OUTN CSN VSS pa_output
 xtrap CSN TRAP VSS pa_trap
 
 * wire loads
 * estimates from the planned floorplan at 0.1 fF/um to substrate on met3/met4, for the routes
-* between blocks; OUTP and OUTN end on the drawn output stage's own buses, so they have none
+* between blocks, which stay undrawn; OUTP and OUTN end on the drawn output stage's own buses,
+* so they have none
 cwinp INP VSS 30f
 cwinn INN VSS 30f
+cwgdp GDP VSS 20f
+cwgdn GDN VSS 20f
 cwdp DP VSS 20f
 cwdn DN VSS 20f
 cwgop GOP VSS 20f

@@ -7,8 +7,9 @@ xrtp INP VSS VSS sky130_fd_pr__res_high_po_1p41 l=2
 xrtn INN VSS VSS sky130_fd_pr__res_high_po_1p41 l=2
 
 * input coupling
-xcinp INP GDP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcinn INN GDN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* top plate on the gate, so the bottom plate's substrate capacitance sits on the driven input
+xcinp GDP INP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinn GDN INN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * class-A pair
 * 3.1 mA a side at 62 uA/um, past the gm3 zero crossing and away from the gm2 peak
@@ -26,7 +27,12 @@ xmcn DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9
 
 * drain-to-gate RC feedback
 xrfp DP FBP VSS sky130_fd_pr__res_high_po_1p41 l=4 mult=1
-xcfp FBP GDP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* top plate on the gate, so the bottom plate's substrate capacitance hangs on the resistor node
+xcfp GDP FBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrfn DN FBN VSS sky130_fd_pr__res_high_po_1p41 l=4 mult=1
-xcfn FBN GDN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcfn GDN FBN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* cascode gate decoupling
+* the cascode gates are otherwise decoupled only at the output stage, a route away
+xcvcas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends pa_driver

@@ -24,7 +24,7 @@ input balun 1:2                  +--------------- elbalun_pa ---------------+ ou
 
 ## Results
 
-The output stage, the trap and the bias block are drawn, and every transistor row below is simulated with those three blocks extracted (capacitance only) and the driver and interstage on their schematics. The routes between blocks keep their estimated wire loads. The Source column names the blocks that were extracted, and says where a figure comes from the behavioural model fitted on that netlist, from the RTL or from the routed logic. signoff itself labels such a run "schematic", because the driver and interstage have no layout. The bench of each row is the part of its figure name before the dot. The drawn areas come from the three blocks' own configurations. `doc/datasheet.md` holds the same table from the same run, with each row at each corner.
+The driver, the interstage match, the output stage, the trap and the bias block are drawn, and every transistor row below is simulated with all five extracted (capacitance only), which the Source column calls the core extracted. The kit's centre-tapped inductor, which loads the driver, has a model and no layout cell in this kit, so it stays its own leaf (`pa_tank`) on the kit's model. signoff therefore labels the whole-chain runs "schematic". The routes between blocks stay undrawn and keep their estimated wire loads. The Source column also says where a figure comes from the behavioural model fitted on that netlist, from the RTL or from the routed logic. The bench of each row is the part of its figure name before the dot. The drawn areas come from the blocks' own configurations. `doc/datasheet.md` holds the same table from the same run, with each row at each corner.
 
 <!-- results: written by doc/results.py -->
 Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 5ac4b8a.
@@ -96,13 +96,14 @@ The mismatch run is 16 fixed-seed samples at tt. Figures are after trim: every b
 |---|---|---|
 | elbalun_pa | `spice/elbalun_pa.sp` | top level: the leaf blocks, estimated wire loads of the routes between blocks, 24 pF of damped VDD decoupling |
 | pa_bias | `spice/pa_bias.sp`, `layout/pa_bias.py` | master diode for IREF, pfet_01v8 mirror, trimmed output replica with its own cascode, class-A driver bias leg, thick pmos switches that cut part of the replica and driver legs in the low-power mode, VCAS feed, enable, 20 kohm gate feeds |
-| pa_driver | `spice/pa_driver.sp` | input termination and coupling, nfet_01v8 pair under g5v0d10v5 cascodes, drain-to-gate RC feedback |
-| pa_match | `spice/pa_match.sp` | kit centre-tapped inductor on VDD, tuning capacitance to VSS, series MIM to the output gates |
+| pa_driver | `spice/pa_driver.sp`, `layout/pa_driver.py` | input termination and coupling, nfet_01v8 pair under g5v0d10v5 cascodes, drain-to-gate RC feedback, cascode gate decoupling |
+| pa_match | `spice/pa_match.sp`, `layout/pa_match.py` | tuning MIMs to VSS, series MIMs to the output gates |
+| pa_tank | `spice/pa_tank.sp` | the kit's centre-tapped inductor as the driver load, centre tap on VDD; the kit has no layout cell for it, so it stays the kit's model and is judged in the whole-chain configuration |
 | pa_output | `spice/pa_output.sp`, `layout/pa_output.py` | nfet_01v8 pair under 1 mm g5v0d10v5 cascodes, drain snubbers, cascode gate decoupling |
 | pa_trap | `spice/pa_trap.sp`, `layout/pa_trap.py` | 1.1 pF MIM from CSN to the TRAP pad |
 | pa_ctrl | `rtl/pa_ctrl.sv` | trim and mode registers and enable sequencer |
 
-The three drawn blocks are written by klayout.db scripts into `build/layout/` by `make layout`, and signed off each in its own configuration (`signoff/pa_output.toml`, `signoff/pa_trap.toml`, `signoff/pa_bias.toml`). Their plots are in `doc/plots/`, written from the GDS by `make plots` (`layout/plot.py`).
+The five drawn blocks are written by klayout.db scripts into `build/layout/` by `make layout`, and signed off each in its own configuration (`signoff/pa_driver.toml`, `signoff/pa_match.toml`, `signoff/pa_output.toml`, `signoff/pa_trap.toml`, `signoff/pa_bias.toml`). The scripts share one drawing module, `layout/drawing.py`. Their plots are in `doc/plots/`, written from the GDS by `make plots` (`layout/plot.py`).
 
 The evaluation board in `board/board.sp` is never part of the IP. It holds the balun and transformer as coupled inductors of Q 15, every bond wire as 1.0 nH per mm of Q 20, the CSN and TRAP wires coupled with k = 0.2, and the supply with its decoupling. The transformer's primary resonates the drawn output stage's drain capacitance at 2.45 GHz.
 
@@ -137,7 +138,7 @@ Pass the tests of the measurement code and the control logic:
 
     make test
 
-`make layout` draws the three blocks, and `make signoff` runs every check of `signoff/elbalun_pa.toml`. `signoff sim signoff/elbalun_pa.toml BENCH --corner CORNER` runs one bench at one corner.
+`make layout` draws the five blocks, and `make signoff` runs every check of `signoff/elbalun_pa.toml`. `signoff sim signoff/elbalun_pa.toml BENCH --corner CORNER` runs one bench at one corner.
 
 | Target | Does |
 |---|---|
