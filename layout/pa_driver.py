@@ -2,25 +2,15 @@ import sys
 
 import drawing
 
-# widest enclosure that the metal on either side asks of each via
-VIA_MARGIN = {"via1": 0.085, "via2": 0.085, "via3": 0.09}
-LEVELS = ["met1", "via1", "met2", "via2", "met3", "via3", "met4"]
-
 # pair: 25 fingers a side of 2/0.15 um in one row
 THIN_WIDTH, THIN_LENGTH, THIN_PITCH, THIN_FINGERS = 2.0, 0.15, 0.48, 25
 # cascodes: 20 fingers a side of 10/0.5 um
 THICK_WIDTH, THICK_LENGTH, THICK_PITCH, THICK_FINGERS = 10.0, 0.5, 0.79, 20
 RING = 0.6
-# tap cuts keep 0.12 um (licon) and 0.06 um (mcon) inside the strip, and clear of the
-# ends where strips meet
-TAP_INSETS = (0.12, 0.06)
-TAP_CLEAR = RING + 0.1
 STRAP = 1.2
 INPUT_SIDE, FEEDBACK_SIDE, DECOUPLING_SIDE = 30.0, 20.0, 30.0
 RESISTOR_WIDTH = 1.41
 TERMINATION_LENGTH, FEEDBACK_LENGTH = 2.0, 4.0
-# res_high_po contact head, from the poly end to the body
-HEAD = 2.08
 
 # heights: the input and decoupling MIMs at the bottom, then the gate buses, the pair
 # and the cascodes, with the drain buses along the top
@@ -54,105 +44,6 @@ STRAP_CENTRES = (2.0, 6.0, 10.0)
 cell = drawing.Drawing("pa_driver")
 
 
-def via_cuts(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    margin = VIA_MARGIN[layer]
-    cell.cut_array(layer, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
-
-
-def stack(lower, upper, x0, y0, x1, y1):
-    """Metal on every level from lower to upper over the rectangle, with vias between."""
-    for layer in LEVELS[LEVELS.index(lower):LEVELS.index(upper) + 1]:
-        if layer in VIA_MARGIN:
-            via_cuts(layer, x0, y0, x1, y1)
-        else:
-            cell.rect(layer, x0, y0, x1, y1)
-
-
-def crossing(layer, first, second):
-    """Vias where two rectangles on neighbouring metals overlap."""
-    x0, y0 = max(first[0], second[0]), max(first[1], second[1])
-    x1, y1 = min(first[2], second[2]), min(first[3], second[3])
-    via_cuts(layer, x0, y0, x1, y1)
-
-
-def tap_insets(x_clear, y_clear):
-    """licon and mcon insets of a tap strip that keeps its cuts x_clear and y_clear from its ends."""
-    return tuple((x_clear + inset, y_clear + inset) for inset in TAP_INSETS)
-
-
-def guard_ring(x0, y0, x1, y1, thick):
-    """p+ substrate ring on VSS."""
-    cell.tap_ring(x0, y0, x1, y1, width=RING, across=tap_insets(0, 0), upright=tap_insets(0, TAP_CLEAR), full_height=True)
-    if thick:
-        cell.rect("hvi", x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
-
-
-def resistor(across, low, length, upright):
-    """res_high_po_1p41 from low along its axis, upright or lying. Returns the met1 of both heads, low end first.
-
-    The body is drawn as long as the schematic's l, which is what Magic extracts.
-    """
-    half = RESISTOR_WIDTH / 2
-    high = low + 2 * HEAD + length
-
-    def box(u0, v0, u1, v1):
-        return (across + v0, u0, across + v1, u1) if upright else (u0, across + v0, u1, across + v1)
-
-    cell.rect("poly", *box(low, -half, high, half))
-    cell.rect("polyres", *box(low + HEAD, -half, high - HEAD, half))
-    cell.rect("npc", *box(low - 0.095, -half - 0.095, high + 0.095, half + 0.095))
-    cell.rect("psdm", *box(low - 0.11, -half - 0.11, high + 0.11, half + 0.11))
-    cell.rect("rpm", *box(low - 0.2, -half - 0.2, high + 0.2, half + 0.2))
-    heads = []
-    for end, inward in ((low, 1), (high, -1)):
-        def u(offset):
-            return end + inward * offset
-        slots = int((RESISTOR_WIDTH - 0.19) / 0.71 + 1e-6) + 1
-        left = -((slots - 1) * 0.71 + 0.19) / 2
-        for i in range(slots):
-            cell.rect("licon", *box(u(0.08), left + i * 0.71, u(HEAD), left + i * 0.71 + 0.19))
-        cell.rect("li", *box(u(0), -half, u(HEAD + 0.08), half))
-        cell.cut_array("mcon", *box(u(0.09), -half + 0.08, u(HEAD), half - 0.08))
-        low_u, high_u = sorted((u(0.06), u(HEAD + 0.025)))
-        heads.append(box(low_u, -half + 0.02, high_u, half - 0.02))
-        cell.rect("met1", *heads[-1])
-    return heads
-
-
-def diffusion(columns, bottom, width, thick):
-    """n+ diffusion under a row of source and drain columns, each contacted up to metal1."""
-    left, right = columns[0] - 0.145, columns[-1] + 0.145
-    cell.rect("diff", left, bottom, right, bottom + width)
-    cell.rect("nsdm", left - 0.125, bottom - 0.125, right + 0.125, bottom + width + 0.125)
-    if thick:
-        cell.rect("hvntm", left - 0.185, bottom - 0.185, right + 0.185, bottom + width + 0.185)
-    count = int((width - 0.12 + 0.17) / 0.34)
-    start = bottom + drawing.snap((width - count * 0.34 + 0.17) / 2)
-    end = start + count * 0.34 - 0.17
-    middle = bottom + width / 2
-    for index, x in enumerate(columns):
-        for j in range(count):
-            cell.rect("licon", x - 0.085, start + j * 0.34, x + 0.085, start + j * 0.34 + 0.17)
-        cell.rect("li", x - 0.085, start - 0.08, x + 0.085, end + 0.08)
-        # cascode sources keep their metal1 to the lower half of the finger and drains to
-        # the upper half, over their own metal2 strips, to halve the drain-to-source coupling
-        metal, contacts = (bottom - 0.045, bottom + width + 0.045), (start - 0.05, end + 0.05)
-        if thick and index % 2 == 0:
-            metal, contacts = (metal[0], middle - 0.05), (contacts[0], middle - 0.1)
-        elif thick:
-            metal, contacts = (middle + 0.05, metal[1]), (middle + 0.1, contacts[1])
-        cell.cut_array("mcon", x - 0.085, contacts[0], x + 0.085, contacts[1])
-        cell.rect("met1", x - 0.13, metal[0], x + 0.13, metal[1])
-
-
-def tie(columns, y0, y1):
-    """Via1 from metal1 columns into the metal2 strip between y0 and y1."""
-    for x in columns:
-        via_cuts("via1", x - 0.16, y0, x + 0.16, y1)
-
-
 # pair row
 # a single P finger opens the row on its drain, then 24 two-finger cells N, P, ..., P
 # share their drains, and a single N finger closes it, so each half mirrors the other
@@ -173,7 +64,7 @@ def pair():
     diffs, gates = pair_nets()
     columns = [(i - len(diffs) // 2) * THIN_PITCH for i in range(len(diffs))]
     bottom, top = PAIR_BOTTOM, PAIR_BOTTOM + THIN_WIDTH
-    diffusion(columns, bottom, THIN_WIDTH, thick=False)
+    cell.diffusion(columns, bottom, THIN_WIDTH, thick=False)
 
     # fingers, with the dummy gates tied by li to their outer column at the drain side
     pad = bottom - 0.75
@@ -201,7 +92,7 @@ def pair():
         cell.rect("li", x - 0.165, pad + 0.06, x + 0.165, pad + 0.27)
         cell.rect("mcon", x - 0.085, pad + 0.08, x + 0.085, pad + 0.25)
         cell.rect("met1", x - 0.13, min(low for low, _ in BUSES.values()), x + 0.13, pad + 0.31)
-        tie([x], *BUSES[net])
+        cell.tie([x], *BUSES[net])
     cell.rect("npc", columns[1] - 0.415, pad - 0.02, columns[-2] + 0.415, pad + 0.35)
 
     # sources down to the ring, drains into their strips
@@ -209,13 +100,13 @@ def pair():
         if net == "VSS":
             cell.rect("met1", x - 0.13, THIN_RING[0] + RING / 2, x + 0.13, bottom)
         else:
-            tie([x], *(bottom + offset for offset in STRIPS[net]))
+            cell.tie([x], *(bottom + offset for offset in STRIPS[net]))
     for net, (low, high) in STRIPS.items():
         cell.rect("met2", columns[0] - 0.2, bottom + low, columns[-1] + 0.2, bottom + high)
 
     for net, (low, high) in BUSES.items():
         cell.rect("met2", -BUS_END, low, BUS_END, high)
-    guard_ring(-THIN_RING_SIDE, THIN_RING[0], THIN_RING_SIDE, THIN_RING[1], thick=False)
+    cell.guard_ring(-THIN_RING_SIDE, THIN_RING[0], THIN_RING_SIDE, THIN_RING[1], RING, thick=False)
 
 
 # cascode row
@@ -223,28 +114,10 @@ def pair():
 def cascodes():
     bottom, top = CASCODE_BOTTOM, CASCODE_BOTTOM + THICK_WIDTH
     for sign in (-1, 1):
-        columns = sorted(sign * (ISLAND_INNER + 0.145 + i * THICK_PITCH) for i in range(THICK_FINGERS + 1))
-        gates = [x + THICK_PITCH / 2 for x in columns[:-1]]
-        diffusion(columns, bottom, THICK_WIDTH, thick=True)
-        for x in gates:
-            cell.rect("poly", x - THICK_LENGTH / 2, bottom - 0.55, x + THICK_LENGTH / 2, top + 0.55)
-        for edge, outward in ((top, 1), (bottom, -1)):
-            def y(offset):
-                return edge + outward * offset
-            cell.rect("poly", gates[0] - 0.25, y(0.2), gates[-1] + 0.25, y(0.55))
-            cell.rect("npc", gates[0] - 0.35, y(0.19), gates[-1] + 0.35, y(0.56))
-            cell.rect("li", gates[0] - 0.165, y(0.29), gates[-1] + 0.165, y(0.46))
-            for x in gates:
-                cell.rect("licon", x - 0.085, y(0.29), x + 0.085, y(0.46))
-                cell.rect("mcon", x - 0.085, y(0.29), x + 0.085, y(0.46))
-        reach = (columns[0] - 0.2, columns[-1] + 0.2)
-        cell.rect("met2", reach[0], bottom + 0.3, reach[1], bottom + 4.7)
-        cell.rect("met2", reach[0], bottom + 5.3, reach[1], bottom + 9.7)
-        tie(columns[0::2], bottom + 0.3, bottom + 4.7)
-        tie(columns[1::2], bottom + 5.3, bottom + 9.7)
+        reach = cell.cascode_half(sign, ISLAND_INNER, bottom, THICK_WIDTH, THICK_LENGTH, THICK_PITCH, THICK_FINGERS)
 
         # drains up on a met3 sheet to the drain bus
-        via_cuts("via2", reach[0], bottom + 5.3, reach[1], bottom + 9.7)
+        cell.via_cuts("via2", reach[0], bottom + 5.3, reach[1], bottom + 9.7)
         cell.rect("met3", reach[0], bottom + 5.3, reach[1], DRAIN_BUS[1])
 
     # VCAS rails, joined at the centre to the met4 strap
@@ -254,8 +127,8 @@ def cascodes():
         rail = sorted((edge + outward * 0.23, edge + outward * 0.52))
         cell.rect("met1", -reach, rail[0], reach, rail[1])
         pad = sorted((edge + outward * 0.1, edge + outward * 0.8))
-        stack("met1", "met4", -0.5, pad[0], 0.5, pad[1])
-    guard_ring(-THICK_RING_SIDE, THICK_RING[0], THICK_RING_SIDE, THICK_RING[1], thick=True)
+        cell.stack("met1", "met4", -0.5, pad[0], 0.5, pad[1])
+    cell.guard_ring(-THICK_RING_SIDE, THICK_RING[0], THICK_RING_SIDE, THICK_RING[1], RING, thick=True)
 
 
 # sp and sn straps on met3, from the pair's strips to the cascode sources
@@ -266,8 +139,8 @@ def thin_drains():
         for centre in STRAP_CENTRES:
             strap = (sign * centre - STRAP / 2, strip[0], sign * centre + STRAP / 2, sources[1])
             cell.rect("met3", *strap)
-            crossing("via2", strap, (strap[0], strip[0], strap[2], strip[1]))
-            crossing("via2", strap, (strap[0], sources[0], strap[2], sources[1]))
+            cell.crossing("via2", strap, (strap[0], strip[0], strap[2], strip[1]))
+            cell.crossing("via2", strap, (strap[0], sources[0], strap[2], sources[1]))
         cell.label("met3", net, sign * STRAP_CENTRES[0], THICK_RING[0])
 
 
@@ -279,8 +152,8 @@ def input_side(sign, port, gate):
 
     # termination: the port's head joins the bottom plate on a met3 tab, the other
     # head reaches the pair's ring on met1
-    port_head, ground_head = resistor(sign * TERMINATION_AXIS, TERMINATION_BOTTOM, TERMINATION_LENGTH, upright=True)
-    stack("met1", "met3", *port_head)
+    port_head, ground_head = cell.resistor(sign * TERMINATION_AXIS, TERMINATION_BOTTOM, TERMINATION_LENGTH, RESISTOR_WIDTH, upright=True)
+    cell.stack("met1", "met3", *port_head)
     cell.rect("met3", sign * (INPUT_INNER - 0.1), port_head[1], sign * TERMINATION_AXIS, port_head[3])
     cell.rect("met1", sign * (TERMINATION_AXIS - 0.3), ground_head[1], sign * (TERMINATION_AXIS + 0.3), THIN_RING[0] + RING)
     cell.rect("met1", sign * (TERMINATION_AXIS + 0.3), THIN_RING[0], sign * THIN_RING_SIDE, THIN_RING[0] + RING)
@@ -289,7 +162,7 @@ def input_side(sign, port, gate):
     bus = BUSES[gate]
     cell.rect("met4", sign * (INPUT_INNER + 1.2), INPUT_STRAP[0], sign * INPUT_STACK[0], INPUT_STRAP[1])
     cell.rect("met4", sign * INPUT_STACK[0], INPUT_STRAP[0], sign * INPUT_STACK[1], bus[1])
-    stack("met2", "met4", sign * INPUT_STACK[0], bus[0], sign * INPUT_STACK[1], bus[1])
+    cell.stack("met2", "met4", sign * INPUT_STACK[0], bus[0], sign * INPUT_STACK[1], bus[1])
 
 
 def feedback(sign, drain, node, gate):
@@ -300,16 +173,16 @@ def feedback(sign, drain, node, gate):
     # top plate to the gate bus on met4 at the bus's height
     bus = BUSES[gate]
     cell.rect("met4", sign * (FEEDBACK_INNER + 1.2), bus[0], sign * FEEDBACK_STACK[0], bus[1])
-    stack("met2", "met4", sign * FEEDBACK_STACK[0], bus[0], sign * FEEDBACK_STACK[1], bus[1])
+    cell.stack("met2", "met4", sign * FEEDBACK_STACK[0], bus[0], sign * FEEDBACK_STACK[1], bus[1])
 
-    length = 2 * HEAD + FEEDBACK_LENGTH
+    length = 2 * drawing.HEAD + FEEDBACK_LENGTH
     low = FEEDBACK_RESISTOR if sign > 0 else -FEEDBACK_RESISTOR - length
-    heads = resistor(sum(DRAIN_BUS) / 2, low, FEEDBACK_LENGTH, upright=False)
+    heads = cell.resistor(sum(DRAIN_BUS) / 2, low, FEEDBACK_LENGTH, RESISTOR_WIDTH, upright=False)
     drain_head, node_head = heads if sign > 0 else heads[::-1]
-    stack("met1", "met3", *drain_head)
+    cell.stack("met1", "met3", *drain_head)
     cell.rect("met3", sign * ISLAND_INNER, DRAIN_BUS[0], drain_head[2] if sign > 0 else drain_head[0], DRAIN_BUS[1])
     cell.label("met3", drain, sign * (ISLAND_INNER + 8.0), sum(DRAIN_BUS) / 2)
-    stack("met1", "met3", *node_head)
+    cell.stack("met1", "met3", *node_head)
     cell.rect("met3", node_head[0], capm[3] - 1.0, node_head[2], node_head[3])
     cell.label("met3", node, (node_head[0] + node_head[2]) / 2, capm[3] + 0.5)
 
@@ -319,7 +192,7 @@ def decoupling():
     half = DECOUPLING_SIDE / 2
     plate = cell.mim(-half, CAPM_BOTTOM, half, CAPM_BOTTOM + DECOUPLING_SIDE)
     cell.rect("met3", -3.0, plate[3], 3.0, THIN_RING[0] + RING)
-    stack("met1", "met3", -3.0, THIN_RING[0], 3.0, THIN_RING[0] + RING)
+    cell.stack("met1", "met3", -3.0, THIN_RING[0], 3.0, THIN_RING[0] + RING)
     cell.rect("met4", -STRAP / 2, plate[3] - 1.0, STRAP / 2, CASCODE_BOTTOM + THICK_WIDTH + 0.8)
     cell.label("met4", "VCAS", 0, (THIN_RING[1] + THICK_RING[0]) / 2)
 

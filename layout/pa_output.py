@@ -2,18 +2,11 @@ import sys
 
 import drawing
 
-# widest enclosure that the metal on either side asks of each via
-VIA_MARGIN = {"via1": 0.085, "via2": 0.085, "via3": 0.09}
-LEVELS = ["met1", "via1", "met2", "via2", "met3", "via3", "met4"]
-
 # common-source pair: 36 two-finger cells a row, two rows, a dummy finger at each end
 THIN_LENGTH, THIN_WIDTH, THIN_PITCH, THIN_PAIRS = 0.15, 2.0, 0.48, 36
 # cascodes: 50 fingers a side in each of two rows
 THICK_LENGTH, THICK_WIDTH, THICK_PITCH, THICK_FINGERS = 0.5, 10.0, 0.79, 50
 RING = 0.6
-# tap cuts keep 0.12 um (licon) and 0.06 um (mcon) inside the strip, and clear of the
-# ends where strips meet
-TAP_INSETS = (0.12, 0.06)
 TAP_CLEAR = RING + 0.1
 STRAP = 1.2
 NECK = 0.5
@@ -22,8 +15,6 @@ SNUBBER_SIDE = 9.5
 # the body is drawn 0.01 um over the 0.5 um of the schematic, because Magic reads 0.08 um
 # of each end into the contact heads and would find a 0.34 um body (P+ poly.1a)
 RESISTOR_WIDTH, RESISTOR_LENGTH = 5.73, 0.51
-# res_high_po contact head, from the poly end to the body
-HEAD = 2.08
 
 # heights: the CSN bus is centred on y = 0, the cascodes sit above and the MIM below
 CSN_EDGE = 1.3
@@ -49,29 +40,6 @@ RESISTOR_CENTRE = 40.2
 cell = drawing.Drawing("pa_output")
 
 
-def via_cuts(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    margin = VIA_MARGIN[layer]
-    cell.cut_array(layer, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
-
-
-def stack(lower, upper, x0, y0, x1, y1):
-    """Metal on every level from lower to upper over the rectangle, with vias between."""
-    for layer in LEVELS[LEVELS.index(lower):LEVELS.index(upper) + 1]:
-        if layer in VIA_MARGIN:
-            via_cuts(layer, x0, y0, x1, y1)
-        else:
-            cell.rect(layer, x0, y0, x1, y1)
-
-
-def crossing(layer, first, second):
-    """Vias where two rectangles on neighbouring metals overlap."""
-    x0, y0 = max(first[0], second[0]), max(first[1], second[1])
-    x1, y1 = min(first[2], second[2]), min(first[3], second[3])
-    via_cuts(layer, x0, y0, x1, y1)
-
-
 def necked(layer, strap, neck):
     """A strap narrowed to NECK between the heights in neck."""
     x0, y0, x1, y1 = strap
@@ -79,78 +47,6 @@ def necked(layer, strap, neck):
     cell.rect(layer, x0, y0, x1, neck[0])
     cell.rect(layer, centre - NECK / 2, neck[0], centre + NECK / 2, neck[1])
     cell.rect(layer, x0, neck[1], x1, y1)
-
-
-def tap_insets(x_clear, y_clear):
-    """licon and mcon insets of a tap strip, with x_clear and y_clear added at its ends."""
-    return tuple((x_clear + inset, y_clear + inset) for inset in TAP_INSETS)
-
-
-def guard_ring(x0, y0, x1, y1, thick):
-    """p+ substrate ring on VSS."""
-    cell.tap_ring(x0, y0, x1, y1, width=RING, across=tap_insets(0, 0), upright=tap_insets(0, TAP_CLEAR),
-                  full_height=True)
-    if thick:
-        cell.rect("hvi", x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
-
-
-def resistor(x, y0):
-    """res_high_po_5p73 upright from y0, as the kit draws it. Returns the metal1 of both heads."""
-    half = RESISTOR_WIDTH / 2
-    y1 = y0 + 2 * HEAD + RESISTOR_LENGTH
-    cell.rect("poly", x - half, y0, x + half, y1)
-    cell.rect("polyres", x - half, y0 + HEAD, x + half, y1 - HEAD)
-    cell.rect("npc", x - half - 0.095, y0 - 0.095, x + half + 0.095, y1 + 0.095)
-    cell.rect("psdm", x - half - 0.11, y0 - 0.11, x + half + 0.11, y1 + 0.11)
-    cell.rect("rpm", x - half - 0.2, y0 - 0.2, x + half + 0.2, y1 + 0.2)
-    heads = []
-    for end, inward in ((y0, 1), (y1, -1)):
-        def y(offset):
-            return end + inward * offset
-        slots = int((RESISTOR_WIDTH - 0.19) / 0.71 + 1e-6) + 1
-        left = x - ((slots - 1) * 0.71 + 0.19) / 2
-        for i in range(slots):
-            cell.rect("licon", left + i * 0.71, y(0.08), left + i * 0.71 + 0.19, y(HEAD))
-        cell.rect("li", x - half, y(0), x + half, y(HEAD + 0.08))
-        cell.cut_array("mcon", x - half + 0.08, y(0.09), x + half - 0.08, y(HEAD))
-        low, high = sorted((y(0.06), y(HEAD + 0.025)))
-        heads.append((x - half + 0.02, low, x + half - 0.02, high))
-        cell.rect("met1", *heads[-1])
-    return heads
-
-
-def diffusion(columns, bottom, width, thick):
-    """n+ diffusion under a row of source and drain columns, each contacted up to metal1."""
-    left, right = columns[0] - 0.145, columns[-1] + 0.145
-    cell.rect("diff", left, bottom, right, bottom + width)
-    cell.rect("nsdm", left - 0.125, bottom - 0.125, right + 0.125, bottom + width + 0.125)
-    if thick:
-        cell.rect("hvntm", left - 0.185, bottom - 0.185, right + 0.185, bottom + width + 0.185)
-    count = int((width - 0.12 + 0.17) / 0.34)
-    start = bottom + drawing.snap((width - count * 0.34 + 0.17) / 2)
-    end = start + count * 0.34 - 0.17
-    middle = bottom + width / 2
-    for index, x in enumerate(columns):
-        for j in range(count):
-            cell.rect("licon", x - 0.085, start + j * 0.34, x + 0.085, start + j * 0.34 + 0.17)
-        cell.rect("li", x - 0.085, start - 0.08, x + 0.085, end + 0.08)
-        # cascode sources keep their metal1 to the lower half of the finger and drains to
-        # the upper half, over their own metal2 strips, to halve the drain-to-source coupling
-        metal, contacts = (bottom - 0.045, bottom + width + 0.045), (start - 0.05, end + 0.05)
-        if thick and index % 2 == 0:
-            metal, contacts = (metal[0], middle - 0.05), (contacts[0], middle - 0.1)
-        elif thick:
-            metal, contacts = (middle + 0.05, metal[1]), (middle + 0.1, contacts[1])
-        # the cascode mcon fields are centred on half-grid points, where the snap depends on
-        # how the field is measured, so they keep the measure they were drawn with
-        cell.cut_array("mcon", x - 0.085, contacts[0], x + 0.085, contacts[1], space=drawing.CUT_SPACE["mcon"])
-        cell.rect("met1", x - 0.13, metal[0], x + 0.13, metal[1])
-
-
-def tie(columns, y0, y1):
-    """Via1 from metal1 columns into the metal2 strip between y0 and y1."""
-    for x in columns:
-        via_cuts("via1", x - 0.16, y0, x + 0.16, y1)
 
 
 # common-source rows
@@ -164,7 +60,7 @@ def thin_row(edge, sign, first, tracks, strips):
     count = 2 * THIN_PAIRS + 3
     columns = [(i - count // 2) * THIN_PITCH for i in range(count)]
     gates = [x + THIN_PITCH / 2 for x in columns[:-1]]
-    diffusion(columns, min(y(0), y(THIN_WIDTH)), THIN_WIDTH, thick=False)
+    cell.diffusion(columns, min(y(0), y(THIN_WIDTH)), THIN_WIDTH, thick=False, mcon_space=drawing.CUT_SPACE["mcon"])
 
     # sources and the dummies' outer sides reach the CSN bus
     for index, x in enumerate(columns):
@@ -197,8 +93,8 @@ def thin_row(edge, sign, first, tracks, strips):
         cell.rect("mcon", drain - 0.085, y(top + 0.28), drain + 0.085, y(top + 0.45))
         track = tracks[side]
         cell.rect("met1", drain - 0.13, y(top + 0.22), drain + 0.13, y(track[1] - 0.14))
-        via_cuts("via1", drain - 0.16, y(track[0]), drain + 0.16, y(track[1]))
-        tie([drain], y(strips[side][0]), y(strips[side][1]))
+        cell.via_cuts("via1", drain - 0.16, y(track[0]), drain + 0.16, y(track[1]))
+        cell.tie([drain], y(strips[side][0]), y(strips[side][1]))
 
     # gate tracks run out past the ring to the GOP and GON straps
     for side, track in tracks.items():
@@ -219,10 +115,10 @@ lower_strips, lower_tracks = thin_row(-CSN_EDGE, -1, "N", {"P": FAR, "N": NEAR},
 csn_metal1 = (THIN_PAIRS + 1) * THIN_PITCH + 0.13
 cell.rect("met1", -csn_metal1, -1.0, csn_metal1, 1.0)
 cell.rect("met2", -CSN_REACH, -0.9, CSN_REACH, 0.9)
-via_cuts("via1", -csn_metal1, -0.9, csn_metal1, 0.9)
+cell.via_cuts("via1", -csn_metal1, -0.9, csn_metal1, 0.9)
 cell.label("met2", "CSN", -CSN_REACH + 0.5, 0)
 
-guard_ring(-THIN_RING_SIDE, -THIN_RING, THIN_RING_SIDE, THIN_RING, thick=False)
+cell.guard_ring(-THIN_RING_SIDE, -THIN_RING, THIN_RING_SIDE, THIN_RING, RING, thick=False)
 cell.label("met1", "VSS", 0, -THIN_RING + RING / 2)
 
 # GOP and GON straps join each gate's two tracks
@@ -231,7 +127,7 @@ for side, sign, name in (("P", -1, "GOP"), ("N", 1, "GON")):
     strap = (sign * GATE_STRAP[0], min(min(t) for t in tracks), sign * GATE_STRAP[1], max(max(t) for t in tracks))
     cell.rect("met3", *strap)
     for track in tracks:
-        crossing("via2", strap, (-GATE_STRAP[1], track[0], GATE_STRAP[1], track[1]))
+        cell.crossing("via2", strap, (-GATE_STRAP[1], track[0], GATE_STRAP[1], track[1]))
     cell.label("met3", name, sign * sum(GATE_STRAP) / 2, 0)
 
 
@@ -240,39 +136,21 @@ for side, sign, name in (("P", -1, "GOP"), ("N", 1, "GON")):
 def thick_row(bottom):
     top = bottom + THICK_WIDTH
     for sign in (-1, 1):
-        columns = sorted(sign * (ISLAND_INNER + 0.145 + i * THICK_PITCH) for i in range(THICK_FINGERS + 1))
-        gates = [x + THICK_PITCH / 2 for x in columns[:-1]]
-        diffusion(columns, bottom, THICK_WIDTH, thick=True)
-        for x in gates:
-            cell.rect("poly", x - THICK_LENGTH / 2, bottom - 0.55, x + THICK_LENGTH / 2, top + 0.55)
-        for edge, outward in ((top, 1), (bottom, -1)):
-            def y(offset):
-                return edge + outward * offset
-            cell.rect("poly", gates[0] - 0.25, y(0.2), gates[-1] + 0.25, y(0.55))
-            cell.rect("npc", gates[0] - 0.35, y(0.19), gates[-1] + 0.35, y(0.56))
-            cell.rect("li", gates[0] - 0.165, y(0.29), gates[-1] + 0.165, y(0.46))
-            for x in gates:
-                cell.rect("licon", x - 0.085, y(0.29), x + 0.085, y(0.46))
-                cell.rect("mcon", x - 0.085, y(0.29), x + 0.085, y(0.46))
-        reach = (columns[0] - 0.2, columns[-1] + 0.2)
-        sources, drains = columns[0::2], columns[1::2]
-        cell.rect("met2", reach[0], bottom + 0.3, reach[1], bottom + 4.7)
-        cell.rect("met2", reach[0], bottom + 5.3, reach[1], bottom + 9.7)
-        tie(sources, bottom + 0.3, bottom + 4.7)
-        tie(drains, bottom + 5.3, bottom + 9.7)
+        cell.cascode_half(sign, ISLAND_INNER, bottom, THICK_WIDTH, THICK_LENGTH, THICK_PITCH, THICK_FINGERS,
+                          mcon_space=drawing.CUT_SPACE["mcon"])
     for edge, outward in ((top, 1), (bottom, -1)):
         rail = sorted((edge + outward * 0.23, edge + outward * 0.52))
         cell.rect("met1", -VCAS_STRAP[1], rail[0], VCAS_STRAP[1], rail[1])
         pad = sorted((edge + outward * 0.1, edge + outward * 0.8))
         for sign in (-1, 1):
-            stack("met1", "met4", sign * VCAS_STRAP[0], pad[0], sign * VCAS_STRAP[1], pad[1])
+            cell.stack("met1", "met4", sign * VCAS_STRAP[0], pad[0], sign * VCAS_STRAP[1], pad[1])
     return (bottom + 0.3, bottom + 4.7), (bottom + 5.3, bottom + 9.7)
 
 
 rows = [thick_row(bottom) for bottom in THICK_ROWS]
-guard_ring(-THICK_RING_SIDE, THICK_BOTTOM, THICK_RING_SIDE, THICK_TOP, thick=True)
+cell.guard_ring(-THICK_RING_SIDE, THICK_BOTTOM, THICK_RING_SIDE, THICK_TOP, RING, thick=True)
 middle = (THICK_ROWS[0] + THICK_WIDTH + 0.95, THICK_ROWS[1] - 0.95)
-cell.tap(-THICK_RING_SIDE, middle[0], THICK_RING_SIDE, middle[1], *tap_insets(TAP_CLEAR, 0))
+cell.tap(-THICK_RING_SIDE, middle[0], THICK_RING_SIDE, middle[1], *drawing.strip_insets(TAP_CLEAR, 0))
 
 # VSS between the two rings
 cell.rect("met1", -THIN_RING_SIDE, THIN_RING - RING, THIN_RING_SIDE, THICK_BOTTOM + RING)
@@ -290,7 +168,7 @@ for sign, name in ((-1, "dp"), (1, "dn")):
         strap = (centre - STRAP / 2, min(min(s) for s in spans), centre + STRAP / 2, max(max(s) for s in spans))
         necked("met3", strap, (rows[0][0][1], rows[1][0][0]))
         for span in spans:
-            crossing("via2", strap, (strap[0], span[0], strap[2], span[1]))
+            cell.crossing("via2", strap, (strap[0], span[0], strap[2], span[1]))
     cell.label("met3", name, sign * 2.0, 0)
 
 # OUTP and OUTN straps on metal4, from the cascode drains to the output buses
@@ -302,8 +180,8 @@ for sign, name in ((-1, "OUTP"), (1, "OUTN")):
         for row in rows:
             pad = (strap[0], row[1][0], strap[2], row[1][1])
             cell.rect("met3", *pad)
-            via_cuts("via2", *pad)
-            via_cuts("via3", *pad)
+            cell.via_cuts("via2", *pad)
+            cell.via_cuts("via3", *pad)
     bus = (sign * 0.75, OUTPUT_BUS[0], sign * (4.0 + 4 * 8 + STRAP / 2), OUTPUT_BUS[1])
     cell.rect("met4", *bus)
     cell.label("met4", name, sign * 18.0, sum(OUTPUT_BUS) / 2)
@@ -314,10 +192,10 @@ for sign, name in ((-1, "OUTP"), (1, "OUTN")):
 # beyond, its lower head on the cascode ring.
 for sign, name in ((-1, "snp"), (1, "snn")):
     cell.mim(sign * SNUBBER_OUTER, SNUBBER_BOTTOM, sign * (SNUBBER_OUTER - SNUBBER_SIDE), SNUBBER_BOTTOM + SNUBBER_SIDE)
-    ground, node = resistor(sign * RESISTOR_CENTRE, RESISTOR_BOTTOM)
+    ground, node = cell.resistor(sign * RESISTOR_CENTRE, RESISTOR_BOTTOM, RESISTOR_LENGTH, RESISTOR_WIDTH)
     # a head-wide join would make the ring wide metal1, too close to the VCAS pads below
     cell.rect("met1", sign * RESISTOR_CENTRE - 1.0, THICK_TOP - RING / 2, sign * RESISTOR_CENTRE + 1.0, ground[3])
-    stack("met1", "met3", *node)
+    cell.stack("met1", "met3", *node)
     cell.rect("met3", sign * (SNUBBER_OUTER + 0.2), node[1], sign * RESISTOR_CENTRE, node[3])
     cell.label("met3", name, sign * (SNUBBER_OUTER - SNUBBER_SIDE / 2), SNUBBER_BOTTOM + SNUBBER_SIDE / 2)
 
@@ -328,7 +206,7 @@ capm = (-MIM_SIDE / 2, CAPM_TOP - MIM_SIDE, MIM_SIDE / 2, CAPM_TOP)
 cell.mim(*capm)
 tab = (-17.0, capm[3], 17.0, -THIN_RING + RING)
 cell.rect("met3", *tab)
-stack("met1", "met3", tab[0], -THIN_RING, tab[2], -THIN_RING + RING)
+cell.stack("met1", "met3", tab[0], -THIN_RING, tab[2], -THIN_RING + RING)
 
 # VCAS rails down the sides to the top plate
 rail_top = THICK_ROWS[1] + THICK_WIDTH + 0.8
