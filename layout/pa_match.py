@@ -3,7 +3,7 @@ import sys
 from drawing import Drawing
 
 SERIES_SIDE = 32.0
-TUNING_SIDE = 20.5
+TUNING_SIDE = 21.25
 # other met3 must stay 1.2 um from a bottom plate
 PLATE_GAP = 3.0
 TUNING_GAP = 2.0

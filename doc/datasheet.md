@@ -2,7 +2,7 @@
 
 elbalun_pa is a 2.45 GHz fully differential class-AB power amplifier on SKY130 for the 2.4 GHz radio of a wearable patient monitor. It delivers at least 6 dBm at 1 dB compression into 50 ohm from a 1.62 to 1.98 V supply, over -20 to 85 C. A cascoded common-source driver with RC feedback drives a cascoded output stage through a high-pass match. The output gates are biased near the gm3 zero crossing of the output devices by a trimmed replica of the output stack, and a series-resonant trap at 4.9 GHz shorts the second-harmonic current at the output stage's common-source node. A small logic block, pa_ctrl, holds the trim code and sequences the enable.
 
-The IP is the analog core in `spice/` (five leaf blocks under the top level `elbalun_pa`) and pa_ctrl in `rtl/pa_ctrl.sv`. The input balun, output transformer, bond wires and supply decoupling belong to the evaluation board (`board/board.sp`) and are not part of the IP.
+The IP is the analog core in `spice/` (six leaf blocks under the top level `elbalun_pa`, five of them drawn) and pa_ctrl in `rtl/pa_ctrl.sv`. The input balun, output transformer, bond wires and supply decoupling belong to the evaluation board (`board/board.sp`) and are not part of the IP.
 
 ## Pins
 
@@ -80,7 +80,7 @@ The RF ratings are the highest input power at which no nfet_01v8 sees over 1.98 
 
 ## Electrical characteristics
 
-Each row is held at every corner of the table below, unless it names fewer, and `p1db_mismatch` and `trim_code_mismatch` over 16 fixed-seed mismatch samples at tt. The Source column says whether a figure comes from the model, from the schematic or from an extracted layout. The output stage, the trap and the bias block are drawn and simulated from their extracted layout (capacitance only), and the driver and interstage from their schematics with estimated wire loads. Rows `trim_code`, `trim_code_mismatch` and `gm3_offset` are the project's own. The imd3 and imd5 rows are stretch goals, which are reported and gate nothing.
+Each row is held at every corner of the table below, unless it names fewer, and `p1db_mismatch` and `trim_code_mismatch` over 16 fixed-seed mismatch samples at tt. The Source column says whether a figure comes from the model, from the schematic or from an extracted layout. The driver, the interstage match, the output stage, the trap and the bias block are drawn and simulated from their extracted layout (capacitance only), which the Source column calls the core extracted. The kit's centre-tapped inductor that loads the driver (`pa_tank`) has no layout cell in this kit and is simulated as the kit's model, and the routes between blocks keep their estimated wire loads. Rows `trim_code`, `trim_code_mismatch` and `gm3_offset` are the project's own. The imd3 and imd5 rows are stretch goals, which are reported and gate nothing.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -210,11 +210,15 @@ pa_ctrl goes through the stock OpenROAD flow on sky130hd at 32 MHz (`benches/flo
 
 ## Layout
 
-The output stage, trap and bias block are drawn by klayout.db scripts in `layout/`, checked by DRC and LVS in their own sign-off configurations, and extracted. Their areas are in the table of electrical characteristics. The driver, the interstage and the routes between blocks are not drawn yet, so no layout of the whole core exists.
+The driver, interstage match, output stage, trap and bias block are drawn by klayout.db scripts in `layout/`, which share one drawing module (`layout/drawing.py`). Each is checked by DRC and LVS in its own sign-off configuration and extracted. Their areas are in the table of electrical characteristics. The kit's centre-tapped inductor has no layout cell in this kit, and the routes between blocks are not drawn, so no single layout of the whole core exists.
 
-| pa_output | pa_trap | pa_bias |
+| pa_driver | pa_match | pa_output |
 |---|---|---|
-| ![pa_output](plots/pa_output.png) | ![pa_trap](plots/pa_trap.png) | ![pa_bias](plots/pa_bias.png) |
+| ![pa_driver](plots/pa_driver.png) | ![pa_match](plots/pa_match.png) | ![pa_output](plots/pa_output.png) |
+
+| pa_trap | pa_bias |
+|---|---|
+| ![pa_trap](plots/pa_trap.png) | ![pa_bias](plots/pa_bias.png) |
 
 ## Limitations
 
@@ -225,5 +229,6 @@ The output stage, trap and bias block are drawn by klayout.db scripts in `layout
 - The trap's HD3 benefit at back-off at tt fell from 4.98 to 3.46 dB with the driver at twice its current, 0.46 dB over the specification's 3 dB. The hd3 bench runs at tt only, as the specification asks.
 - The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot (design review, G4).
 - The two-tone figures come from the model. With the core extracted and the driver at its former current, the transistors' IMD3 at back-off was 6.7 dB worse with the trap at tt and 7.9 dB better at ss_hot (`make twotone`), and that run has not been repeated since the driver's current was doubled.
-- The driver, the interstage and the routes between blocks are simulated from schematics with estimated wire loads.
+- The routes between blocks and the inductor's leads are not drawn and are simulated as estimated wire loads, and the inductor as the kit's model.
+- Magic counts the met4 top plate of every MIM over its met3 bottom plate as wiring, about 4 to 5 % on each capacitor, although the capm between them is on the top plate's net. The interstage's tuning capacitors are sized on that extraction (`doc/notes/layout-pa_match.md`).
 - The noise of the amplifier is not characterised. ngspice has no periodic noise analysis.

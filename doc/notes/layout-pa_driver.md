@@ -26,11 +26,23 @@ Every resistor body is drawn as long as the schematic's l. Magic reads each head
 
 ## Results
 
-`signoff run signoff/pa_driver.toml --only drc,lvs` passes DRC in both decks (the kit's KLayout deck and Magic's full rules) and LVS, which matches 13 devices and 8 ports. The drawn area is 5315 um2. The pair compares as written (w=2 l=0.15 m=25 mult=25), because signoff multiplies by m only and merges the 25 drawn fingers of each side into one 50 um device. pex, the stab bench and the rest of the sign-off were not run.
+`signoff run signoff/pa_driver.toml` at commit ad68772 passed DRC in both decks (the kit's KLayout deck and Magic's full rules), LVS (13 devices and 8 ports), the row `k_dm` on the whole chain with only the driver extracted, and its planted fault, and printed SIGNOFF PASS. The drawn area is 5315 um2. The pair compares as written (w=2 l=0.15 m=25 mult=25), because signoff multiplies by m only and merges the 25 drawn fingers of each side into one 50 um device.
+
+| Corner | Least differential K, 0.1 to 10 GHz |
+|---|---|
+| tt | 32.5 |
+| ss_hot | 51.7 |
+| ss_cold | 43.3 |
+| ff_cold | 20.4 |
+| ss_hot_lowrc | 43.2 |
+
+These are far above the whole chain's, because the rest of the chain is on its schematic in this configuration, and the schematic output stage lacks the drawn stage's drain-to-source coupling. The whole-chain figure with the core extracted is in the README.
+
+The planted fault `tests/faults/driver_feedback_gate.patch` changes the gate net in the call that draws the P side's feedback, so the MIM's stack lands on GDN. DRC stays clean, and LVS reports that port GDP lacks one cap_mim_m3_1 top plate and GDN has one more.
 
 ## Extracted capacitance
 
-Figures are from `signoff extract signoff/pa_driver.toml pa_driver`, which writes `build/extracted/pa_driver.spice`. Magic reports 535 fF of wiring.
+Figures are from `signoff extract signoff/pa_driver.toml pa_driver`, which writes `build/extracted/pa_driver.spice`. Magic reports 535 fF of wiring. The drawn junctions extract as the schematic gives them: 29.0 um2 of area and 205.8 um of perimeter on each cascode drain (DP, DN), and 50.0 um2 and 354 um on each thin drain (sp, sn) against 46.4 um2 and 341 um in the schematic.
 
 | Wiring | P side (fF) | N side (fF) |
 |---|---|---|
