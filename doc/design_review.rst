@@ -356,8 +356,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - W8
      - The rows chosen for the two blocks' own configurations can hardly fail, while the row at risk is P1dB at ss_hot (7.41 dBm against 7.0 dBm).
      - medium
-     - Confirmed by runs. With the match extracted alone P1dB at ss_hot fell to 6.84 dBm, and with the whole core extracted to 6.53 dBm, because the drawn plates and drain detune the interstage low. The tuning capacitors went from 22 to 20.5 um (note pa_match layout). The blocks keep their rows (``k_dm`` for the driver, ``gain`` for the match), and ``p1db`` and ``p1db_margin`` hold P1dB with every drawn block extracted.
-     - pcomp at ss_hot and ss_hot_lowrc with each tuning size, and ``p1db_margin`` at every corner.
+     - Confirmed by runs. With the match extracted alone P1dB at ss_hot fell to 6.84 dBm, and with the whole core extracted to 6.53 dBm, because the drawn plates and drain detune the interstage low. The tuning capacitors went from 22 to 21.25 um, which keeps the low-power stress at the hand corner x_ff_hot under 1.98 V; 20.5 um gave more P1dB but read 2.02 V there (note pa_match layout). The blocks keep their rows (``k_dm`` for the driver, ``gain`` for the match), and ``p1db`` and ``p1db_margin`` hold P1dB with every drawn block extracted.
+     - pcomp at ss_hot and ss_hot_lowrc and pcomp_lp at x_ff_hot with each tuning size, and ``p1db_margin`` at every corner.
    * - W9
      - Dropping a block's wire loads with its layout key would lose the estimates of routes that stay undrawn, and the gate-side route from pa_bias's feed resistors to GDP and GDN has no estimate.
      - medium

@@ -16,11 +16,11 @@ The improvement stays above the specification's 3 dB in both cases. At k = 0.4 t
 
 ## Crossings
 
-The benches of every block were run once with the core extracted (pa_bias, pa_output and pa_trap from their layout, the driver and interstage from their schematics) at the four crossings of the specification's ranges that CI does not run, in both modes. The crossings are corners of `benches/hand.toml`, and the runs were
+The benches of every block were run once with the whole core extracted (pa_driver, pa_match, pa_output, pa_trap and pa_bias from their layout, pa_tank the kit's inductor model) at the four crossings of the specification's ranges that CI does not run, in both modes. The crossings are corners of `benches/hand.toml`, and the runs were
 
-    signoff sim benches/hand.toml main pcomp pcomp_lp stab stab_lp iq iq_lp bias_loop bias_loop_lp gain gm3 gm3_lp --corner x_ss_cold_lowrc,x_ff_hot_lowv,x_ff_cold_highrc,x_ss_hot_highv --samples 0 -j 7
+    signoff sim benches/hand.toml main pcomp pcomp_lp stab stab_lp iq iq_lp bias_loop bias_loop_lp gain gm3 gm3_lp --corner x_ss_cold_lowrc,x_ff_hot_lowv,x_ff_cold_highrc,x_ss_hot_highv --samples 0 -j 5
 
-at commit 0db0d70, with the driver leg at twice its former current and the low-power split of 29 to 13 replica fingers, beside the load-mismatch runs below. The fifth crossing of slow devices and low passives is the CI corner ss_hot_lowrc. The earlier runs of commit f6758f2, before the margin work, met the same rows.
+at commit 833b66e, beside `make stress` and the low-power runs below. The fifth crossing of slow devices and low passives is the CI corner ss_hot_lowrc. The earlier runs of commit 0db0d70, with the driver and interstage on their schematics, met the same rows.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -33,53 +33,53 @@ at commit 0db0d70, with the driver leg at twice its former current and the low-p
 |---|---|---|---|---|
 | iq.trim_code | 3 | 4 | 4 | 5 |
 | iq.idd_ma | 10.01 | 10.68 | 11.56 | 11.39 |
-| iq_lp.idd_ma | 4.092 | 4.356 | 4.624 | 4.467 |
+| iq_lp.idd_ma | 4.091 | 4.357 | 4.625 | 4.466 |
 | iq_lp.iq_out_ma | 2.569 | 2.574 | 2.624 | 2.531 |
-| bias_loop.pm_deg | 79.79 | 79.01 | 74.77 | 76.75 |
-| bias_loop_lp.pm_deg | 79.4 | 79.69 | 75.61 | 77.99 |
-| gain.s21_db | 20.8 | 19.62 | 22.59 | 17.93 |
-| pcomp.op1db_dbm | 8.293 | 9.025 | 10.7 | 10.72 |
-| pcomp.ip1db_dbm | -11.21 | -9.568 | -10.58 | -5.997 |
-| pcomp.pae_pct | 23.18 | 23.47 | 23.06 | 22.5 |
-| pcomp.vmax_lv_v | 1.262 | 1.236 | 1.271 | 1.506 |
-| pcomp.vmax_hv_v | 2.63 | 2.679 | 3.199 | 3.274 |
-| pcomp.idd_0dbm_ma | 11.63 | 12.47 | 13.38 | 13.52 |
-| pcomp.read_past_p1db_db | 0.2108 | 0.06823 | 0.07551 | 0.4969 |
-| pcomp_lp.op1db_dbm | 10.41 | 11.18 | 13.7 | 12.57 |
-| pcomp_lp.ip1db_dbm | -0.6321 | 1.546 | 0.1634 | 4.532 |
-| pcomp_lp.idd_0dbm_ma | 6.732 | 7.238 | 7.549 | 7.94 |
-| pcomp_lp.vmax_lv_v | 1.593 | 1.71 | 1.761 | 1.895 |
-| pcomp_lp.vmax_hv_v | 2.931 | 3.416 | 4.269 | 3.839 |
-| pcomp_lp.read_past_p1db_db | 0.1321 | 0.4538 | 0.3366 | 0.4679 |
-| stab.k_dm_min | 7.852 | 8.39 | 12.89 | 17.27 |
-| stab.delta_dm_max | 0.8384 | 0.844 | 0.8669 | 0.8703 |
-| stab.k_cm_min | 2.491 | 2.77 | 3.473 | 7.288 |
-| stab.delta_cm_max | 0.8324 | 0.8375 | 0.8613 | 0.8669 |
-| stab.cm_decay_db | 149.6 | 134.4 | 124.5 | 124.8 |
-| stab_lp.k_dm_min | 11.66 | 14.54 | 18.68 | 27.98 |
-| stab_lp.delta_dm_max | 0.839 | 0.845 | 0.8678 | 0.8708 |
-| stab_lp.k_cm_min | 11.75 | 11.04 | 10.89 | 19.61 |
-| stab_lp.delta_cm_max | 0.8345 | 0.8402 | 0.8636 | 0.8683 |
-| stab_lp.cm_decay_db | 127.9 | 126.5 | 121.1 | 122.6 |
-| main.gain_db | 20.75 | 19.62 | 22.31 | 17.51 |
-| main.gain_lp_db | 12.21 | 10.7 | 14.26 | 8.584 |
-| main.step_db | 8.538 | 8.921 | 8.049 | 8.925 |
-| main.settle_us | 0.3673 | 0.2912 | 0.4631 | 0.4258 |
-| main.vmax_disable_lv_v | 1.042 | 1.183 | 1.29 | 1.39 |
+| bias_loop.pm_deg | 79.85 | 79.06 | 74.79 | 76.78 |
+| bias_loop_lp.pm_deg | 79.47 | 79.77 | 75.64 | 78.03 |
+| gain.s21_db | 21 | 19.83 | 23.07 | 18.37 |
+| pcomp.op1db_dbm | 8.289 | 9.023 | 10.58 | 10.6 |
+| pcomp.ip1db_dbm | -11.4 | -9.789 | -11.17 | -6.555 |
+| pcomp.pae_pct | 23.17 | 23.44 | 22.7 | 22.17 |
+| pcomp.vmax_lv_v | 1.271 | 1.249 | 1.268 | 1.465 |
+| pcomp.vmax_hv_v | 2.625 | 2.705 | 3.192 | 3.191 |
+| pcomp.idd_0dbm_ma | 11.63 | 12.49 | 13.37 | 13.52 |
+| pcomp.read_past_p1db_db | 0.4044 | 0.289 | 0.1732 | 0.05509 |
+| pcomp_lp.op1db_dbm | 10.47 | 11.24 | 13.69 | 12.51 |
+| pcomp_lp.ip1db_dbm | -1.04 | 1.137 | -0.1595 | 4.353 |
+| pcomp_lp.idd_0dbm_ma | 6.714 | 7.242 | 7.574 | 7.993 |
+| pcomp_lp.vmax_lv_v | 1.575 | 1.688 | 1.731 | 1.854 |
+| pcomp_lp.vmax_hv_v | 2.955 | 3.452 | 4.248 | 3.789 |
+| pcomp_lp.read_past_p1db_db | 0.03996 | 0.3635 | 0.1595 | 0.1468 |
+| stab.k_dm_min | 7.793 | 8.332 | 12.9 | 17.17 |
+| stab.delta_dm_max | 0.8382 | 0.8438 | 0.8667 | 0.8702 |
+| stab.k_cm_min | 2.589 | 2.861 | 3.725 | 7.45 |
+| stab.delta_cm_max | 0.833 | 0.8381 | 0.8618 | 0.8671 |
+| stab.cm_decay_db | 141.7 | 133 | 124 | 124.7 |
+| stab_lp.k_dm_min | 11.4 | 14.33 | 18.5 | 27.53 |
+| stab_lp.delta_dm_max | 0.8388 | 0.8448 | 0.8676 | 0.8707 |
+| stab_lp.k_cm_min | 10.87 | 10.54 | 10.82 | 19.14 |
+| stab_lp.delta_cm_max | 0.8349 | 0.8406 | 0.8639 | 0.8685 |
+| stab_lp.cm_decay_db | 126.8 | 127 | 121 | 122.5 |
+| main.gain_db | 20.95 | 19.84 | 22.8 | 17.99 |
+| main.gain_lp_db | 12.66 | 11.13 | 14.54 | 8.643 |
+| main.step_db | 8.293 | 8.708 | 8.26 | 9.346 |
+| main.settle_us | 0.379 | 0.3048 | 0.4807 | 0.4435 |
+| main.vmax_disable_lv_v | 1.043 | 1.183 | 1.289 | 1.39 |
 | gm3.offset_mv | 0.4098 | -30.86 | -13.36 | -7.181 |
 | gm3_lp.offset_mv | -28.83 | -64.2 | -39.87 | -41.08 |
 
 Every row of the specification and every nominal-mode row of the project is met at the crossings but one. The trimmed output gates sit 30.9 mV below the gm3 zero crossing at x_ff_hot_lowv, outside the project's 25 mV of `gm3_offset`. The trim holds the output current at its typical value, while the current at the zero crossing rises with fast devices and heat, so the offset follows the process. It is listed in `signoff/pending` until the linearity trim, a second rule for the same code, is built. Every P1dB lies inside the fine steps of its sweep (`read_past_p1db_db` at most 0.5 dB), and `p1db_margin` holds with 1.29 dB or more.
 
-In the low-power mode every stress row holds at the crossings, and the sweep now brackets the mode's P1dB at x_ss_hot_highv (+4.53 dBm available, 1.90 V), which the sweep of commit f6758f2 did not. The supply current at 0 dBm out misses 7.0 mA at x_ff_hot_lowv, x_ff_cold_highrc and x_ss_hot_highv and meets it at x_ss_cold_lowrc, as at the CI corners (note Low-power mode). The low-power gate bias sits 29 to 64 mV below the gm3 zero crossing at the crossings, closer than the 53 to 92 mV of the first build because the mode's pair now runs at 68 % of its nominal current.
+In the low-power mode every stress row holds at the crossings, the largest being 1.854 V at x_ss_hot_highv. The supply current at 0 dBm out misses 7.0 mA at x_ff_hot_lowv, x_ff_cold_highrc and x_ss_hot_highv and meets it at x_ss_cold_lowrc, as at the CI corners (note Low-power mode). `lp_iq` is a row at tt only, and the mode's quiescent current reads 4.09 to 4.63 mA at the crossings. The low-power gate bias sits 29 to 64 mV below the gm3 zero crossing at the crossings.
 
 hd3 and model were not run at the crossings.
 
 ## Low-power stress on a moved grid
 
-`signoff sim benches/hand.toml pcomp_lp_half gm3_lp --corner ff_cold --samples 0` at commit 0db0d70 runs the low-power sweep with every level 0.25 dB higher, so that its fine steps fall halfway between those of `pcomp_lp`. The stress at the first level at or past the mode's P1dB then reads 1.636 V (input P1dB -1.590 dBm, read 0.34 dB past it), against 1.610 V on the sign-off grid (-1.574 dBm, read 0.07 dB past it) from `signoff sim benches/hand.toml pcomp_lp` at the same commit. The two readings agree within 0.03 V, and both hold 1.98 V. The first build read 2.031 V there on its 1.5 dB grid (sign-off run of f5c88d8). The mode's gate bias sits 39.3 mV below the gm3 zero crossing at ff_cold in the same run.
+`signoff sim benches/hand.toml pcomp_lp_half pcomp_lp gm3_lp --corner ff_cold --samples 0` at commit 833b66e runs the low-power sweep on the sign-off grid and with every level 0.25 dB higher, so that its fine steps fall halfway between. The stress at the first level at or past the mode's P1dB reads 1.628 V on the sign-off grid (input P1dB -1.918 dBm, read 0.42 dB past it) and 1.601 V on the moved grid (-1.939 dBm, read 0.19 dB past it). The two readings agree within 0.03 V, and both hold 1.98 V. The mode's gate bias sits 39.3 mV below the gm3 zero crossing at ff_cold in the same run.
 
-The same `pcomp_lp` run at the hand corner x_ff_hot (fast, 1.98 V, 85 C, low passives) reads 1.948 V, with the input P1dB at +2.27 dBm and the reading 0.23 dB past it. The design steps that led there are in the note on the low-power mode.
+`signoff sim benches/hand.toml pcomp_lp pcomp_lp_half --corner x_ff_hot --samples 0` at the same commit reads 1.900 V on the sign-off grid (input P1dB +1.84 dBm, read 0.16 dB past it) and 1.929 V on the moved grid (read 0.42 dB past it) at the hand corner x_ff_hot (fast, 1.98 V, 85 C, low passives). That corner depends on the interstage's tuning, which is why the tuning capacitors are 21.25 um and not smaller (note pa_match layout). With the driver and interstage on their schematics it read 1.948 V (commit 0db0d70).
 
 ## Trim neighbours at ss_hot
 
@@ -122,7 +122,26 @@ For each mode and load the bench prints the per-level table of pcomp, whose `vma
 | `safe_pin_dbm` | the least of the ten, whose run is named after the figures |
 | `trim_code` | code of the trim searches, which must agree over every run of a corner |
 
-### Results after the margin change
+### Results with the whole core drawn
+
+These are from `make stress` at commit 833b66e, with pa_driver, pa_match, pa_output, pa_trap and pa_bias from their layout and pa_tank the kit's inductor model. It ran on two cores beside the crossing and low-power runs above for its first 15 minutes, and took 28 min 25 s. The searches picked code 4 at ff_cold and code 5 at x_ff_hot.
+
+| Mode | Load | ff_cold | x_ff_hot |
+|---|---|---|---|
+| nominal | 50 ohm | -3.0 (lv) | -1.5 (lv) |
+| nominal | 150 ohm | -10.5 (hv) | -7.5 (hv) |
+| nominal | 30 + j40 ohm | -4.5 (hv) | -1.5 (lv) |
+| nominal | 16.7 ohm | -3.0 (lv) | -3.0 (lv) |
+| nominal | 30 - j40 ohm | -3.0 (lv) | -3.0 (lv) |
+| low power | 50 ohm | 1.5 (lv) | 1.5 (lv) |
+| low power | 150 ohm | -4.5 (hv) | -3.0 (hv) |
+| low power | 30 + j40 ohm | 0.0 (lv and hv) | 1.5 (lv) |
+| low power | 16.7 ohm | 0.0 (lv) | 1.5 (lv) |
+| low power | 30 - j40 ohm | 0.0 (lv) | 1.5 (lv) |
+
+The least safe level fell from -9.0 to -10.5 dBm available, in the nominal mode into 150 ohm at ff_cold, where the output cascodes pass 5.5 V. The drawn interstage, tuned for the slow corners, has more gain at ff_cold, so the output stage is driven harder at the same input power. Into 30 - j40 ohm at x_ff_hot the safe level fell from -1.5 to -3.0 dBm. Every other cell is as before. The datasheet's absolute maximum ratings are taken from this table.
+
+### Results after the margin change, before the driver and interstage were drawn
 
 These are from `make stress` at commit 0db0d70, with the driver leg at twice its former current and the low-power split of 29 to 13 replica fingers, pa_bias, pa_output and pa_trap from their layout and the driver and interstage from their schematics. It ran on two cores, beside the crossing runs for its first 15 minutes, and took about 39 minutes. The searches picked code 4 at ff_cold and code 5 at x_ff_hot.
 

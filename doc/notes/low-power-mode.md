@@ -73,7 +73,7 @@ The grid did not close the hand corner x_ff_hot (fast, 1.98 V, 85 C, low passive
 | 29 of 42, built | 25 uA | 1.95 | 4.38 |
 | 30 of 42 | 25 uA | | 4.49 |
 
-The 24-finger split was also drawn and run with the core extracted, and read 2.00 V at x_ff_hot. Cutting the mode's driver branch from 37.5 to 25 uA pays for the replica's larger share, and it also lowers the current at 0 dBm. 30 fingers leave only 0.01 mA to the row. With the built design and the core extracted, the mode reads 1.95 V at x_ff_hot and 1.61 to 1.75 V at the CI corners (`pcomp_lp` at commit 0db0d70).
+The 24-finger split was also drawn and run with the core extracted, and read 2.00 V at x_ff_hot. Cutting the mode's driver branch from 37.5 to 25 uA pays for the replica's larger share, and it also lowers the current at 0 dBm. 30 fingers leave only 0.01 mA to the row. With the built design and the core extracted, the mode reads 1.95 V at x_ff_hot and 1.61 to 1.75 V at the CI corners (`pcomp_lp` at commit 0db0d70). Drawing the driver and the interstage moved that corner with the interstage's tuning. With the tuning capacitors cut to 20.5 um it read 2.02 V, and at the 21.25 um now built it reads 1.90 V on the sign-off grid and 1.93 V on the grid moved by half a step (commit 833b66e, note pa_match layout).
 
 ## Switched stack of the plan
 
