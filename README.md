@@ -27,57 +27,59 @@ input balun 1:2                  +--------------- elbalun_pa ---------------+ ou
 The driver, the interstage match, the output stage, the trap and the bias block are drawn, and every transistor row below is simulated with all five extracted (capacitance only), which the Source column calls the core extracted. The kit's centre-tapped inductor, which loads the driver, has a model and no layout cell in this kit, so it stays its own leaf (`pa_tank`) on the kit's model. signoff therefore labels the whole-chain runs "schematic". The routes between blocks stay undrawn and keep their estimated wire loads. The Source column also says where a figure comes from the behavioural model fitted on that netlist, from the RTL or from the routed logic. The bench of each row is the part of its figure name before the dot. The drawn areas come from the blocks' own configurations. `doc/datasheet.md` holds the same table from the same run, with each row at each corner.
 
 <!-- results: written by doc/results.py -->
-Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 5ac4b8a.
+Worst value of each row over its corners and samples, from the sign-off run of every configuration that .ci/run made on a fresh clone of commit c3b2f3e.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| main_tt | `main.gain_db` | at least 12 dB | 21.02 | tt | pa_bias, pa_output, pa_trap extracted |
-| main | `main.gain_db` | at least 12 dB | 16.66 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.27 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| cm_decay | `stab.cm_decay_db` | at least 20 dB | 125.7 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| gain | `gain.s21_db` | at least 12 dB | 17.12 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 7.412 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.917 | tt sample 5 | pa_bias, pa_output, pa_trap extracted |
-| pae | `pcomp.pae_pct` | at least 15 % | 18.08 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| hd3_trap | `hd3.improvement_db` | at least 3 dB | 3.459 | tt | pa_bias, pa_output, pa_trap extracted |
-| k_dm | `stab.k_dm_min` | at least 1 | 6.606 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| delta_dm | `stab.delta_dm_max` | at most 1 | 0.8699 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| k_cm | `stab.k_cm_min` | at least 1 | 1.535 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8661 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.341 | tt | pa_bias, pa_output, pa_trap extracted |
-| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.157 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| iq | `iq.idd_ma` | at most 12 mA | 10.93 | tt | pa_bias, pa_output, pa_trap extracted |
-| imd3 | `model.imd3_dbc` | at most -30 dBc | -28.19 (missed, stretch) | ff_cold | model fitted on pa_bias, pa_output, pa_trap extracted |
-| imd5 | `model.imd5_dbc` | at most -42 dBc | -35.98 (missed, stretch) | ss_hot_lowrc | model fitted on pa_bias, pa_output, pa_trap extracted |
-| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3013 | ff_cold | model fitted on pa_bias, pa_output, pa_trap extracted |
+| main_tt | `main.gain_db` | at least 12 dB | 21.32 | tt | core extracted |
+| main | `main.gain_db` | at least 12 dB | 17.08 | ss_hot | core extracted |
+| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.31 | ff_cold | core extracted |
+| cm_decay | `stab.cm_decay_db` | at least 20 dB | 125.6 | ss_hot | core extracted |
+| gain | `gain.s21_db` | at least 12 dB | 17.53 | ss_hot | core extracted |
+| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 7.274 | ss_hot | core extracted |
+| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.943 | tt sample 1 | core extracted |
+| pae | `pcomp.pae_pct` | at least 15 % | 17.74 | ss_hot | core extracted |
+| hd3_trap | `hd3.improvement_db` | at least 3 dB | 3.32 | tt | core extracted |
+| k_dm | `stab.k_dm_min` | at least 1 | 6.58 | ff_cold | core extracted |
+| delta_dm | `stab.delta_dm_max` | at most 1 | 0.8698 | ss_hot | core extracted |
+| k_cm | `stab.k_cm_min` | at least 1 | 1.648 | ff_cold | core extracted |
+| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8663 | ss_hot | core extracted |
+| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.326 | tt | core extracted |
+| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.19 | ff_cold | core extracted |
+| iq | `iq.idd_ma` | at most 12 mA | 10.93 | tt | core extracted |
+| imd3 | `model.imd3_dbc` | at most -30 dBc | -28.07 (missed, stretch) | ff_cold | model fitted on core extracted |
+| imd5 | `model.imd5_dbc` | at most -42 dBc | -36.2 (missed, stretch) | ss_hot | model fitted on core extracted |
+| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3262 | ff_cold | model fitted on core extracted |
 | logic_bench | `logic.failures` | at most 0 | 0 | no corner | RTL in Icarus |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 | no corner | RTL in Icarus |
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | 15.61 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.0991 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | flow_route | `flow.route_violations` | at most 0 | 0 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
-| trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 2 | tt sample 12 | pa_bias, pa_output, pa_trap extracted |
-| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.74 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| p1db_margin | `pcomp.op1db_dbm` | at least 7.0 dBm | 7.412 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 7.963 (missed, out of reach) | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.385 | tt | pa_bias, pa_output, pa_trap extracted |
-| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 9.038 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 8.914 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8705 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 6.514 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.8676 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 122.9 | ss_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 77.12 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 1.753 | tt | pa_bias, pa_output, pa_trap extracted |
-| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.355 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| main_lp | `main.step_db` | at least 3 dB | 6.963 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | core extracted |
+| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 2 | core extracted |
+| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.74 | ff_cold | core extracted |
+| p1db_margin | `pcomp.op1db_dbm` | at least 7.0 dBm | 7.274 | ss_hot | core extracted |
+| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 8.05 (missed, out of reach) | ss_hot | core extracted |
+| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.385 | tt | core extracted |
+| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 8.905 | ss_hot | core extracted |
+| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 8.779 | ff_cold | core extracted |
+| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8704 | ss_hot | core extracted |
+| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 6.219 | ff_cold | core extracted |
+| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.8678 | ss_hot | core extracted |
+| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 123 | ss_cold | core extracted |
+| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 77.17 | ff_cold | core extracted |
+| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 1.709 | tt | core extracted |
+| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.483 | ff_cold | core extracted |
+| main_lp | `main.step_db` | at least 3 dB | 6.747 | ff_cold | core extracted |
 
 | Block | Drawn area (um2) |
 |---|---|
+| pa_driver | 5315 |
+| pa_match | 4497 |
 | pa_output | 10471 |
 | pa_trap | 1090 |
 | pa_bias | 7634 |
-| core, the three drawn blocks | 19195 |
+| core, every drawn block | 29007 |
 <!-- end of results -->
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |

@@ -50,19 +50,19 @@ Every figure is taken after trim. At each corner the code is chosen whose output
 
 ## Operation
 
-After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 36 cycles (1.125 us) later, at least twice the slowest bias settling time (0.543 us at ss_cold, from power-up, in the run below). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles, and LP may change only while EN is low. A reset of pa_ctrl is the only exception to both rules, because it clears en and lp together. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
+After reset pa_ctrl holds the nominal trim code 4 and the nominal mode, with en, ready and lp low. A write over `trim_we` while en is low loads a new code, and a write over `mode_we` while en is low loads the mode bit. Neither is accepted on the clock edge that asserts en. A rise of `tx_on` asserts en at the next clock edge, and ready rises 36 cycles (1.125 us) later, at least twice the slowest bias settling time (0.561 us at ss_cold, from power-up, in the run below). A fall of `tx_on` clears ready at the next edge, and en falls 8 cycles later. RF must be removed before EN falls, so the radio ramps its drive down in those 8 cycles, and LP may change only while EN is low. A reset of pa_ctrl is the only exception to both rules, because it clears en and lp together. A `tx_on` held high through a reset needs a fresh rise before the PA is enabled again.
 
-With EN low the gate feeds are pulled to VSS and every stage is off. If a small tone is left on while EN falls, the driver and output thin-oxide devices still stay below 1.30 V at every corner up to the next enable (`main.vmax_disable_lv_v` in the same run), and the disabled chip settles at 1.34 V or less (`main.vmax_off_lv_v`, 2 us after power-up), against their 1.98 V limit. The stress under a full-power drive while EN falls has not been simulated.
+With EN low the gate feeds are pulled to VSS and every stage is off. If a small tone is left on while EN falls, the driver and output thin-oxide devices still stay below 1.30 V at every corner up to the next enable (`main.vmax_disable_lv_v` in the same run), and the disabled chip settles at 1.33 V or less (`main.vmax_off_lv_v`, 2 us after power-up), against their 1.98 V limit. The stress under a full-power drive while EN falls has not been simulated.
 
 ## Modes
 
 <!-- modes: written by doc/results.py -->
-Figures from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 5ac4b8a, with the core extracted as in the table of electrical characteristics.
+Figures from the sign-off run of every configuration that .ci/run made on a fresh clone of commit c3b2f3e, with the core extracted as in the table of electrical characteristics.
 
 | Mode | LP | Output pair quiescent at tt (mA) | Quiescent supply at tt (mA) | Small-signal gain at tt (dB) | Output P1dB, least (dBm) | Supply at 0 dBm out, largest (mA) |
 |---|---|---|---|---|---|---|
-| nominal | low | 3.79 | 10.93 | 21.02 | 7.41 (ss_hot) | 13.12 (ff_cold) |
-| low power | high | 2.58 | 4.39 | 12.81 | 9.04 (ss_hot) | 7.96 (ss_hot) |
+| nominal | low | 3.79 | 10.93 | 21.32 | 7.27 (ss_hot) | 13.12 (ff_cold) |
+| low power | high | 2.58 | 4.39 | 12.99 | 8.90 (ss_hot) | 8.05 (ss_hot) |
 <!-- end of modes -->
 
 The gain is that of the main bench. LP switches off 13 of the 42 pfet mirror fingers that feed the replica and 125 of the 150 uA of the driver's bias leg, so the output pair runs at 68 % of its nominal current and the driver at a sixth of its own. The trim code is searched in the nominal mode and kept while LP is high, and the mode is written through pa_ctrl only while en is low. In the low-power mode the output gates sit 53 to 92 mV below the gm3 zero crossing, so the mode is meant for constant-envelope signals (GFSK, O-QPSK), where intermodulation does not matter. The chain then expands before it compresses, so the mode's 1 dB point lies at a higher output power than the nominal mode's, and the output-power step of the mode is its lower gain (`main_lp`). Near 0 dBm out the mode saves 36 to 47 % of the supply current, which still misses the project's goal of 7.0 mA at four of the five corners (see Limitations).
@@ -71,12 +71,12 @@ The gain is that of the main bench. LP switches off 13 of the 42 pfet mirror fin
 
 | Parameter | Rating | Conditions |
 |---|---|---|
-| available RF input power, any load within 3:1 VSWR at any phase | -9 dBm | both modes, fast devices at 1.98 V, -20 C and 85 C |
+| available RF input power, any load within 3:1 VSWR at any phase | -10.5 dBm | both modes, fast devices at 1.98 V, -20 C and 85 C |
 | available RF input power, 50 ohm load | -3 dBm | the same |
 | supply VDD | 1.98 V | the operating range; no figure above it was simulated |
 | temperature | -20 to 85 C | the operating range |
 
-The RF ratings are the highest input power at which no nfet_01v8 sees over 1.98 V and no g5v0d10v5 over 5.5 V between any two terminals, from `make stress` with the core extracted (recorded in `doc/hand_runs.md`). The loads had a reflection of 0.5 at 0, 90, 180 and 270 degrees, right at the carrier only. The output cascodes pass 5.5 V first into 150 ohm in the nominal mode, 2.5 dB past the input P1dB at ff_cold (-11.54 dBm). Into 50 ohm the thin oxide of the output pair passes 1.98 V first. The ratings were not taken at the slow corners, where the supply is lower.
+The RF ratings are the highest input power at which no nfet_01v8 sees over 1.98 V and no g5v0d10v5 over 5.5 V between any two terminals, from `make stress` with the whole core extracted at commit 833b66e (recorded in `doc/hand_runs.md`). The loads had a reflection of 0.5 at 0, 90, 180 and 270 degrees, right at the carrier only. The output cascodes pass 5.5 V first into 150 ohm in the nominal mode, 1.2 dB past the input P1dB at ff_cold (-11.73 dBm). Into 50 ohm the thin oxide of the output pair passes 1.98 V first. The ratings were not taken at the slow corners, where the supply is lower.
 
 ## Electrical characteristics
 
@@ -91,99 +91,101 @@ Each row is held at every corner of the table below, unless it names fewer, and 
 | ss_hot_lowrc | slow | 1.62 V | 85 C | low |
 
 <!-- results: written by doc/results.py -->
-Worst value of each row over its corners and samples, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 5ac4b8a.
+Worst value of each row over its corners and samples, from the sign-off run of every configuration that .ci/run made on a fresh clone of commit c3b2f3e.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| main_tt | `main.gain_db` | at least 12 dB | 21.02 | tt | pa_bias, pa_output, pa_trap extracted |
-| main | `main.gain_db` | at least 12 dB | 16.66 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.27 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| cm_decay | `stab.cm_decay_db` | at least 20 dB | 125.7 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| gain | `gain.s21_db` | at least 12 dB | 17.12 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 7.412 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.917 | tt sample 5 | pa_bias, pa_output, pa_trap extracted |
-| pae | `pcomp.pae_pct` | at least 15 % | 18.08 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| hd3_trap | `hd3.improvement_db` | at least 3 dB | 3.459 | tt | pa_bias, pa_output, pa_trap extracted |
-| k_dm | `stab.k_dm_min` | at least 1 | 6.606 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| delta_dm | `stab.delta_dm_max` | at most 1 | 0.8699 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| k_cm | `stab.k_cm_min` | at least 1 | 1.535 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8661 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.341 | tt | pa_bias, pa_output, pa_trap extracted |
-| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.157 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| iq | `iq.idd_ma` | at most 12 mA | 10.93 | tt | pa_bias, pa_output, pa_trap extracted |
-| imd3 | `model.imd3_dbc` | at most -30 dBc | -28.19 (missed, stretch) | ff_cold | model fitted on pa_bias, pa_output, pa_trap extracted |
-| imd5 | `model.imd5_dbc` | at most -42 dBc | -35.98 (missed, stretch) | ss_hot_lowrc | model fitted on pa_bias, pa_output, pa_trap extracted |
-| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3013 | ff_cold | model fitted on pa_bias, pa_output, pa_trap extracted |
+| main_tt | `main.gain_db` | at least 12 dB | 21.32 | tt | core extracted |
+| main | `main.gain_db` | at least 12 dB | 17.08 | ss_hot | core extracted |
+| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.31 | ff_cold | core extracted |
+| cm_decay | `stab.cm_decay_db` | at least 20 dB | 125.6 | ss_hot | core extracted |
+| gain | `gain.s21_db` | at least 12 dB | 17.53 | ss_hot | core extracted |
+| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 7.274 | ss_hot | core extracted |
+| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.943 | tt sample 1 | core extracted |
+| pae | `pcomp.pae_pct` | at least 15 % | 17.74 | ss_hot | core extracted |
+| hd3_trap | `hd3.improvement_db` | at least 3 dB | 3.32 | tt | core extracted |
+| k_dm | `stab.k_dm_min` | at least 1 | 6.58 | ff_cold | core extracted |
+| delta_dm | `stab.delta_dm_max` | at most 1 | 0.8698 | ss_hot | core extracted |
+| k_cm | `stab.k_cm_min` | at least 1 | 1.648 | ff_cold | core extracted |
+| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8663 | ss_hot | core extracted |
+| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.326 | tt | core extracted |
+| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.19 | ff_cold | core extracted |
+| iq | `iq.idd_ma` | at most 12 mA | 10.93 | tt | core extracted |
+| imd3 | `model.imd3_dbc` | at most -30 dBc | -28.07 (missed, stretch) | ff_cold | model fitted on core extracted |
+| imd5 | `model.imd5_dbc` | at most -42 dBc | -36.2 (missed, stretch) | ss_hot | model fitted on core extracted |
+| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3262 | ff_cold | model fitted on core extracted |
 | logic_bench | `logic.failures` | at most 0 | 0 | no corner | RTL in Icarus |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 | no corner | RTL in Icarus |
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | 15.61 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.0991 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | flow_route | `flow.route_violations` | at most 0 | 0 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
-| trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 2 | tt sample 12 | pa_bias, pa_output, pa_trap extracted |
-| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.74 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| p1db_margin | `pcomp.op1db_dbm` | at least 7.0 dBm | 7.412 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 7.963 (missed, out of reach) | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.385 | tt | pa_bias, pa_output, pa_trap extracted |
-| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 9.038 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 8.914 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8705 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 6.514 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.8676 | ss_hot | pa_bias, pa_output, pa_trap extracted |
-| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 122.9 | ss_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 77.12 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 1.753 | tt | pa_bias, pa_output, pa_trap extracted |
-| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.355 | ff_cold | pa_bias, pa_output, pa_trap extracted |
-| main_lp | `main.step_db` | at least 3 dB | 6.963 | ff_cold | pa_bias, pa_output, pa_trap extracted |
+| trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | core extracted |
+| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 2 | core extracted |
+| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.74 | ff_cold | core extracted |
+| p1db_margin | `pcomp.op1db_dbm` | at least 7.0 dBm | 7.274 | ss_hot | core extracted |
+| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 8.05 (missed, out of reach) | ss_hot | core extracted |
+| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.385 | tt | core extracted |
+| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 8.905 | ss_hot | core extracted |
+| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 8.779 | ff_cold | core extracted |
+| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8704 | ss_hot | core extracted |
+| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 6.219 | ff_cold | core extracted |
+| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.8678 | ss_hot | core extracted |
+| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 123 | ss_cold | core extracted |
+| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 77.17 | ff_cold | core extracted |
+| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 1.709 | tt | core extracted |
+| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.483 | ff_cold | core extracted |
+| main_lp | `main.step_db` | at least 3 dB | 6.747 | ff_cold | core extracted |
 
 | Block | Drawn area (um2) |
 |---|---|
+| pa_driver | 5315 |
+| pa_match | 4497 |
 | pa_output | 10471 |
 | pa_trap | 1090 |
 | pa_bias | 7634 |
-| core, the three drawn blocks | 19195 |
+| core, every drawn block | 29007 |
 <!-- end of results -->
 
 ### Figures at each corner
 
 <!-- corners: written by doc/results.py -->
-Value of each row at each corner, from the whole signoff run (signoff 1.6c) that .ci/run made on a fresh clone of commit 5ac4b8a.
+Value of each row at each corner, from the sign-off run of every configuration that .ci/run made on a fresh clone of commit c3b2f3e.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc |
 |---|---|---|---|---|---|---|
-| main_tt | at least 12 dB | 21.02 |  |  |  |  |
-| main | at least 12 dB | 21.02 | 16.66 | 19.56 | 23.06 | 17.92 |
-| bias_loop_pm | at least 45 deg | 76.34 | 83.38 | 83.44 | 76.27 | 80.03 |
-| cm_decay | at least 20 dB | 127.7 | 125.7 | 126.8 | 136.5 | 133.6 |
-| gain | at least 12 dB | 21.21 | 17.12 | 19.94 | 23.14 | 17.92 |
-| p1db | at least 6 dBm | 10.12 | 7.412 | 8.533 | 10.32 | 7.703 |
-| pae | at least 15 % | 24.72 | 18.08 | 22.65 | 23.37 | 19.91 |
-| hd3_trap | at least 3 dB | 3.459 |  |  |  |  |
-| k_dm | at least 1 | 11.17 | 18.54 | 16.83 | 6.606 | 9.038 |
-| delta_dm | at most 1 | 0.8573 | 0.8699 | 0.8662 | 0.8396 | 0.8435 |
-| k_cm | at least 1 | 3.839 | 6.921 | 5.613 | 1.535 | 3.067 |
-| delta_cm | at most 1 | 0.8519 | 0.8661 | 0.8615 | 0.8324 | 0.8387 |
-| vmax_lv | at most 1.98 V | 1.341 | 1.291 | 1.304 | 1.205 | 1.262 |
-| vmax_hv | at most 5.5 V | 2.977 | 2.581 | 2.625 | 3.157 | 2.584 |
+| main_tt | at least 12 dB | 21.32 |  |  |  |  |
+| main | at least 12 dB | 21.32 | 17.08 | 20.05 | 23.2 | 18.17 |
+| bias_loop_pm | at least 45 deg | 76.38 | 83.41 | 83.47 | 76.31 | 80.1 |
+| cm_decay | at least 20 dB | 127.3 | 125.6 | 126.5 | 133.6 | 132.2 |
+| gain | at least 12 dB | 21.5 | 17.53 | 20.39 | 23.28 | 18.18 |
+| p1db | at least 6 dBm | 10.06 | 7.274 | 8.461 | 10.27 | 7.728 |
+| pae | at least 15 % | 24.52 | 17.74 | 22.44 | 23.18 | 19.99 |
+| hd3_trap | at least 3 dB | 3.32 |  |  |  |  |
+| k_dm | at least 1 | 11.12 | 18.46 | 16.77 | 6.58 | 8.946 |
+| delta_dm | at most 1 | 0.857 | 0.8698 | 0.866 | 0.8394 | 0.8432 |
+| k_cm | at least 1 | 3.995 | 7.273 | 5.943 | 1.648 | 3.141 |
+| delta_cm | at most 1 | 0.8524 | 0.8663 | 0.8618 | 0.8332 | 0.8391 |
+| vmax_lv | at most 1.98 V | 1.326 | 1.281 | 1.299 | 1.211 | 1.277 |
+| vmax_hv | at most 5.5 V | 2.942 | 2.572 | 2.618 | 3.19 | 2.576 |
 | iq | at most 12 mA | 10.93 |  |  |  |  |
-| imd3 | at most -30 dBc | -28.47 | -36.61 | -32.88 | -28.19 | -38.11 |
-| imd5 | at most -42 dBc | -42.8 | -36.13 | -38.44 | -47.39 | -35.98 |
-| model_p1db | at most 1 dB | 0.09648 | 0.05042 | 0.08661 | 0.3013 | 0.2596 |
+| imd3 | at most -30 dBc | -28.37 | -36.6 | -32.36 | -28.07 | -38.4 |
+| imd5 | at most -42 dBc | -43.87 | -36.2 | -38.76 | -47.81 | -36.33 |
+| model_p1db | at most 1 dB | 0.1287 | 0.09319 | 0.1331 | 0.3262 | 0.2113 |
 | trim_code | at least 1, at most 6 | 4 | 3 | 3 | 4 | 4 |
 | gm3_offset | at least -25 mV, at most 25 mV | -10.53 | 5.09 | -0.6912 | -12.74 | 1.891 |
-| p1db_margin | at least 7.0 dBm | 10.12 | 7.412 | 8.533 | 10.32 | 7.703 |
-| lp_idd_0dbm | at most 7.0 mA | 7.145 | 7.963 | 7.342 | 6.983 | 7.154 |
+| p1db_margin | at least 7.0 dBm | 10.06 | 7.274 | 8.461 | 10.27 | 7.728 |
+| lp_idd_0dbm | at most 7.0 mA | 7.196 | 8.05 | 7.417 | 6.998 | 7.111 |
 | lp_iq | at most 4.5 mA | 4.385 |  |  |  |  |
-| lp_p1db | at least 0 dBm | 12.26 | 9.038 | 10.39 | 13.44 | 9.618 |
-| lp_k_dm | at least 1 | 17.43 | 30.82 | 26.93 | 8.914 | 15.01 |
-| lp_delta_dm | at most 1 | 0.858 | 0.8705 | 0.8667 | 0.8405 | 0.844 |
-| lp_k_cm | at least 1 | 12.51 | 23.21 | 20.55 | 6.514 | 13.07 |
-| lp_delta_cm | at most 1 | 0.854 | 0.8676 | 0.8631 | 0.8352 | 0.8406 |
-| lp_cm_decay | at least 20 dB | 123.5 | 123.7 | 122.9 | 124.7 | 126.4 |
-| lp_bias_loop_pm | at least 45 deg | 77.27 | 81.23 | 80.91 | 77.12 | 80.05 |
-| lp_vmax_lv | at most 1.98 V | 1.753 | 1.513 | 1.625 | 1.61 | 1.576 |
-| lp_vmax_hv | at most 5.5 V | 3.701 | 2.652 | 2.821 | 4.355 | 2.793 |
-| main_lp | at least 3 dB | 8.208 | 9.379 | 9.732 | 6.963 | 8.487 |
+| lp_p1db | at least 0 dBm | 12.24 | 8.905 | 10.31 | 13.47 | 9.711 |
+| lp_k_dm | at least 1 | 17.16 | 30.38 | 26.49 | 8.779 | 14.71 |
+| lp_delta_dm | at most 1 | 0.8577 | 0.8704 | 0.8665 | 0.8403 | 0.8438 |
+| lp_k_cm | at least 1 | 12.11 | 22.61 | 20.07 | 6.219 | 12.01 |
+| lp_delta_cm | at most 1 | 0.8543 | 0.8678 | 0.8634 | 0.8357 | 0.8408 |
+| lp_cm_decay | at least 20 dB | 123.2 | 123.7 | 123 | 124.3 | 126.1 |
+| lp_bias_loop_pm | at least 45 deg | 77.32 | 81.28 | 80.95 | 77.17 | 80.13 |
+| lp_vmax_lv | at most 1.98 V | 1.709 | 1.567 | 1.615 | 1.628 | 1.572 |
+| lp_vmax_hv | at most 5.5 V | 3.657 | 2.638 | 2.802 | 4.483 | 2.821 |
+| main_lp | at least 3 dB | 8.327 | 9.882 | 10.15 | 6.747 | 8.298 |
 <!-- end of corners -->
 
 ### Curves
@@ -224,9 +226,9 @@ The driver, interstage match, output stage, trap and bias block are drawn by kla
 
 - The low-power mode misses the project's goal of 7.0 mA at 0 dBm out at four of the five corners (table of electrical characteristics). The output pair alone draws about 5 mA there on the board's fixed load line, and the row is marked out of reach with three recorded attempts (`doc/notes/low-power-mode.md`).
 - At the crossing of fast devices, 1.62 V and 85 C the trimmed output gates sit 30.9 mV below the gm3 zero crossing, outside the project's window of 25 mV (`doc/hand_runs.md`). The linearity trim is not built yet.
-- The least P1dB is 7.41 dBm at ss_hot, 1.41 dB over the specification, with the driver and interstage still on their schematics. The driver's current was doubled to reach it, which costs 3.1 mA of quiescent current at tt. The output stack is now the larger share of the compression at the slow corners, and wider output cascodes would cost the low-power mode its stress row (`doc/notes/margin.md`).
-- The common-mode K at ff_cold fell from 2.9 to 1.5 with the driver at twice its current. It is above 1 at every corner and crossing.
-- The trap's HD3 benefit at back-off at tt fell from 4.98 to 3.46 dB with the driver at twice its current, 0.46 dB over the specification's 3 dB. The hd3 bench runs at tt only, as the specification asks.
+- The least P1dB is 7.27 dBm at ss_hot, 1.27 dB over the specification, with the whole core extracted (7.41 dBm before the driver and interstage were drawn). The driver's current was doubled to reach it, which costs 3.1 mA of quiescent current at tt. The interstage's tuning capacitors trade P1dB at ss_hot against the low-power stress at fast devices, 1.98 V and 85 C, which reads 1.90 V there against 1.98 V (`doc/notes/layout-pa_match.md`). The output stack is now the larger share of the compression at the slow corners, and wider output cascodes would cost the low-power mode its stress row (`doc/notes/margin.md`).
+- The common-mode K at ff_cold fell from 2.9 to 1.5 with the driver at twice its current, and is 1.65 with the whole core extracted. It is above 1 at every corner and crossing.
+- The trap's HD3 benefit at back-off at tt fell from 4.98 to 3.46 dB with the driver at twice its current, and is 3.32 dB with the whole core extracted, 0.32 dB over the specification's 3 dB. The hd3 bench runs at tt only, as the specification asks.
 - The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot (design review, G4).
 - The two-tone figures come from the model. With the core extracted and the driver at its former current, the transistors' IMD3 at back-off was 6.7 dB worse with the trap at tt and 7.9 dB better at ss_hot (`make twotone`), and that run has not been repeated since the driver's current was doubled.
 - The routes between blocks and the inductor's leads are not drawn and are simulated as estimated wire loads, and the inductor as the kit's model.

@@ -94,7 +94,7 @@ Each bench was run alone with `signoff sim ... --samples 0 -j 1` on an otherwise
 | pcomp | ss_hot | 01ebbb6 | 3 min 2 s |
 | main | tt | bcaedc7 | 13 min 41 s |
 
-The whole .ci/run of commit 01ebbb6 on a fresh clone took 26 min 37 s, of which 24 min went to the sign-off of the whole chain, where the five main runs set the length. The whole .ci/run of commit e2487dc, with the model, logic and flow benches, the trim search in main and two more planted faults, took 40 min 32 s (240 min of CPU time). The whole .ci/run of commit f5c88d8, with the low-power mode's benches and rows, took 45 min 32 s on a fresh clone on an idle machine, of which the rows of the whole chain took 34 min 53 s and the planted faults 9 min 27 s. In the first run of the mode (commit 8c9c8f3, 43 min) the main runs took 12 to 15 min a corner, the 21 pcomp runs 88 min of CPU time, the five model runs 29 min and the five pcomp_lp runs 21 min. Of that, the rows of the whole chain took 28 min, with each main run taking 13 to 16.5 min on the loaded machine and each model run about 6.5 min, and the planted faults 11 min.
+The whole .ci/run of commit c3b2f3e, with the whole core drawn and extracted, took 18 min 2 s on a fresh clone alone on the machine, of which the rows of the whole chain took 17 min 8 s and its planted faults 23 s. The whole .ci/run of commit 01ebbb6 on a fresh clone took 26 min 37 s, of which 24 min went to the sign-off of the whole chain, where the five main runs set the length. The whole .ci/run of commit e2487dc, with the model, logic and flow benches, the trim search in main and two more planted faults, took 40 min 32 s (240 min of CPU time). The whole .ci/run of commit f5c88d8, with the low-power mode's benches and rows, took 45 min 32 s on a fresh clone on an idle machine, of which the rows of the whole chain took 34 min 53 s and the planted faults 9 min 27 s. In the first run of the mode (commit 8c9c8f3, 43 min) the main runs took 12 to 15 min a corner, the 21 pcomp runs 88 min of CPU time, the five model runs 29 min and the five pcomp_lp runs 21 min. Of that, the rows of the whole chain took 28 min, with each main run taking 13 to 16.5 min on the loaded machine and each model run about 6.5 min, and the planted faults 11 min.
 
 ## Load-mismatch stress
 

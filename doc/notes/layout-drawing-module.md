@@ -16,3 +16,7 @@ A check of the check moved a label by 0.5 um, widened a gap in pa_trap and renam
 ## Cut fields on half-grid points
 
 The first move of pa_output shifted 1326 mcon cuts of the cascode rows by 5 nm, and the XOR caught it. Those fields are centred exactly on half-grid points (14.4025 um, for example). pa_output measured a field as its count times the pitch less one space, the module as its count less one times the pitch plus one size. Both are the same width, but the float that reaches the snap differs in its last bits, so it rounds the other way. `cut_array` takes `space`, which keeps the first measure, and the contacted diffusion passes it through as `mcon_space` for pa_output's rows. pa_driver's rows were drawn with the module's measure.
+
+## Planted fault after the move
+
+The first `.ci/run` after the move (commit c3b2f3e, on a fresh clone) failed `signoff/pa_trap.toml`, because the planted fault `tests/faults/trap_layout.patch` still held the lines of the old pa_trap script and no longer applied. The XOR had shown the GDS unchanged, but nothing had applied the patches to the moved scripts. The patch was written again on the new script, with the same slip (the met3 neck to the TRAP landing left out), and LVS catches it as before. Every patch under `tests/faults/` is now checked with `git apply --check` when a script it touches moves.

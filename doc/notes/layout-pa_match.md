@@ -39,7 +39,7 @@ The tuning capacitors were therefore made smaller, in the schematic and the layo
 | 20.5 | 7.68 | 7.58 | 2.022 and 1.995 |
 | 20 | 7.80 | 7.41 | |
 
-20.5 um was built first, for the least loss of P1dB over the two slow corners, and the hand run then read 2.022 V at x_ff_hot against 1.98 V (1.948 V before drawing). 21.25 um keeps that corner 0.05 V under the limit on both grids and leaves 0.27 dB over the project's 7.0 dBm at ss_hot. Before drawing the least P1dB was 7.41 dBm at ss_hot, so drawing the driver and the interstage cost 0.14 dB there.
+20.5 um was built first, for the least loss of P1dB over the two slow corners, and the hand run then read 2.022 V at x_ff_hot against 1.98 V (1.948 V before drawing). 21.25 um keeps that corner 0.05 V under the limit on both grids and leaves 0.27 dB over the project's 7.0 dBm at ss_hot. The sign-off run that `.ci/run` made on a fresh clone of commit c3b2f3e gives the same 7.27 dBm at ss_hot and 7.73 dBm at ss_hot_lowrc. Before drawing the least P1dB was 7.41 dBm at ss_hot, so drawing the driver and the interstage cost 0.14 dB there. The stage budget of that run's ss_hot record gives the driver -0.57 dB and the output stack -0.76 dB at the first level past P1dB (-8.5 dBm), so the output stack is again the larger share.
 
 ## Gain with the match extracted
 

@@ -94,3 +94,7 @@ The same mechanism made the 300 um driver cascodes lose gain in the mode, and th
 The first `.ci/run` of the change (commit 9c6d6df, on a fresh clone, alone on the machine) exited 1 after 33 min 0 s. Every row of the specification and every project row was met at every corner, but two items failed:
 - The planted replica slip, then judged on `p1db_margin`, moved the input P1dB at ff_cold to -14.32 dBm, below the fine steps of the sweep. `pcomp.py` refused the whole run because the stress would have been read 1.32 dB past P1dB, so the row had no value there and the fault did not count as caught. `pcomp.py` now withholds only the stress figures in that case, and P1dB and PAE stand. The fault was also moved to the row `trim_code` on the short iq bench, which it fails with code 7 at every corner, and that takes the 5 corners of pcomp out of the fault runs.
 - `out_of_reach` of `lp_idd_0dbm` held three sentences, where signoff reads the paths of three record files. The records are now files under `doc/records/`.
+
+## With the whole core drawn
+
+Drawing the driver and the interstage detuned the interstage low, and P1dB at ss_hot fell to 6.53 dBm with the tuning capacitors at their schematic size. The capacitors were cut to 21.25 um, and the sign-off run of commit c3b2f3e (whole core extracted) gives 7.27 dBm at ss_hot, the least of the five corners, against 7.41 dBm before drawing. `p1db_margin` holds by 0.27 dB. The steps are in the note on the pa_match layout.
