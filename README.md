@@ -149,6 +149,8 @@ Pass the tests of the measurement code and the control logic:
 | `make stress` | device stress driven past P1dB into a 3:1 load at four phases and into 50 ohm, in both modes, at ff_cold and x_ff_hot, outside CI |
 | `make twotone CORNER=tt` | the transistor two-tone with and without the trap beside the model's, at one corner (tt by default), outside CI |
 | `make budget RECORD=path/pcomp.txt` | each stage's gain change and least thin-oxide drain at every level of a pcomp record (`LOW_POWER=1` for a pcomp_lp record) |
+| `make layout-xor` | draws pa_output, pa_trap and pa_bias from the scripts of `XOR_BASE` (the last commit before the drawing module) and from the tree, and XORs each pair in KLayout; fails on any difference or missing file (`XOR_BLOCKS` and `XOR_BASE` name others) |
+| `make plots` | the layout plots in `doc/plots/` from the GDS |
 | `make results RUN="words naming the run"` | the results tables of this file and of `doc/datasheet.md`, and the datasheet's curves, from one sign-off run under `build/signoff` (or `RUNS=folder`) |
 
 `make stress` and `make twotone` run command benches of `benches/hand.toml`, which includes the sign-off configuration and adds the crossings that CI does not run and the corner x_ff_hot (fast devices, 1.98 V, 85 C, low passives), with the benches `gm3_lp` and `pcomp_lp_half` (the low-power sweep on a grid moved by half a step). CI runs only the configurations under `signoff/`.

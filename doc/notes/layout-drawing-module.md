@@ -19,4 +19,4 @@ The first move of pa_output shifted 1326 mcon cuts of the cascode rows by 5 nm, 
 
 ## Planted fault after the move
 
-The first `.ci/run` after the move (commit c3b2f3e, on a fresh clone) failed `signoff/pa_trap.toml`, because the planted fault `tests/faults/trap_layout.patch` still held the lines of the old pa_trap script and no longer applied. The XOR had shown the GDS unchanged, but nothing had applied the patches to the moved scripts. The patch was written again on the new script, with the same slip (the met3 neck to the TRAP landing left out), and LVS catches it as before. Every patch under `tests/faults/` is now checked with `git apply --check` when a script it touches moves.
+The first `.ci/run` after the move (commit c3b2f3e, on a fresh clone) failed `signoff/pa_trap.toml`, because the planted fault `tests/faults/trap_layout.patch` still held the lines of the old pa_trap script and no longer applied. The XOR had shown the GDS unchanged, but nothing had applied the patches to the moved scripts. The patch was written again on the new script, with the same slip (the met3 neck to the TRAP landing left out), and LVS catches it as before. After the mend every patch under `tests/faults/` was checked with `git apply --check` against the tree, and all six apply.
