@@ -173,7 +173,7 @@ class Drawing:
         """One side of a g5v0d10v5 row, from inner outwards, with its gates strapped above and below.
 
         Sources collect on the lower met2 strip and drains on the upper one; returns the strips'
-        horizontal reach.
+        horizontal reach, and the heights of the source strip and of the drain strip.
         """
         top, middle = bottom + width, bottom + width / 2
         columns = sorted(sign * (inner + 0.145 + i * pitch) for i in range(fingers + 1))
@@ -191,10 +191,11 @@ class Drawing:
                 self.rect("licon", x - 0.085, y(0.29), x + 0.085, y(0.46))
                 self.rect("mcon", x - 0.085, y(0.29), x + 0.085, y(0.46))
         reach = (columns[0] - 0.2, columns[-1] + 0.2)
-        for strip, ends in (((bottom + 0.3, middle - 0.3), columns[0::2]), ((middle + 0.3, top - 0.3), columns[1::2])):
+        sources, drains = (bottom + 0.3, middle - 0.3), (middle + 0.3, top - 0.3)
+        for strip, ends in ((sources, columns[0::2]), (drains, columns[1::2])):
             self.rect("met2", reach[0], strip[0], reach[1], strip[1])
             self.tie(ends, *strip)
-        return reach
+        return reach, sources, drains
 
     def tie(self, columns, y0, y1):
         """Via1 from met1 columns into the met2 strip between y0 and y1."""

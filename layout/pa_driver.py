@@ -114,11 +114,12 @@ def pair():
 def cascodes():
     bottom, top = CASCODE_BOTTOM, CASCODE_BOTTOM + THICK_WIDTH
     for sign in (-1, 1):
-        reach = cell.cascode_half(sign, ISLAND_INNER, bottom, THICK_WIDTH, THICK_LENGTH, THICK_PITCH, THICK_FINGERS)
+        reach, sources, drains = cell.cascode_half(sign, ISLAND_INNER, bottom, THICK_WIDTH, THICK_LENGTH,
+                                                   THICK_PITCH, THICK_FINGERS)
 
         # drains up on a met3 sheet to the drain bus
-        cell.via_cuts("via2", reach[0], bottom + 5.3, reach[1], bottom + 9.7)
-        cell.rect("met3", reach[0], bottom + 5.3, reach[1], DRAIN_BUS[1])
+        cell.via_cuts("via2", reach[0], drains[0], reach[1], drains[1])
+        cell.rect("met3", reach[0], drains[0], reach[1], DRAIN_BUS[1])
 
     # VCAS rails, joined at the centre to the met4 strap
     # the stacks are 1 um wide, because their met3 must keep 0.4 um from the wide drain sheets
@@ -129,13 +130,13 @@ def cascodes():
         pad = sorted((edge + outward * 0.1, edge + outward * 0.8))
         cell.stack("met1", "met4", -0.5, pad[0], 0.5, pad[1])
     cell.guard_ring(-THICK_RING_SIDE, THICK_RING[0], THICK_RING_SIDE, THICK_RING[1], RING, thick=True)
+    return sources
 
 
 # sp and sn straps on met3, from the pair's strips to the cascode sources
-def thin_drains():
+def thin_drains(sources):
     for sign, net in ((-1, "sp"), (1, "sn")):
         strip = [PAIR_BOTTOM + offset for offset in STRIPS[net]]
-        sources = (CASCODE_BOTTOM + 0.3, CASCODE_BOTTOM + 4.7)
         for centre in STRAP_CENTRES:
             strap = (sign * centre - STRAP / 2, strip[0], sign * centre + STRAP / 2, sources[1])
             cell.rect("met3", *strap)
@@ -198,8 +199,7 @@ def decoupling():
 
 
 pair()
-cascodes()
-thin_drains()
+thin_drains(cascodes())
 
 # VSS between the two rings
 cell.rect("met1", -THIN_RING_SIDE, THIN_RING[1] - RING, THIN_RING_SIDE, THICK_RING[0] + RING)

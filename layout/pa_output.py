@@ -136,15 +136,15 @@ for side, sign, name in (("P", -1, "GOP"), ("N", 1, "GON")):
 def thick_row(bottom):
     top = bottom + THICK_WIDTH
     for sign in (-1, 1):
-        cell.cascode_half(sign, ISLAND_INNER, bottom, THICK_WIDTH, THICK_LENGTH, THICK_PITCH, THICK_FINGERS,
-                          mcon_space=drawing.CUT_SPACE["mcon"])
+        _, sources, drains = cell.cascode_half(sign, ISLAND_INNER, bottom, THICK_WIDTH, THICK_LENGTH, THICK_PITCH,
+                                               THICK_FINGERS, mcon_space=drawing.CUT_SPACE["mcon"])
     for edge, outward in ((top, 1), (bottom, -1)):
         rail = sorted((edge + outward * 0.23, edge + outward * 0.52))
         cell.rect("met1", -VCAS_STRAP[1], rail[0], VCAS_STRAP[1], rail[1])
         pad = sorted((edge + outward * 0.1, edge + outward * 0.8))
         for sign in (-1, 1):
             cell.stack("met1", "met4", sign * VCAS_STRAP[0], pad[0], sign * VCAS_STRAP[1], pad[1])
-    return (bottom + 0.3, bottom + 4.7), (bottom + 5.3, bottom + 9.7)
+    return sources, drains
 
 
 rows = [thick_row(bottom) for bottom in THICK_ROWS]
