@@ -3,5 +3,5 @@
 .include spice/leaves.inc
 .include board/board.sp
 
-xdut VDD 0 CSN TRAP INP INN OUTP OUTN IREF EN TRIM2 TRIM1 TRIM0 LP elbalun_pa
-xboard rfin rfout vbat vct 0 INP INN OUTP OUTN VDD CSN TRAP board
+xdut VDD VSS CSN TRAP INP INN OUTP OUTN IREF EN TRIM2 TRIM1 TRIM0 LP elbalun_pa
+xboard rfin rfout vbat vct 0 INP INN OUTP OUTN VDD VSS CSN TRAP board

@@ -138,7 +138,7 @@ rlp lp_a LP 1k
 .control
 set num_threads=1
 save v(EN) v(TRIM2) v(TRIM1) v(TRIM0) v(LP) v(ready_a) i(vict) v(rfout) v(CSN)
-save v(xdut.GDP) v(xdut.GDN) v(xdut.xdriver.sp) v(xdut.xdriver.sn)
+save v(VSS) v(xdut.GDP) v(xdut.GDN) v(xdut.xdriver.sp) v(xdut.xdriver.sn)
 save v(xdut.GOP) v(xdut.GON) v(xdut.xoutput.dp) v(xdut.xoutput.dn)
 
 let ok = 1
@@ -455,22 +455,22 @@ if t_off lt tone_on2 + 1n or t_off + 3*tclk gt tone_off2 or t_off gt tmode
   let ok = 0
 end
 let vd1 = abs(v(xdut.xdriver.sp) - v(xdut.GDP))
-let vd2 = abs(v(xdut.xdriver.sp))
-let vd3 = abs(v(xdut.GDP))
+let vd2 = abs(v(xdut.xdriver.sp) - v(VSS))
+let vd3 = abs(v(xdut.GDP) - v(VSS))
 let vd4 = abs(v(xdut.xdriver.sn) - v(xdut.GDN))
-let vd5 = abs(v(xdut.xdriver.sn))
-let vd6 = abs(v(xdut.GDN))
+let vd5 = abs(v(xdut.xdriver.sn) - v(VSS))
+let vd6 = abs(v(xdut.GDN) - v(VSS))
 let vo1 = abs(v(xdut.xoutput.dp) - v(xdut.GOP))
 let vo2 = abs(v(xdut.xoutput.dp) - v(CSN))
-let vo3 = abs(v(xdut.xoutput.dp))
+let vo3 = abs(v(xdut.xoutput.dp) - v(VSS))
 let vo4 = abs(v(xdut.GOP) - v(CSN))
-let vo5 = abs(v(xdut.GOP))
+let vo5 = abs(v(xdut.GOP) - v(VSS))
 let vo6 = abs(v(xdut.xoutput.dn) - v(xdut.GON))
 let vo7 = abs(v(xdut.xoutput.dn) - v(CSN))
-let vo8 = abs(v(xdut.xoutput.dn))
+let vo8 = abs(v(xdut.xoutput.dn) - v(VSS))
 let vo9 = abs(v(xdut.GON) - v(CSN))
-let vo10 = abs(v(xdut.GON))
-let vo11 = abs(v(CSN))
+let vo10 = abs(v(xdut.GON) - v(VSS))
+let vo11 = abs(v(CSN) - v(VSS))
 let stress = vd1
 foreach pair vd2 vd3 vd4 vd5 vd6 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vo8 vo9 vo10 vo11
   let stress = (stress ge $pair)*stress + (stress lt $pair)*$pair

@@ -8,9 +8,10 @@
 .param tkick=10n
 
 * chip with its bond wires, ports at the board end of the rf wires
-xdut VDD 0 CSN TRAP INP INN OUTP OUTN IREF EN TRIM2 TRIM1 TRIM0 LP elbalun_pa
+xdut VDD VSS CSN TRAP INP INN OUTP OUTN IREF EN TRIM2 TRIM1 TRIM0 LP elbalun_pa
 xsupply vbat VDD 0 board_supply
 xground CSN TRAP 0 bond_csn_trap
+xvss VSS 0 bond_vss
 xwinp binp INP bondwire len=1
 xwinn binn INN bondwire len=1
 xwoutp OUTP boutp bondwire len=1

@@ -72,7 +72,7 @@ alterparam rf=1
 reset
 
 save v(rfout) v(load) v(env) v(vbat) i(vict) i(viref) i(l.xboard.xsupply.xw1.lw) i(l.xboard.xsupply.xw2.lw)
-save v(CSN) v(OUTP) v(OUTN) v(xdut.VCAS) v(xdut.DP) v(xdut.DN)
+save v(VSS) v(CSN) v(OUTP) v(OUTN) v(xdut.VCAS) v(xdut.DP) v(xdut.DN)
 save v(xdut.GDP) v(xdut.GDN) v(xdut.xdriver.sp) v(xdut.xdriver.sn)
 save v(xdut.GOP) v(xdut.GON) v(xdut.xoutput.dp) v(xdut.xoutput.dn)
 save v(EN) v(IREF) v(TRIM2) v(TRIM1) v(TRIM0) v(LP) v(xdut.xbias.enb) v(xdut.xbias.ngate) v(xdut.xbias.pgate)
@@ -81,6 +81,6 @@ tran 10p $&sweep_stop 0 10.2p
 
 set wr_vecnames
 set wr_singlescale
-wrdata stress.txt v(csn) v(en) v(env) v(iref) v(outn) v(outp) v(rfout) v(trim0) v(trim1) v(trim2) v(vbat) v(xdut.dn) v(xdut.dp) v(xdut.gdn) v(xdut.gdp) v(xdut.gon) v(xdut.gop) v(xdut.vcas) v(xdut.xbias.drvg) v(xdut.xbias.enb) v(xdut.xbias.ngate) v(xdut.xbias.pgate) v(xdut.xbias.repd) v(xdut.xbias.repg) v(xdut.xbias.repx) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.s4) v(xdut.xdriver.sn) v(xdut.xdriver.sp) v(xdut.xoutput.dn) v(xdut.xoutput.dp) i(l.xboard.xsupply.xw1.lw) i(l.xboard.xsupply.xw2.lw) i(vict) i(viref) v(load)
+wrdata stress.txt v(csn) v(en) v(env) v(iref) v(outn) v(outp) v(rfout) v(trim0) v(trim1) v(trim2) v(vbat) v(vss) v(xdut.dn) v(xdut.dp) v(xdut.gdn) v(xdut.gdp) v(xdut.gon) v(xdut.gop) v(xdut.vcas) v(xdut.xbias.drvg) v(xdut.xbias.enb) v(xdut.xbias.ngate) v(xdut.xbias.pgate) v(xdut.xbias.repd) v(xdut.xbias.repg) v(xdut.xbias.repx) v(xdut.xbias.s1) v(xdut.xbias.s2) v(xdut.xbias.s4) v(xdut.xdriver.sn) v(xdut.xdriver.sp) v(xdut.xoutput.dn) v(xdut.xoutput.dp) i(l.xboard.xsupply.xw1.lw) i(l.xboard.xsupply.xw2.lw) i(vict) i(viref) v(load)
 .endc
 .end

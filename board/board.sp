@@ -6,6 +6,13 @@ lw a m {1n*len}
 rw m b {2*3.14159265*2.45e9*1n*len/20}
 .ends bondwire
 
+* VSS down-bonds to the grounded die pad, all of them together, Q 20 at 2.45 GHz
+.param vss_bond=0.1n
+.subckt bond_vss vss gnd
+lw vss m {vss_bond}
+rw m gnd {2*3.14159265*2.45e9*vss_bond/20}
+.ends bond_vss
+
 * CSN and TRAP wires are bonded apart but still couple
 .subckt bond_csn_trap csn trap gnd kct=0.2
 lcsn csn mc 1n
@@ -55,7 +62,7 @@ xw2 vp vdd bondwire len=1
 .ends board_supply
 
 * whole board around the chip pins
-.subckt board rfin rfout vbat vct gnd INP INN OUTP OUTN VDD CSN TRAP
+.subckt board rfin rfout vbat vct gnd INP INN OUTP OUTN VDD VSS CSN TRAP
 xbalun rfin inpb innb gnd board_balun
 xwinp inpb INP bondwire len=1
 xwinn innb INN bondwire len=1
@@ -64,4 +71,5 @@ xwoutn OUTN outnb bondwire len=1
 xxfmr outpb outnb vct rfout gnd board_xfmr
 xsupply vbat VDD gnd board_supply
 xground CSN TRAP gnd bond_csn_trap
+xvss VSS gnd bond_vss
 .ends board

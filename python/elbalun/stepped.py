@@ -43,35 +43,35 @@ BACKOFF_DB = 5.0
 # the output power at which the supply current of both modes is compared
 REFERENCE_OUTPUT_DBM = 0.0
 
-# drain, gate, source, body as the deck saves them, "0" for ground
+# drain, gate, source, body as the deck saves them; vss is the chip's pin, not the board's ground
 THIN_DEVICES = {
-    "driver p": ("xdut.xdriver.sp", "xdut.gdp", "0", "0"),
-    "driver n": ("xdut.xdriver.sn", "xdut.gdn", "0", "0"),
-    "output p": ("xdut.xoutput.dp", "xdut.gop", "csn", "0"),
-    "output n": ("xdut.xoutput.dn", "xdut.gon", "csn", "0"),
-    "bias master": ("iref", "iref", "0", "0"),
-    "bias pmos feed": ("xdut.xbias.pgate", "xdut.xbias.ngate", "0", "0"),
-    "bias shift sink": ("xdut.xbias.repg", "xdut.xbias.ngate", "0", "0"),
-    "replica base": ("xdut.xbias.repx", "xdut.xbias.repg", "0", "0"),
-    "replica leg 1": ("xdut.xbias.repx", "xdut.xbias.repg", "xdut.xbias.s1", "0"),
-    "replica leg 2": ("xdut.xbias.repx", "xdut.xbias.repg", "xdut.xbias.s2", "0"),
-    "replica leg 4": ("xdut.xbias.repx", "xdut.xbias.repg", "xdut.xbias.s4", "0"),
-    "driver bias diode": ("xdut.xbias.drvg", "xdut.xbias.drvg", "0", "0"),
+    "driver p": ("xdut.xdriver.sp", "xdut.gdp", "vss", "vss"),
+    "driver n": ("xdut.xdriver.sn", "xdut.gdn", "vss", "vss"),
+    "output p": ("xdut.xoutput.dp", "xdut.gop", "csn", "vss"),
+    "output n": ("xdut.xoutput.dn", "xdut.gon", "csn", "vss"),
+    "bias master": ("iref", "iref", "vss", "vss"),
+    "bias pmos feed": ("xdut.xbias.pgate", "xdut.xbias.ngate", "vss", "vss"),
+    "bias shift sink": ("xdut.xbias.repg", "xdut.xbias.ngate", "vss", "vss"),
+    "replica base": ("xdut.xbias.repx", "xdut.xbias.repg", "vss", "vss"),
+    "replica leg 1": ("xdut.xbias.repx", "xdut.xbias.repg", "xdut.xbias.s1", "vss"),
+    "replica leg 2": ("xdut.xbias.repx", "xdut.xbias.repg", "xdut.xbias.s2", "vss"),
+    "replica leg 4": ("xdut.xbias.repx", "xdut.xbias.repg", "xdut.xbias.s4", "vss"),
+    "driver bias diode": ("xdut.xbias.drvg", "xdut.xbias.drvg", "vss", "vss"),
 }
 THICK_DEVICES = {
-    "driver cascode p": ("xdut.dp", "xdut.vcas", "xdut.xdriver.sp", "0"),
-    "driver cascode n": ("xdut.dn", "xdut.vcas", "xdut.xdriver.sn", "0"),
-    "output cascode p": ("outp", "xdut.vcas", "xdut.xoutput.dp", "0"),
-    "output cascode n": ("outn", "xdut.vcas", "xdut.xoutput.dn", "0"),
-    "replica cascode": ("xdut.xbias.repd", "xdut.vcas", "xdut.xbias.repx", "0"),
-    "bias enable inverter": ("xdut.xbias.enb", "en", "0", "0"),
-    "bias mirror off": ("xdut.xbias.ngate", "xdut.xbias.enb", "0", "0"),
-    "replica switch 1": ("xdut.xbias.s1", "trim0", "0", "0"),
-    "replica switch 2": ("xdut.xbias.s2", "trim1", "0", "0"),
-    "replica switch 4": ("xdut.xbias.s4", "trim2", "0", "0"),
-    "replica drain off": ("xdut.xbias.repd", "xdut.xbias.enb", "0", "0"),
-    "replica gate off": ("xdut.xbias.repg", "xdut.xbias.enb", "0", "0"),
-    "driver bias off": ("xdut.xbias.drvg", "xdut.xbias.enb", "0", "0"),
+    "driver cascode p": ("xdut.dp", "xdut.vcas", "xdut.xdriver.sp", "vss"),
+    "driver cascode n": ("xdut.dn", "xdut.vcas", "xdut.xdriver.sn", "vss"),
+    "output cascode p": ("outp", "xdut.vcas", "xdut.xoutput.dp", "vss"),
+    "output cascode n": ("outn", "xdut.vcas", "xdut.xoutput.dn", "vss"),
+    "replica cascode": ("xdut.xbias.repd", "xdut.vcas", "xdut.xbias.repx", "vss"),
+    "bias enable inverter": ("xdut.xbias.enb", "en", "vss", "vss"),
+    "bias mirror off": ("xdut.xbias.ngate", "xdut.xbias.enb", "vss", "vss"),
+    "replica switch 1": ("xdut.xbias.s1", "trim0", "vss", "vss"),
+    "replica switch 2": ("xdut.xbias.s2", "trim1", "vss", "vss"),
+    "replica switch 4": ("xdut.xbias.s4", "trim2", "vss", "vss"),
+    "replica drain off": ("xdut.xbias.repd", "xdut.xbias.enb", "vss", "vss"),
+    "replica gate off": ("xdut.xbias.repg", "xdut.xbias.enb", "vss", "vss"),
+    "driver bias off": ("xdut.xbias.drvg", "xdut.xbias.enb", "vss", "vss"),
 }
 DRIVERS = ("driver p", "driver n")
 # figures read up to the first level at or past P1dB
