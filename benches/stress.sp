@@ -7,34 +7,34 @@ elbalun_pa device stress into a mismatched load, one stepped transient at 2.45 G
 .param load_farad=1u
 
 * open-circuit peak of the 50 ohm source for -24 to 10.5 dBm available in 1.5 dB steps,
-* each level 30 cycles long (the first 54) with a 0.2 ns ramp, written by python3 benches/stress.py --pwl
+* each level 40 cycles long (the first 64) with a 0.2 ns ramp, written by python3 benches/stress.py --pwl
 venv env 0 pwl(0 0
 + 1.63265n 0 1.83265n 0.0399052
-+ 23.67347n 0.0399052 23.87347n 0.0474275
-+ 35.91837n 0.0474275 36.11837n 0.0563677
-+ 48.16327n 0.0563677 48.36327n 0.0669931
-+ 60.40816n 0.0669931 60.60816n 0.0796214
-+ 72.65306n 0.0796214 72.85306n 0.0946303
-+ 84.89796n 0.0946303 85.09796n 0.112468
-+ 97.14286n 0.112468 97.34286n 0.133669
-+ 109.38776n 0.133669 109.58776n 0.158866
-+ 121.63265n 0.158866 121.83265n 0.188812
-+ 133.87755n 0.188812 134.07755n 0.224404
-+ 146.12245n 0.224404 146.32245n 0.266704
-+ 158.36735n 0.266704 158.56735n 0.316979
-+ 170.61224n 0.316979 170.81224n 0.37673
-+ 182.85714n 0.37673 183.05714n 0.447744
-+ 195.10204n 0.447744 195.30204n 0.532145
-+ 207.34694n 0.532145 207.54694n 0.632456
-+ 219.59184n 0.632456 219.79184n 0.751675
-+ 231.83673n 0.751675 232.03673n 0.893367
-+ 244.08163n 0.893367 244.28163n 1.06177
-+ 256.32653n 1.06177 256.52653n 1.26191
-+ 268.57143n 1.26191 268.77143n 1.49979
-+ 280.81633n 1.49979 281.01633n 1.7825
-+ 293.06122n 1.7825 293.26122n 2.11851
-+ 305.30612n 2.11851)
-.param sweep_stop=305.33n
++ 27.75510n 0.0399052 27.95510n 0.0474275
++ 44.08163n 0.0474275 44.28163n 0.0563677
++ 60.40816n 0.0563677 60.60816n 0.0669931
++ 76.73469n 0.0669931 76.93469n 0.0796214
++ 93.06122n 0.0796214 93.26122n 0.0946303
++ 109.38776n 0.0946303 109.58776n 0.112468
++ 125.71429n 0.112468 125.91429n 0.133669
++ 142.04082n 0.133669 142.24082n 0.158866
++ 158.36735n 0.158866 158.56735n 0.188812
++ 174.69388n 0.188812 174.89388n 0.224404
++ 191.02041n 0.224404 191.22041n 0.266704
++ 207.34694n 0.266704 207.54694n 0.316979
++ 223.67347n 0.316979 223.87347n 0.37673
++ 240.00000n 0.37673 240.20000n 0.447744
++ 256.32653n 0.447744 256.52653n 0.532145
++ 272.65306n 0.532145 272.85306n 0.632456
++ 288.97959n 0.632456 289.17959n 0.751675
++ 305.30612n 0.751675 305.50612n 0.893367
++ 321.63265n 0.893367 321.83265n 1.06177
++ 337.95918n 1.06177 338.15918n 1.26191
++ 354.28571n 1.26191 354.48571n 1.49979
++ 370.61224n 1.49979 370.81224n 1.7825
++ 386.93878n 1.7825 387.13878n 2.11851
++ 403.26531n 2.11851)
+.param sweep_stop=403.29n
 
 .include benches/chip.inc
 .include benches/trim.inc

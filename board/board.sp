@@ -6,7 +6,8 @@ lw a m {1n*len}
 rw m b {2*3.14159265*2.45e9*1n*len/20}
 .ends bondwire
 
-* VSS down-bonds to the grounded die pad, all of them together, Q 20 at 2.45 GHz
+* VSS down-bonds to the grounded die pad, all of them together, Q 20 at 2.45 GHz;
+* the pin table allows 0.05 to 0.1 nH, and the common mode is judged at both ends
 .param vss_bond=0.1n
 .subckt bond_vss vss gnd
 lw vss m {vss_bond}

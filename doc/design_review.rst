@@ -337,7 +337,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A gate bus between the pair and the cascodes is crossed by every thin-drain strap, so GDP and GDN differ and the feedback routes are unequal.
      - medium
      - Both gate buses run below the pair, away from the cascodes. P gates reach the farther bus on met1 columns, and the N columns run on as stubs, so both gates see the same met1.
-     - Extracted gate wiring 139.1 fF on GDP and 137.9 fF on GDN (note pa_driver layout). ``k_cm`` at every corner.
+     - Extracted gate wiring 138.1 fF on GDP and 137.5 fF on GDN (note pa_driver layout). ``k_cm`` at every corner.
    * - W5
      - DP leaving beside the gate nets couples 1.5 to 3 fF into the gate, which gives negative input conductance below the tank's resonance.
      - medium
@@ -346,7 +346,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - W6
      - The drawn driver has no cascode gate decoupling of its own, and capacitance-only extraction treats the VCAS route to the output stage's decoupling as a perfect wire.
      - medium
-     - A 30 by 30 um MIM from VCAS to VSS (about 1.8 pF) was added to pa_driver, in its schematic and layout. The route's inductance stays outside what the benches model.
+     - A 30 by 30 um MIM from VCAS to VSS (about 1.8 pF) was added to pa_driver and later removed with the output stage's, because with VSS bonded it returned the stack's common-mode second harmonic through the VSS bond (V1). VCAS is decoupled in pa_bias only. The route's inductance stays outside what the benches model.
      - ``k_cm`` and ``cm_decay`` at every corner.
    * - W7
      - The plan lists a centre-tap damping resistor and decoupling in pa_match, which the split would leave undrawn or lose.
@@ -378,3 +378,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - The two tuning capacitors share one met3 bottom plate, so their differential current crosses from plate to plate, and only the common mode reaches the ring through an 8 um tie.
      - Not simulated, because the extraction is capacitance only.
+   * - V1
+     - VSS bonded: common-mode K below 1 at every corner, trap's HD3 benefit 0.8 dB.
+     - high
+     - Snubbers share a 150 ohm return, supply decoupling behind 12.5 ohm, VCAS undecoupled in driver and output.
+     - ``k_cm`` and ``k_cm_downbond`` in both modes, ``hd3_trap``.

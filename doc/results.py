@@ -150,7 +150,13 @@ def corner_table(config, values, run):
              "| Row | Limit | " + " | ".join(names) + " |",
              "|---|---|" + "---|" * len(names)]
     for row in rows(config):
-        measured = {where: value for value, where, _ in values.get(row["name"], [])}
+        # a row held at conditions of its own ("at") is printed under the corner that its
+        # place names first, at its worst over those conditions
+        by_corner = {}
+        for value, where, source in values.get(row["name"], []):
+            corner = where.split(" ", 1)[0] if row.get("at") else where
+            by_corner.setdefault(corner, []).append((value, where, source))
+        measured = {corner: worst(row, found)[0] for corner, found in by_corner.items()}
         if row.get("samples") or not set(measured) & set(names):
             continue
         cells = [f"{measured[name]:.4g}" if name in measured else "" for name in names]

@@ -8,11 +8,11 @@ THIN_WIDTH, THIN_LENGTH, THIN_PITCH, THIN_FINGERS = 2.0, 0.15, 0.48, 25
 THICK_WIDTH, THICK_LENGTH, THICK_PITCH, THICK_FINGERS = 10.0, 0.5, 0.79, 20
 RING = 0.6
 STRAP = 1.2
-INPUT_SIDE, FEEDBACK_SIDE, DECOUPLING_SIDE = 30.0, 20.0, 30.0
+INPUT_SIDE, FEEDBACK_SIDE = 30.0, 20.0
 RESISTOR_WIDTH = 1.41
 TERMINATION_LENGTH, FEEDBACK_LENGTH = 2.0, 4.0
 
-# heights: the input and decoupling MIMs at the bottom, then the gate buses, the pair
+# heights: the input MIMs at the bottom, then the gate buses, the pair
 # and the cascodes, with the drain buses along the top
 CAPM_BOTTOM = 0.2
 TERMINATION_BOTTOM = 22.5
@@ -188,14 +188,10 @@ def feedback(sign, drain, node, gate):
     cell.label("met3", node, (node_head[0] + node_head[2]) / 2, capm[3] + 0.5)
 
 
-def decoupling():
-    """VCAS MIM between the input MIMs, bottom plate on VSS."""
-    half = DECOUPLING_SIDE / 2
-    plate = cell.mim(-half, CAPM_BOTTOM, half, CAPM_BOTTOM + DECOUPLING_SIDE)
-    cell.rect("met3", -3.0, plate[3], 3.0, THIN_RING[0] + RING)
-    cell.stack("met1", "met3", -3.0, THIN_RING[0], 3.0, THIN_RING[0] + RING)
-    cell.rect("met4", -STRAP / 2, plate[3] - 1.0, STRAP / 2, CASCODE_BOTTOM + THICK_WIDTH + 0.8)
-    cell.label("met4", "VCAS", 0, (THIN_RING[1] + THICK_RING[0]) / 2)
+def vcas_strap():
+    """met4 strap joining the VCAS rails above and below the cascodes; VCAS is not decoupled here."""
+    cell.rect("met4", -STRAP / 2, CASCODE_BOTTOM - 0.8, STRAP / 2, CASCODE_BOTTOM + THICK_WIDTH + 0.8)
+    cell.label("met4", "VCAS", 0, CASCODE_BOTTOM + THICK_WIDTH / 2)
 
 
 pair()
@@ -205,7 +201,7 @@ thin_drains(cascodes())
 cell.rect("met1", -THIN_RING_SIDE, THIN_RING[1] - RING, THIN_RING_SIDE, THICK_RING[0] + RING)
 cell.label("met1", "VSS", -THIN_RING_SIDE + RING / 2, PAIR_BOTTOM)
 
-decoupling()
+vcas_strap()
 input_side(-1, "INP", "GDP")
 input_side(1, "INN", "GDN")
 feedback(-1, "DP", "FBP", "GDP")

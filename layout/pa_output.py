@@ -10,13 +10,13 @@ RING = 0.6
 TAP_CLEAR = RING + 0.1
 STRAP = 1.2
 NECK = 0.5
-MIM_SIDE = 70.0
 SNUBBER_SIDE = 9.5
 # the body is drawn 0.01 um over the 0.5 um of the schematic, because Magic reads 0.08 um
 # of each end into the contact heads and would find a 0.34 um body (P+ poly.1a)
 RESISTOR_WIDTH, RESISTOR_LENGTH = 5.73, 0.51
+COMMON_LENGTH = 1.37
 
-# heights: the CSN bus is centred on y = 0, the cascodes sit above and the MIM below
+# heights: the CSN bus is centred on y = 0 and the cascodes sit above it
 CSN_EDGE = 1.3
 THIN_RING = 6.6
 THICK_BOTTOM = 7.6
@@ -25,7 +25,8 @@ THICK_TOP = 33.2
 OUTPUT_BUS = (33.6, 36.6)
 SNUBBER_BOTTOM = 32.75
 RESISTOR_BOTTOM = 34.0
-CAPM_TOP = -7.2
+SNC_LINE = (34.6, 35.6)
+COMMON_BOTTOM = 36.75
 
 # widths: the cascode islands sit either side of a 2 um gap
 ISLAND_INNER = 1.0
@@ -36,6 +37,7 @@ GATE_STRAP = (19.8, 21.0)
 CSN_REACH = 23.0
 SNUBBER_OUTER = 36.4
 RESISTOR_CENTRE = 40.2
+COMMON_LEGS = (3.3, 4.3)
 
 cell = drawing.Drawing("pa_output")
 
@@ -189,30 +191,32 @@ for sign, name in ((-1, "OUTP"), (1, "OUTN")):
 # drain snubbers
 # each mim sits under the outer end of its output bus, which is its top plate, with the
 # bottom plate 1.2 um above the drain pads on metal3. The resistor stands in the corner
-# beyond, its lower head on the cascode ring.
+# beyond, its lower head on the snc line, which runs on metal2 under both output buses.
 for sign, name in ((-1, "snp"), (1, "snn")):
     cell.mim(sign * SNUBBER_OUTER, SNUBBER_BOTTOM, sign * (SNUBBER_OUTER - SNUBBER_SIDE), SNUBBER_BOTTOM + SNUBBER_SIDE)
-    ground, node = cell.resistor(sign * RESISTOR_CENTRE, RESISTOR_BOTTOM, RESISTOR_LENGTH, RESISTOR_WIDTH)
-    # a head-wide join would make the ring wide metal1, too close to the VCAS pads below
-    cell.rect("met1", sign * RESISTOR_CENTRE - 1.0, THICK_TOP - RING / 2, sign * RESISTOR_CENTRE + 1.0, ground[3])
+    common, node = cell.resistor(sign * RESISTOR_CENTRE, RESISTOR_BOTTOM, RESISTOR_LENGTH, RESISTOR_WIDTH)
+    cell.stack("met1", "met2", *common)
     cell.stack("met1", "met3", *node)
     cell.rect("met3", sign * (SNUBBER_OUTER + 0.2), node[1], sign * RESISTOR_CENTRE, node[3])
     cell.label("met3", name, sign * (SNUBBER_OUTER - SNUBBER_SIDE / 2), SNUBBER_BOTTOM + SNUBBER_SIDE / 2)
+cell.rect("met2", -RESISTOR_CENTRE, SNC_LINE[0], RESISTOR_CENTRE, SNC_LINE[1])
+cell.label("met2", "snc", -SNUBBER_OUTER / 2, sum(SNC_LINE) / 2)
 
-# cascode gate decoupling
-# the bottom plate reaches the thin ring on a metal3 tab kept 2.8 um from the GOP and GON
-# straps, because other metal3 must stay 1.2 um from a bottom plate
-capm = (-MIM_SIDE / 2, CAPM_TOP - MIM_SIDE, MIM_SIDE / 2, CAPM_TOP)
-cell.mim(*capm)
-tab = (-17.0, capm[3], 17.0, -THIN_RING + RING)
-cell.rect("met3", *tab)
-cell.stack("met1", "met3", tab[0], -THIN_RING, tab[2], -THIN_RING + RING)
+# the snubbers' common resistor stands on the axis above the output buses, so both
+# snubbers see the same line; its lower head is snc and its upper one VSS, reached by two
+# metal1 legs from the cascode ring down either side
+snc, vss = cell.resistor(0, COMMON_BOTTOM, COMMON_LENGTH, RESISTOR_WIDTH)
+cell.stack("met1", "met2", *snc)
+cell.rect("met2", -0.5, SNC_LINE[0], 0.5, snc[3])
+cell.rect("met1", -COMMON_LEGS[1], vss[1], COMMON_LEGS[1], vss[3])
+for sign in (-1, 1):
+    cell.rect("met1", sign * COMMON_LEGS[0], THICK_TOP - RING / 2, sign * COMMON_LEGS[1], vss[3])
 
-# VCAS rails down the sides to the top plate
+# VCAS rails down the sides, joining the gate rails of both rows; the cascode gates carry
+# no decoupling here (see the schematic)
 rail_top = THICK_ROWS[1] + THICK_WIDTH + 0.8
 for sign in (-1, 1):
-    cell.rect("met4", sign * VCAS_STRAP[0], capm[3] - 3.2, sign * VCAS_STRAP[1], rail_top)
-cell.rect("met4", -VCAS_STRAP[1], capm[3] - 3.2, VCAS_STRAP[1], capm[3] - 0.2)
-cell.label("met4", "VCAS", -sum(VCAS_STRAP) / 2, 0)
+    cell.rect("met4", sign * VCAS_STRAP[0], THICK_ROWS[0] - 0.8, sign * VCAS_STRAP[1], rail_top)
+cell.label("met4", "VCAS", -sum(VCAS_STRAP) / 2, sum(THICK_ROWS) / 2 + THICK_WIDTH / 2)
 
 cell.write(sys.argv[1])

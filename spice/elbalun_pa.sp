@@ -24,8 +24,17 @@ cwcsn CSN VSS 30f
 cwvcas VCAS VSS 50f
 
 * supply decoupling
-* 24 pF of MIM, half of it behind about 7 ohm of poly to damp the bond-wire resonance
-xcdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=100
+* 24 pF of MIM behind about 12.5 ohm of poly, which damps the loop of the supply and VSS
+* bond wires; a bare MIM leaves that loop to ring with the output stage's common mode.
+* Eight heads in parallel, because the kit's resistor ignores mult and m here.
+xcdec1 VDD DECR sky130_fd_pr__cap_mim_m3_1 w=60 l=100
 xcdec2 VDD DECR sky130_fd_pr__cap_mim_m3_1 w=60 l=100
-xrdec DECR VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5 mult=16
+xrdec1 DECR VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrdec2 DECR VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrdec3 DECR VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrdec4 DECR VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrdec5 DECR VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrdec6 DECR VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrdec7 DECR VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5
+xrdec8 DECR VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.5
 .ends elbalun_pa

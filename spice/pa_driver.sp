@@ -32,7 +32,7 @@ xcfp GDP FBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrfn DN FBN VSS sky130_fd_pr__res_high_po_1p41 l=4 mult=1
 xcfn GDN FBN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* cascode gate decoupling
-* the cascode gates are otherwise decoupled only at the output stage, a route away
-xcvcas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* no cascode gate decoupling here: VCAS is shared, so the two sides' currents cancel on it,
+* and a capacitor to VSS returns the output stack's common-mode second harmonic through the
+* VSS bond; pa_bias decouples VCAS
 .ends pa_driver

@@ -30,7 +30,7 @@ LEVELS_DBM = grid([-24.0, -22.5, -19.5, -16.5], -13.0, -4.5, [-3.0, -1.5])
 # the low-power mode expands before it compresses, so its 1 dB point lies further up
 LOW_POWER_LEVELS_DBM = grid([-24.0, -22.5, -19.5, -16.5, -13.5, -10.5, -7.5, -5.0], -3.0, 6.0, [7.5])
 QUIET_CYCLES = 4
-LEVEL_CYCLES = 30
+LEVEL_CYCLES = 40
 # the first level also waits for the tanks and the balun to ring up from rest
 FIRST_LEVEL_EXTRA_CYCLES = 24
 MEASURE_CYCLES = 12

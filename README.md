@@ -97,24 +97,24 @@ The mismatch run is 16 fixed-seed samples at tt. Figures are after trim: every b
 | Block | File | Contents |
 |---|---|---|
 | elbalun_pa | `spice/elbalun_pa.sp` | top level: the leaf blocks, estimated wire loads of the routes between blocks, 24 pF of damped VDD decoupling |
-| pa_bias | `spice/pa_bias.sp`, `layout/pa_bias.py` | master diode for IREF, pfet_01v8 mirror, trimmed output replica with its own cascode, class-A driver bias leg, thick pmos switches that cut part of the replica and driver legs in the low-power mode, VCAS feed, enable, 20 kohm gate feeds |
-| pa_driver | `spice/pa_driver.sp`, `layout/pa_driver.py` | input termination and coupling, nfet_01v8 pair under g5v0d10v5 cascodes, drain-to-gate RC feedback, cascode gate decoupling |
+| pa_bias | `spice/pa_bias.sp`, `layout/pa_bias.py` | master diode for IREF, pfet_01v8 mirror, trimmed output replica with its own cascode, class-A driver bias leg, thick pmos switches that cut part of the replica and driver legs in the low-power mode, VCAS feed and its decoupling, enable, 20 kohm gate feeds |
+| pa_driver | `spice/pa_driver.sp`, `layout/pa_driver.py` | input termination and coupling, nfet_01v8 pair under g5v0d10v5 cascodes, drain-to-gate RC feedback |
 | pa_match | `spice/pa_match.sp`, `layout/pa_match.py` | tuning MIMs to VSS, series MIMs to the output gates |
 | pa_tank | `spice/pa_tank.sp` | the kit's centre-tapped inductor as the driver load, centre tap on VDD; the kit has no layout cell for it, so it stays the kit's model and is judged in the whole-chain configuration |
-| pa_output | `spice/pa_output.sp`, `layout/pa_output.py` | nfet_01v8 pair under 1 mm g5v0d10v5 cascodes, drain snubbers, cascode gate decoupling |
+| pa_output | `spice/pa_output.sp`, `layout/pa_output.py` | nfet_01v8 pair under 1 mm g5v0d10v5 cascodes, drain snubbers with one shared return to VSS |
 | pa_trap | `spice/pa_trap.sp`, `layout/pa_trap.py` | 1.1 pF MIM from CSN to the TRAP pad |
 | pa_ctrl | `rtl/pa_ctrl.sv` | trim and mode registers and enable sequencer |
 
 The five drawn blocks are written by klayout.db scripts into `build/layout/` by `make layout`, and signed off each in its own configuration (`signoff/pa_driver.toml`, `signoff/pa_match.toml`, `signoff/pa_output.toml`, `signoff/pa_trap.toml`, `signoff/pa_bias.toml`). The scripts share one drawing module, `layout/drawing.py`. Their plots are in `doc/plots/`, written from the GDS by `make plots` (`layout/plot.py`).
 
-The evaluation board in `board/board.sp` is never part of the IP. It holds the balun and transformer as coupled inductors of Q 15, every bond wire as 1.0 nH per mm of Q 20, the CSN and TRAP wires coupled with k = 0.2, and the supply with its decoupling. The transformer's primary resonates the drawn output stage's drain capacitance at 2.45 GHz.
+The evaluation board in `board/board.sp` is never part of the IP. It holds the balun and transformer as coupled inductors of Q 15, every bond wire as 1.0 nH per mm of Q 20, the CSN and TRAP wires coupled with k = 0.2, the supply with its decoupling, and VSS down-bonded to the grounded die pad through 0.1 nH of Q 20 in all (`bond_vss`). The rows `k_cm_downbond` and `lp_k_cm_downbond` hold the common mode again at 0.05 nH, the shortest bond that the pin table allows. The transformer's primary resonates the drawn output stage's drain capacitance at 2.45 GHz.
 
 ## Pins
 
 | Pin | Type | Description |
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
-| VSS | ground | substrate, driver source and bias ground |
+| VSS | ground | substrate, driver source and bias ground; down-bonds to the grounded die pad, 0.05 to 0.1 nH in all |
 | CSN | ground | output stage common-source node, one bond wire to board ground |
 | TRAP | passive | lower plate of the trap capacitor, a second bond wire to board ground |
 | INP, INN | RF input | from the input balun secondary |

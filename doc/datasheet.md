@@ -9,7 +9,7 @@ The IP is the analog core in `spice/` (six leaf blocks under the top level `elba
 | Pin | Type | Description |
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
-| VSS | ground | substrate, driver source and bias ground |
+| VSS | ground | substrate, driver source and bias ground; down-bonds to the grounded die pad, 0.05 to 0.1 nH in all |
 | CSN | ground | output stage common-source node, one bond wire of 1.0 nH to board ground |
 | TRAP | passive | lower plate of the trap capacitor, a second bond wire of 1.0 nH to board ground |
 | INP, INN | RF input | from the input balun's secondary |
@@ -44,7 +44,7 @@ The IP is the analog core in `spice/` (six leaf blocks under the top level `elba
 | source and load, at the board's ports | | 50 | | ohm |
 | pa_ctrl clock | | 32 | | MHz |
 
-The board's input balun (1:2) and output transformer (1.41:1) are lumped models of Q 15, and every bond wire is 1.0 nH per mm of Q 20. The CSN and TRAP wires are bonded apart and couple with k = 0.2, and the trap capacitor is tuned with that coupling in place. The transformer's primary (6.5 nH) resonates the output stage's drain capacitance at 2.45 GHz.
+The board's input balun (1:2) and output transformer (1.41:1) are lumped models of Q 15, and every bond wire is 1.0 nH per mm of Q 20. The CSN and TRAP wires are bonded apart and couple with k = 0.2, and the trap capacitor is tuned with that coupling in place. VSS reaches the board's ground through down-bonds to the grounded die pad, 0.1 nH of Q 20 in all, and the common-mode rows are held again at 0.05 nH, the shortest bond that the pin table allows. The transformer's primary (6.5 nH) resonates the output stage's drain capacitance at 2.45 GHz.
 
 Every figure is taken after trim. At each corner the code is chosen whose output quiescent current is nearest its typical value of 3.80 mA (code 4 at tt).
 
@@ -226,9 +226,9 @@ The driver, interstage match, output stage, trap and bias block are drawn by kla
 
 - The low-power mode misses the project's goal of 7.0 mA at 0 dBm out at four of the five corners (table of electrical characteristics). The output pair alone draws about 5 mA there on the board's fixed load line, and the row is marked out of reach with three recorded attempts (`doc/notes/low-power-mode.md`).
 - At the crossing of fast devices, 1.62 V and 85 C the trimmed output gates sit 30.9 mV below the gm3 zero crossing, outside the project's window of 25 mV (`doc/hand_runs.md`). The linearity trim is not built yet.
-- The least P1dB is 7.27 dBm at ss_hot, 1.27 dB over the specification, with the whole core extracted (7.41 dBm before the driver and interstage were drawn). The driver's current was doubled to reach it, which costs 3.1 mA of quiescent current at tt. The interstage's tuning capacitors trade P1dB at ss_hot against the low-power stress at fast devices, 1.98 V and 85 C, which reads 1.90 V there against 1.98 V (`doc/notes/layout-pa_match.md`). The output stack is now the larger share of the compression at the slow corners, and wider output cascodes would cost the low-power mode its stress row (`doc/notes/margin.md`).
-- The common-mode K at ff_cold fell from 2.9 to 1.5 with the driver at twice its current, and is 1.65 with the whole core extracted. It is above 1 at every corner and crossing.
-- The trap's HD3 benefit at back-off at tt fell from 4.98 to 3.46 dB with the driver at twice its current, and is 3.32 dB with the whole core extracted, 0.32 dB over the specification's 3 dB. The hd3 bench runs at tt only, as the specification asks.
+- The least P1dB is 7.72 dBm at ss_hot, 1.72 dB over the specification, with the whole core extracted and VSS bonded. The driver's current was doubled to reach it, which costs 3.1 mA of quiescent current at tt. The interstage's tuning capacitors trade P1dB at ss_hot against the low-power stress at fast devices, 1.98 V and 85 C, which reads 1.93 V there against 1.98 V (Runs made outside CI, "Low-power stress on a moved grid"). The output stack is now the larger share of the compression at the slow corners, and wider output cascodes would cost the low-power mode its stress row (`doc/notes/margin.md`).
+- The common-mode K holds above 1 only with VSS down-bonded to the grounded die pad through 0.05 to 0.1 nH in all, as the pin table asks. Its least is 1.66 at ff_cold with 0.1 nH and 3.41 with 0.05 nH, and 3.03 and 5.18 in the low-power mode (the run of the tables above). Longer VSS bonds and the crossings have not been run on this design; on the design before the VSS bond was mended, two 1 mm wires (0.5 nH) read K_cm -6.94 at tt (note "Common mode unstable with VSS bonded").
+- The trap's HD3 benefit at back-off at tt is 4.08 dB with the whole core extracted and VSS bonded. Cascode gate decoupling to VSS takes it below the specification's 3 dB, because it returns the output stack's second harmonic through the VSS bond (note "Common mode unstable with VSS bonded"). The hd3 bench runs at tt only, as the specification asks.
 - The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot (design review, G4).
 - The two-tone figures come from the model. With the core extracted and the driver at its former current, the transistors' IMD3 at back-off was 6.7 dB worse with the trap at tt and 7.9 dB better at ss_hot (`make twotone`), and that run has not been repeated since the driver's current was doubled.
 - The routes between blocks and the inductor's leads are not drawn and are simulated as estimated wire loads, and the inductor as the kit's model.

@@ -79,7 +79,7 @@ hd3 and model were not run at the crossings.
 
 `signoff sim benches/hand.toml pcomp_lp_half pcomp_lp gm3_lp --corner ff_cold --samples 0` at commit 833b66e runs the low-power sweep on the sign-off grid and with every level 0.25 dB higher, so that its fine steps fall halfway between. The stress at the first level at or past the mode's P1dB reads 1.628 V on the sign-off grid (input P1dB -1.918 dBm, read 0.42 dB past it) and 1.601 V on the moved grid (-1.939 dBm, read 0.19 dB past it). The two readings agree within 0.03 V, and both hold 1.98 V. The mode's gate bias sits 39.3 mV below the gm3 zero crossing at ff_cold in the same run.
 
-`signoff sim benches/hand.toml pcomp_lp pcomp_lp_half --corner x_ff_hot --samples 0` at the same commit reads 1.900 V on the sign-off grid (input P1dB +1.84 dBm, read 0.16 dB past it) and 1.929 V on the moved grid (read 0.42 dB past it) at the hand corner x_ff_hot (fast, 1.98 V, 85 C, low passives). That corner depends on the interstage's tuning, which is why the tuning capacitors are 21.25 um and not smaller (note pa_match layout). With the driver and interstage on their schematics it read 1.948 V (commit 0db0d70).
+`signoff sim benches/hand.toml pcomp_lp pcomp_lp_half --corner x_ff_hot --samples 0` at the same commit reads 1.900 V on the sign-off grid (input P1dB +1.84 dBm, read 0.16 dB past it) and 1.929 V on the moved grid (read 0.42 dB past it) at the hand corner x_ff_hot (fast, 1.98 V, 85 C, low passives). That corner depends on the interstage's tuning, which is why the tuning capacitors are 21.25 um and not smaller (note pa_match layout). With the driver and interstage on their schematics it read 1.948 V (commit 0db0d70). The same two runs on the design without VCAS decoupling, with VSS bonded and 40-cycle levels (the change that mended the common mode with VSS bonded), read 1.929 V on the sign-off grid (input P1dB +1.63 dBm, read 0.37 dB past it) and 1.902 V on the moved grid (read 0.14 dB past it).
 
 ## Trim neighbours at ss_hot
 

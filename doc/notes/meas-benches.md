@@ -24,7 +24,7 @@ The mixed-mode conversion takes single-ended ports in the order INP, INN, OUTP, 
 
 ## pcomp
 
-The chain sits on the board of `board/board.sp`, driven by a 50 ohm source and loaded by 50 ohm. The source is an open-circuit sine whose envelope is a PWL of 24 levels from -24 to -1.5 dBm available power: -24, -22.5, -19.5 and -16.5 dBm, then 0.5 dB steps from -13 to -4.5 dBm, then -3 and -1.5 dBm. The low-power deck has 28 levels up to +7.5 dBm, with 0.5 dB steps from -3 to +6 dBm. The fine steps run from 1 dB below the lowest to 2 dB above the highest input P1dB expected at the CI corners in each mode, so the stress rows read at most one fine step past P1dB, and `pcomp.py` fails a run whose reading lies further past it (`read_past_p1db_db`). Each level lasts 30 cycles of 2.45 GHz with a 0.2 ns ramp, after 4 quiet cycles, so the nominal transient is 293 ns long at a maximum step of 10.2 ps (1/40 of a period). The same table is held in the `stepped` module, and a test checks that the deck and the module agree.
+The chain sits on the board of `board/board.sp`, driven by a 50 ohm source and loaded by 50 ohm. The source is an open-circuit sine whose envelope is a PWL of 24 levels from -24 to -1.5 dBm available power: -24, -22.5, -19.5 and -16.5 dBm, then 0.5 dB steps from -13 to -4.5 dBm, then -3 and -1.5 dBm. The low-power deck has 28 levels up to +7.5 dBm, with 0.5 dB steps from -3 to +6 dBm. The fine steps run from 1 dB below the lowest to 2 dB above the highest input P1dB expected at the CI corners in each mode, so the stress rows read at most one fine step past P1dB, and `pcomp.py` fails a run whose reading lies further past it (`read_past_p1db_db`). Each level lasts 40 cycles of 2.45 GHz with a 0.2 ns ramp (the first 64), after 4 quiet cycles, so the nominal transient is 403 ns long at a maximum step of 10.2 ps (1/40 of a period). The same table is held in the `stepped` module, and a test checks that the deck and the module agree.
 
 RF is held off by the parameter `rf` during the trim search and switched on by `alterparam` after it, because the trim transients run the whole deck for 2 us and would otherwise measure the quiescent current under drive.
 
