@@ -23,7 +23,8 @@ rtrap mt gnd 0.7697
 kct lcsn ltrap {kct}
 .ends bond_csn_trap
 
-* input balun, 50 ohm to 200 ohm differential, secondary centre tap grounded
+* input balun: a 6 nH primary and two 12 nH secondary halves, all coupled at kb,
+* about 1:2.5 open-circuit, secondary centre tap grounded
 * Q 15 at 2.45 GHz on every winding
 .subckt board_balun rfin inp inn gnd lp=6n ls=24n kb=0.9
 lpri rfin mp {lp}
@@ -38,7 +39,9 @@ k3 lsa lsb {kb}
 .ends board_balun
 
 * output transformer, primary centre tap on the supply
-* 6.5 nH of primary resonates the drawn output stage's drain capacitance, snubbers included
+* each primary half is lp/2 = 3.25 nH, coupled at kx to the other half and to the secondary:
+* 12.35 nH end to end, about 2.1:1 open-circuit and about 88 + j114 ohm between the drains
+* into 50 ohm, whose reactance tunes out the drawn output stage's drain capacitance, snubbers included
 .subckt board_xfmr outp outn ct rfout gnd lp=6.5n ls=3.25n kx=0.9
 lpa outp mpa {lp/2}
 rpa mpa ct {2*3.14159265*2.45e9*lp/2/15}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a 6.5 nH transformer primary and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files. H1 to H10 come from a review of the behavioural model, the main bench's trim search and the two planted faults added with them, by a reviewer who had only the specification, the plan and a description of the change, and who worked with hand arithmetic and small numerical models of its own. L1 to L4 come from a review of the plan of the low-power mode, and J1 to J4 from a review of the landed drawn core, model and logic, which ran the extracted core at corners and crossings outside CI. N1 to N9 come from a review of the low-power mode as it was about to be built (a switched replica stack of 18 fingers under its own cascode), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and operating points of single devices and bare stacks from the kit's models. P1 to P4 come from a review of the margin plan, which had the measured facts of held-out runs on the extracted core, and Q1 to Q7 from a review of the margin change as it was about to be built (the driver leg raised on the branch that LP cuts, wider driver and output cascodes, a new split of the replica mirror, a finer sweep grid and a longer SETTLE), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and small decks of single devices and a cascode pair. W1 to W12 come from a review of the layout of pa_driver and pa_match as it was about to be drawn (the driver pair in one common-centroid row, both gate buses on the side away from the cascodes, MIMs turned so that no bottom plate lands on a gate, the inductor in its own leaf), by a reviewer who had only the specification, the plan and a description of the layout, and who worked by hand arithmetic.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case at its worst corner. The table keeps the failing case, its severity, the fix that the design carries, and the test or run that covers it. Findings R1 to R12 come from the review of the first plan, S1 and S2 from a second reading of the revised plan, and S3 and S4 from a review of the changes made while the first whole chain was built (the replica loop closed through a level-shift resistor, thick-oxide gates on the supply, the trim target, the input termination and the board's turns ratios). F1 to F3 come from the review of the first whole chain, which read its netlists, benches, waveforms and CI run. G1 to G4 come from a review of the changes made while the core was drawn (wider driver cascodes, a 14-finger replica base with a lower trim target, drain snubbers, a transformer primary of lp = 6.5 nH (12.35 nH end to end) and the wire loads of the drawn nets), by a reviewer who had only the specification, the plan and the list of changes, and who worked by hand calculation from the kit's files. H1 to H10 come from a review of the behavioural model, the main bench's trim search and the two planted faults added with them, by a reviewer who had only the specification, the plan and a description of the change, and who worked with hand arithmetic and small numerical models of its own. L1 to L4 come from a review of the plan of the low-power mode, and J1 to J4 from a review of the landed drawn core, model and logic, which ran the extracted core at corners and crossings outside CI. N1 to N9 come from a review of the low-power mode as it was about to be built (a switched replica stack of 18 fingers under its own cascode), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and operating points of single devices and bare stacks from the kit's models. P1 to P4 come from a review of the margin plan, which had the measured facts of held-out runs on the extracted core, and Q1 to Q7 from a review of the margin change as it was about to be built (the driver leg raised on the branch that LP cuts, wider driver and output cascodes, a new split of the replica mirror, a finer sweep grid and a longer SETTLE), by a reviewer who had only the specification, the plan and a description of the change, and who worked by hand arithmetic and small decks of single devices and a cascode pair. W1 to W12 come from a review of the layout of pa_driver and pa_match as it was about to be drawn (the driver pair in one common-centroid row, both gate buses on the side away from the cascodes, MIMs turned so that no bottom plate lands on a gate, the inductor in its own leaf), by a reviewer who had only the specification, the plan and a description of the layout, and who worked by hand arithmetic.
 
 .. list-table::
    :header-rows: 1

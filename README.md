@@ -2,7 +2,7 @@
 
 elbalun_pa is a 2.45 GHz fully differential class-AB power amplifier for the 2.4 GHz radio of a wearable patient monitor, designed at transistor level on SKY130 for a 1.62 to 1.98 V supply and -20 to 85 C. An input balun splits the 50 ohm drive into two phases. A cascoded common-source driver with RC feedback drives a cascoded output stage through a high-pass match, and an output transformer combines the two drains into 50 ohm.
 
-Two techniques set the design apart. The output gates are biased near the gm3 zero crossing of the output devices by a replica of the output stack, trimmed by three bits. Second-harmonic current that the output pair leaves at its common-source node (CSN) is shorted by a series-resonant trap at 4.9 GHz, a MIM capacitor in series with its own bond wire, so it cannot mix back into third-order products.
+Two techniques set the design apart. The output gates are biased near the gm3 zero crossing of the output devices by a replica of the output stack, trimmed by three bits. Second-harmonic current that the output pair leaves at its common-source node (CSN) is shorted by a series-resonant trap at 4.9 GHz, a MIM capacitor in series with its own bond wire, which lowers the third harmonic at back-off at tt (the specification's row `hd3_trap`).
 
 Circuits are hand-written SPICE, the control logic is SystemVerilog, and the benches are ngspice decks with measurement code in Python (numpy, scipy, scikit-rf).
 
@@ -11,7 +11,7 @@ Circuits are hand-written SPICE, the control logic is SystemVerilog, and the ben
 ```
 RFIN 50 ohm                                                              RFOUT 50 ohm
   |                                                                           ^
-input balun 1:2                  +--------------- elbalun_pa ---------------+ output transformer 1.41:1
+input balun 1:2.5                +--------------- elbalun_pa ---------------+ output transformer 2.1:1
   |                              |                                          |   ^
   +-- INP, INN bond wires ------>+ pa_driver --> pa_match --> pa_output ----+---+ OUTP, OUTN bond wires
                                  |   ^ GDP/GDN      ^ GOP/GON    |  CSN      |
@@ -107,7 +107,7 @@ The mismatch run is 16 fixed-seed samples at tt. Figures are after trim: every b
 
 The five drawn blocks are written by klayout.db scripts into `build/layout/` by `make layout`, and signed off each in its own configuration (`signoff/pa_driver.toml`, `signoff/pa_match.toml`, `signoff/pa_output.toml`, `signoff/pa_trap.toml`, `signoff/pa_bias.toml`). The scripts share one drawing module, `layout/drawing.py`. Their plots are in `doc/plots/`, written from the GDS by `make plots` (`layout/plot.py`).
 
-The evaluation board in `board/board.sp` is never part of the IP. It holds the balun and transformer as coupled inductors of Q 15, every bond wire as 1.0 nH per mm of Q 20, the CSN and TRAP wires coupled with k = 0.2, the supply with its decoupling, and VSS down-bonded to the grounded die pad through 0.1 nH of Q 20 in all (`bond_vss`). The rows `k_cm_downbond` and `lp_k_cm_downbond` hold the common mode again at 0.05 nH, the shortest bond that the pin table allows. The transformer's primary resonates the drawn output stage's drain capacitance at 2.45 GHz.
+The evaluation board in `board/board.sp` is never part of the IP. It holds the balun and transformer as coupled inductors of Q 15, every bond wire as 1.0 nH per mm of Q 20, the CSN and TRAP wires coupled with k = 0.2, the supply with its decoupling, and VSS down-bonded to the grounded die pad through 0.1 nH of Q 20 in all (`bond_vss`). The rows `k_cm_downbond` and `lp_k_cm_downbond` hold the common mode again at 0.05 nH, the shortest bond that the pin table allows. The balun's 6 nH primary and the two 12 nH halves of its centre-tapped secondary are all coupled at k = 0.9, about 1:2.5 open-circuit. The transformer's primary is two halves of 3.25 nH about the supply tap, each coupled at k = 0.9 to the other and to the 3.25 nH secondary, so 12.35 nH end to end and about 2.1:1 open-circuit; loaded by 50 ohm it presents about 88 + j114 ohm between the drains at 2.45 GHz (computed from the netlist's windings and their Q), and its reactance tunes out the drawn output stage's drain capacitance.
 
 ## Pins
 

@@ -44,7 +44,7 @@ The IP is the analog core in `spice/` (six leaf blocks under the top level `elba
 | source and load, at the board's ports | | 50 | | ohm |
 | pa_ctrl clock | | 32 | | MHz |
 
-The board's input balun (1:2) and output transformer (1.41:1) are lumped models of Q 15, and every bond wire is 1.0 nH per mm of Q 20. The CSN and TRAP wires are bonded apart and couple with k = 0.2, and the trap capacitor is tuned with that coupling in place. VSS reaches the board's ground through down-bonds to the grounded die pad, 0.1 nH of Q 20 in all, and the common-mode rows are held again at 0.05 nH, the shortest bond that the pin table allows. The transformer's primary (6.5 nH) resonates the output stage's drain capacitance at 2.45 GHz.
+The board's input balun and output transformer are lumped models of Q 15, and every bond wire is 1.0 nH per mm of Q 20. The CSN and TRAP wires are bonded apart and couple with k = 0.2, and the trap capacitor is tuned with that coupling in place. VSS reaches the board's ground through down-bonds to the grounded die pad, 0.1 nH of Q 20 in all, and the common-mode rows are held again at 0.05 nH, the shortest bond that the pin table allows. The balun's 6 nH primary and the two 12 nH halves of its centre-tapped secondary are all coupled at k = 0.9, about 1:2.5 open-circuit. The transformer's primary is two halves of 3.25 nH about the supply tap, each coupled at k = 0.9 to the other and to the 3.25 nH secondary, so 12.35 nH end to end and about 2.1:1 open-circuit; loaded by 50 ohm it presents about 88 + j114 ohm between the drains at 2.45 GHz (computed from the netlist's windings and their Q), and its reactance tunes out the drawn output stage's drain capacitance.
 
 Every figure is taken after trim. At each corner the code is chosen whose output quiescent current is nearest its typical value of 3.80 mA (code 4 at tt).
 
@@ -230,7 +230,7 @@ The driver, interstage match, output stage, trap and bias block are drawn by kla
 - The common-mode K holds above 1 only with VSS down-bonded to the grounded die pad through 0.05 to 0.1 nH in all, as the pin table asks. Its least is 1.66 at ff_cold with 0.1 nH and 3.41 with 0.05 nH, and 3.03 and 5.18 in the low-power mode (the run of the tables above). Longer VSS bonds and the crossings have not been run on this design; on the design before the VSS bond was mended, two 1 mm wires (0.5 nH) read K_cm -6.94 at tt (note "Common mode unstable with VSS bonded").
 - The trap's HD3 benefit at back-off at tt is 4.08 dB with the whole core extracted and VSS bonded. Cascode gate decoupling to VSS takes it below the specification's 3 dB, because it returns the output stack's second harmonic through the VSS bond (note "Common mode unstable with VSS bonded"). The hd3 bench runs at tt only, as the specification asks.
 - The cascode gate resistance is not extracted (capacitance only) and is estimated to cost about 0.2 dB of P1dB at ss_hot (design review, G4).
-- The two-tone figures come from the model. With the core extracted and the driver at its former current, the transistors' IMD3 at back-off was 6.7 dB worse with the trap at tt and 7.9 dB better at ss_hot (`make twotone`), and that run has not been repeated since the driver's current was doubled.
+- The two-tone figures come from the model. On the present design the trap makes the transistors' two-tone IMD3 at back-off worse at tt and better at ss_hot: 8.6 dB worse at tt and 0.7 dB better at ss_hot in `make twotone` at commit 3be2906, whole core extracted with VSS bonded (Runs made outside CI, "Two-tone with and without the trap"). The trap meets the specification's HD3 row at tt, but it does not lower two-tone IMD3 there.
 - The routes between blocks and the inductor's leads are not drawn and are simulated as estimated wire loads, and the inductor as the kit's model.
 - Magic counts the met4 top plate of every MIM over its met3 bottom plate as wiring, about 4 to 5 % on each capacitor, although the capm between them is on the top plate's net. The interstage's tuning capacitors are sized on that extraction (`doc/notes/layout-pa_match.md`).
 - The noise of the amplifier is not characterised. ngspice has no periodic noise analysis.

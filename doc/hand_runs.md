@@ -215,6 +215,17 @@ The least safe level is -6 dBm available, in the nominal mode into 150 ohm. Into
 
 The bench also prints the model bench's figures of the fit, its P1dB comparison, the back-off level and the trim code.
 
+### Results with VSS bonded
+
+These are `make twotone CORNER=tt` and `make twotone CORNER=ss_hot` at commit 3be2906, with the whole core extracted, VSS on its 0.1 nH bond, no VCAS decoupling in the driver or the output stage, and 40-cycle sweep levels. The two corners ran side by side and took about 33 minutes each.
+
+| Corner | Back-off (dBm) | IMD3 with trap (dBc) | IMD3 without (dBc) | IMD3 benefit (dB) | IMD3 model (dBc) | IMD5 with trap (dBc) | IMD5 without (dBc) | IMD5 model (dBc) | Model P1dB error (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -15.59 | -28.57 | -37.21 | -8.63 | -29.98 | -37.52 | -35.29 | -43.49 | 0.23 |
+| ss_hot | -13.72 | -31.13 | -30.46 | 0.67 | -33.13 | -37.80 | -40.54 | -37.14 | 0.06 |
+
+On this design the trap makes the transistors' IMD3 at back-off 8.6 dB worse at tt and 0.7 dB better at ss_hot, although it lowers HD3 at back-off at tt by 4.08 dB (`hd3` at the same commit). The model reads IMD3 1.4 dB low at tt and 2.0 dB low at ss_hot against the transistors with the trap.
+
 ### Results with the core extracted
 
 These are `make twotone CORNER=tt` and `make twotone CORNER=ss_hot` at commit 6aed071, with pa_bias, pa_output and pa_trap from their layout and the driver and interstage from their schematics. They ran beside the load-mismatch and crossing runs and took 69 min 13 s (tt) and 68 min 4 s (ss_hot), of which each two-tone run took about 35 minutes.

@@ -30,7 +30,7 @@ Shortening the met1 columns took the drain-to-source coupling to 84.0 fF, and th
 
 ## Gain with the extracted stage
 
-Figures are from the sign-off run of `signoff/pa_output.toml` that .ci/run made on a fresh clone of commit bcaedc7, with pa_output extracted and the rest of the chain on its schematic, and the 6.5 nH transformer primary. The whole-chain figures with all three blocks extracted are in the README.
+Figures are from the sign-off run of `signoff/pa_output.toml` that .ci/run made on a fresh clone of commit bcaedc7, with pa_output extracted and the rest of the chain on its schematic, and the transformer's primary at lp = 6.5 nH (12.35 nH end to end). The whole-chain figures with all three blocks extracted are in the README.
 
 | Corner | Gain (dB) |
 |---|---|
