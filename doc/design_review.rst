@@ -367,7 +367,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The extracted driver and the two new configurations take CI past 30 minutes.
      - medium
      - The per-block rows run on short benches (stab and gain). The cascodes stay 20 fingers of 10 um, because the time stayed within 30 minutes.
-     - The time of the closing CI run, run alone on the machine: 18 min 2 s for commit c3b2f3e on a fresh clone, of which the rows of the whole chain took 17 min 8 s.
+     - The time of the closing CI run, run alone on the machine: 28 min 44 s for commit 2e6a136 on a fresh clone, with every sweep level 40 cycles long, of which the rows of the whole chain took 23 min 30 s.
    * - W11
      - A planted fault that draws a long route across the block is no slip, and a DRC error would hide which check caught it.
      - low

@@ -27,59 +27,63 @@ input balun 1:2.5                +--------------- elbalun_pa ---------------+ ou
 The driver, the interstage match, the output stage, the trap and the bias block are drawn, and every transistor row below is simulated with all five extracted (capacitance only), which the Source column calls the core extracted. The kit's centre-tapped inductor, which loads the driver, has a model and no layout cell in this kit, so it stays its own leaf (`pa_tank`) on the kit's model. signoff therefore labels the whole-chain runs "schematic". The routes between blocks stay undrawn and keep their estimated wire loads. The Source column also says where a figure comes from the behavioural model fitted on that netlist, from the RTL or from the routed logic. The bench of each row is the part of its figure name before the dot. The drawn areas come from the blocks' own configurations. `doc/datasheet.md` holds the same table from the same run, with each row at each corner.
 
 <!-- results: written by doc/results.py -->
-Worst value of each row over its corners and samples, from the sign-off run of every configuration that .ci/run made on a fresh clone of commit c3b2f3e.
+Worst value of each row over its corners and samples, from the sign-off run of every configuration that .ci/run made on a fresh clone of commit 2e6a136.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| main_tt | `main.gain_db` | at least 12 dB | 21.32 | tt | core extracted |
-| main | `main.gain_db` | at least 12 dB | 17.08 | ss_hot | core extracted |
-| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.31 | ff_cold | core extracted |
-| cm_decay | `stab.cm_decay_db` | at least 20 dB | 125.6 | ss_hot | core extracted |
-| gain | `gain.s21_db` | at least 12 dB | 17.53 | ss_hot | core extracted |
-| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 7.274 | ss_hot | core extracted |
-| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.943 | tt sample 1 | core extracted |
-| pae | `pcomp.pae_pct` | at least 15 % | 17.74 | ss_hot | core extracted |
-| hd3_trap | `hd3.improvement_db` | at least 3 dB | 3.32 | tt | core extracted |
-| k_dm | `stab.k_dm_min` | at least 1 | 6.58 | ff_cold | core extracted |
+| main_tt | `main.gain_db` | at least 12 dB | 21.5 | tt | core extracted |
+| main | `main.gain_db` | at least 12 dB | 17.34 | ss_hot | core extracted |
+| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.34 | ff_cold | core extracted |
+| cm_decay | `stab.cm_decay_db` | at least 20 dB | 128.4 | ff_cold | core extracted |
+| gain | `gain.s21_db` | at least 12 dB | 17.59 | ss_hot | core extracted |
+| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 7.718 | ss_hot | core extracted |
+| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.817 | tt sample 10 | core extracted |
+| pae | `pcomp.pae_pct` | at least 15 % | 19.03 | ss_hot | core extracted |
+| hd3_trap | `hd3.improvement_db` | at least 3 dB | 4.083 | tt | core extracted |
+| k_dm | `stab.k_dm_min` | at least 1 | 6.596 | ff_cold | core extracted |
 | delta_dm | `stab.delta_dm_max` | at most 1 | 0.8698 | ss_hot | core extracted |
-| k_cm | `stab.k_cm_min` | at least 1 | 1.648 | ff_cold | core extracted |
-| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8663 | ss_hot | core extracted |
-| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.326 | tt | core extracted |
-| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.19 | ff_cold | core extracted |
-| iq | `iq.idd_ma` | at most 12 mA | 10.93 | tt | core extracted |
-| imd3 | `model.imd3_dbc` | at most -30 dBc | -28.07 (missed, stretch) | ff_cold | model fitted on core extracted |
-| imd5 | `model.imd5_dbc` | at most -42 dBc | -36.2 (missed, stretch) | ss_hot | model fitted on core extracted |
-| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3262 | ff_cold | model fitted on core extracted |
+| k_cm | `stab.k_cm_min` | at least 1 | 1.664 | ff_cold | core extracted |
+| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8546 | ss_hot | core extracted |
+| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.298 | ss_cold | core extracted |
+| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.092 | ff_cold | core extracted |
+| iq | `iq.idd_ma` | at most 12 mA | 10.95 | tt | core extracted |
+| imd3 | `model.imd3_dbc` | at most -30 dBc | -29.55 (missed, stretch) | ff_cold | model fitted on core extracted |
+| imd5 | `model.imd5_dbc` | at most -42 dBc | -37.13 (missed, stretch) | ss_hot | model fitted on core extracted |
+| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.4169 | ss_hot_lowrc | model fitted on core extracted |
 | logic_bench | `logic.failures` | at most 0 | 0 | no corner | RTL in Icarus |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 | no corner | RTL in Icarus |
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | 15.61 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.0991 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | flow_route | `flow.route_violations` | at most 0 | 0 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
-| trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | core extracted |
-| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 2 | core extracted |
-| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.74 | ff_cold | core extracted |
-| p1db_margin | `pcomp.op1db_dbm` | at least 7.0 dBm | 7.274 | ss_hot | core extracted |
-| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 8.05 (missed, out of reach) | ss_hot | core extracted |
-| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.385 | tt | core extracted |
-| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 8.905 | ss_hot | core extracted |
-| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 8.779 | ff_cold | core extracted |
-| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8704 | ss_hot | core extracted |
-| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 6.219 | ff_cold | core extracted |
-| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.8678 | ss_hot | core extracted |
-| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 123 | ss_cold | core extracted |
-| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 77.17 | ff_cold | core extracted |
-| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 1.709 | tt | core extracted |
-| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.483 | ff_cold | core extracted |
-| main_lp | `main.step_db` | at least 3 dB | 6.747 | ff_cold | core extracted |
+| trim_code | `iq.trim_code` | at least 1, at most 6 | 5 | ff_cold | core extracted |
+| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 1 | core extracted |
+| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -15.69 | ff_cold | core extracted |
+| p1db_margin | `pcomp.op1db_dbm` | at least 7.0 dBm | 7.718 | ss_hot | core extracted |
+| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 7.78 (missed, out of reach) | ss_hot | core extracted |
+| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.391 | tt | core extracted |
+| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 9.174 | ss_hot | core extracted |
+| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 8.855 | ff_cold | core extracted |
+| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8703 | ss_hot | core extracted |
+| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 3.032 | ss_hot | core extracted |
+| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.8583 | ss_hot | core extracted |
+| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 130.3 | ss_cold | core extracted |
+| k_cm_downbond | `stab.k_cm_min` | at least 1 | 3.407 | ff_cold vss_bond=0.05n | core extracted |
+| delta_cm_downbond | `stab.delta_cm_max` | at most 1 | 0.8545 | ss_hot vss_bond=0.05n | core extracted |
+| lp_k_cm_downbond | `stab_lp.k_cm_min` | at least 1 | 5.177 | ss_cold vss_bond=0.05n | core extracted |
+| lp_delta_cm_downbond | `stab_lp.delta_cm_max` | at most 1 | 0.8583 | ss_hot vss_bond=0.05n | core extracted |
+| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 77.29 | ff_cold | core extracted |
+| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 1.723 | tt | core extracted |
+| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.568 | ff_cold | core extracted |
+| main_lp | `main.step_db` | at least 3 dB | 6.937 | ff_cold | core extracted |
 
 | Block | Drawn area (um2) |
 |---|---|
 | pa_driver | 5315 |
 | pa_match | 4497 |
-| pa_output | 10471 |
+| pa_output | 4299 |
 | pa_trap | 1090 |
 | pa_bias | 7634 |
-| core, every drawn block | 29007 |
+| core, every drawn block | 22835 |
 <!-- end of results -->
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |

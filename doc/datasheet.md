@@ -57,12 +57,12 @@ With EN low the gate feeds are pulled to VSS and every stage is off. If a small 
 ## Modes
 
 <!-- modes: written by doc/results.py -->
-Figures from the sign-off run of every configuration that .ci/run made on a fresh clone of commit c3b2f3e, with the core extracted as in the table of electrical characteristics.
+Figures from the sign-off run of every configuration that .ci/run made on a fresh clone of commit 2e6a136, with the core extracted as in the table of electrical characteristics.
 
 | Mode | LP | Output pair quiescent at tt (mA) | Quiescent supply at tt (mA) | Small-signal gain at tt (dB) | Output P1dB, least (dBm) | Supply at 0 dBm out, largest (mA) |
 |---|---|---|---|---|---|---|
-| nominal | low | 3.79 | 10.93 | 21.32 | 7.27 (ss_hot) | 13.12 (ff_cold) |
-| low power | high | 2.58 | 4.39 | 12.99 | 8.90 (ss_hot) | 8.05 (ss_hot) |
+| nominal | low | 3.82 | 10.95 | 21.50 | 7.72 (ss_hot) | 12.93 (ff_cold) |
+| low power | high | 2.59 | 4.39 | 13.20 | 9.17 (ss_hot) | 7.78 (ss_hot) |
 <!-- end of modes -->
 
 The gain is that of the main bench. LP switches off 13 of the 42 pfet mirror fingers that feed the replica and 125 of the 150 uA of the driver's bias leg, so the output pair runs at 68 % of its nominal current and the driver at a sixth of its own. The trim code is searched in the nominal mode and kept while LP is high, and the mode is written through pa_ctrl only while en is low. In the low-power mode the output gates sit 53 to 92 mV below the gm3 zero crossing, so the mode is meant for constant-envelope signals (GFSK, O-QPSK), where intermodulation does not matter. The chain then expands before it compresses, so the mode's 1 dB point lies at a higher output power than the nominal mode's, and the output-power step of the mode is its lower gain (`main_lp`). Near 0 dBm out the mode saves 36 to 47 % of the supply current, which still misses the project's goal of 7.0 mA at four of the five corners (see Limitations).
@@ -91,101 +91,109 @@ Each row is held at every corner of the table below, unless it names fewer, and 
 | ss_hot_lowrc | slow | 1.62 V | 85 C | low |
 
 <!-- results: written by doc/results.py -->
-Worst value of each row over its corners and samples, from the sign-off run of every configuration that .ci/run made on a fresh clone of commit c3b2f3e.
+Worst value of each row over its corners and samples, from the sign-off run of every configuration that .ci/run made on a fresh clone of commit 2e6a136.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| main_tt | `main.gain_db` | at least 12 dB | 21.32 | tt | core extracted |
-| main | `main.gain_db` | at least 12 dB | 17.08 | ss_hot | core extracted |
-| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.31 | ff_cold | core extracted |
-| cm_decay | `stab.cm_decay_db` | at least 20 dB | 125.6 | ss_hot | core extracted |
-| gain | `gain.s21_db` | at least 12 dB | 17.53 | ss_hot | core extracted |
-| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 7.274 | ss_hot | core extracted |
-| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.943 | tt sample 1 | core extracted |
-| pae | `pcomp.pae_pct` | at least 15 % | 17.74 | ss_hot | core extracted |
-| hd3_trap | `hd3.improvement_db` | at least 3 dB | 3.32 | tt | core extracted |
-| k_dm | `stab.k_dm_min` | at least 1 | 6.58 | ff_cold | core extracted |
+| main_tt | `main.gain_db` | at least 12 dB | 21.5 | tt | core extracted |
+| main | `main.gain_db` | at least 12 dB | 17.34 | ss_hot | core extracted |
+| bias_loop_pm | `bias_loop.pm_deg` | at least 45 deg | 76.34 | ff_cold | core extracted |
+| cm_decay | `stab.cm_decay_db` | at least 20 dB | 128.4 | ff_cold | core extracted |
+| gain | `gain.s21_db` | at least 12 dB | 17.59 | ss_hot | core extracted |
+| p1db | `pcomp.op1db_dbm` | at least 6 dBm | 7.718 | ss_hot | core extracted |
+| p1db_mismatch | `pcomp.op1db_dbm` | at least 6 dBm | 9.817 | tt sample 10 | core extracted |
+| pae | `pcomp.pae_pct` | at least 15 % | 19.03 | ss_hot | core extracted |
+| hd3_trap | `hd3.improvement_db` | at least 3 dB | 4.083 | tt | core extracted |
+| k_dm | `stab.k_dm_min` | at least 1 | 6.596 | ff_cold | core extracted |
 | delta_dm | `stab.delta_dm_max` | at most 1 | 0.8698 | ss_hot | core extracted |
-| k_cm | `stab.k_cm_min` | at least 1 | 1.648 | ff_cold | core extracted |
-| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8663 | ss_hot | core extracted |
-| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.326 | tt | core extracted |
-| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.19 | ff_cold | core extracted |
-| iq | `iq.idd_ma` | at most 12 mA | 10.93 | tt | core extracted |
-| imd3 | `model.imd3_dbc` | at most -30 dBc | -28.07 (missed, stretch) | ff_cold | model fitted on core extracted |
-| imd5 | `model.imd5_dbc` | at most -42 dBc | -36.2 (missed, stretch) | ss_hot | model fitted on core extracted |
-| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.3262 | ff_cold | model fitted on core extracted |
+| k_cm | `stab.k_cm_min` | at least 1 | 1.664 | ff_cold | core extracted |
+| delta_cm | `stab.delta_cm_max` | at most 1 | 0.8546 | ss_hot | core extracted |
+| vmax_lv | `pcomp.vmax_lv_v` | at most 1.98 V | 1.298 | ss_cold | core extracted |
+| vmax_hv | `pcomp.vmax_hv_v` | at most 5.5 V | 3.092 | ff_cold | core extracted |
+| iq | `iq.idd_ma` | at most 12 mA | 10.95 | tt | core extracted |
+| imd3 | `model.imd3_dbc` | at most -30 dBc | -29.55 (missed, stretch) | ff_cold | model fitted on core extracted |
+| imd5 | `model.imd5_dbc` | at most -42 dBc | -37.13 (missed, stretch) | ss_hot | model fitted on core extracted |
+| model_p1db | `model.p1db_error_db` | at most 1 dB | 0.4169 | ss_hot_lowrc | model fitted on core extracted |
 | logic_bench | `logic.failures` | at most 0 | 0 | no corner | RTL in Icarus |
 | logic_reset | `logic.reset_unknowns` | at most 0 | 0 | no corner | RTL in Icarus |
 | flow_setup | `flow.setup_slack_ns` | at least 0 ns | 15.61 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | flow_hold | `flow.hold_slack_ns` | at least 0 ns | 0.0991 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
 | flow_route | `flow.route_violations` | at most 0 | 0 | slow and fast libraries | routed pa_ctrl, OpenROAD on sky130hd |
-| trim_code | `iq.trim_code` | at least 1, at most 6 | 3 | ss_hot | core extracted |
-| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 2 | core extracted |
-| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -12.74 | ff_cold | core extracted |
-| p1db_margin | `pcomp.op1db_dbm` | at least 7.0 dBm | 7.274 | ss_hot | core extracted |
-| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 8.05 (missed, out of reach) | ss_hot | core extracted |
-| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.385 | tt | core extracted |
-| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 8.905 | ss_hot | core extracted |
-| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 8.779 | ff_cold | core extracted |
-| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8704 | ss_hot | core extracted |
-| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 6.219 | ff_cold | core extracted |
-| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.8678 | ss_hot | core extracted |
-| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 123 | ss_cold | core extracted |
-| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 77.17 | ff_cold | core extracted |
-| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 1.709 | tt | core extracted |
-| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.483 | ff_cold | core extracted |
-| main_lp | `main.step_db` | at least 3 dB | 6.747 | ff_cold | core extracted |
+| trim_code | `iq.trim_code` | at least 1, at most 6 | 5 | ff_cold | core extracted |
+| trim_code_mismatch | `iq.trim_code` | at least 1, at most 6 | 5 | tt sample 1 | core extracted |
+| gm3_offset | `gm3.offset_mv` | at least -25 mV, at most 25 mV | -15.69 | ff_cold | core extracted |
+| p1db_margin | `pcomp.op1db_dbm` | at least 7.0 dBm | 7.718 | ss_hot | core extracted |
+| lp_idd_0dbm | `pcomp_lp.idd_0dbm_ma` | at most 7.0 mA | 7.78 (missed, out of reach) | ss_hot | core extracted |
+| lp_iq | `iq_lp.idd_ma` | at most 4.5 mA | 4.391 | tt | core extracted |
+| lp_p1db | `pcomp_lp.op1db_dbm` | at least 0 dBm | 9.174 | ss_hot | core extracted |
+| lp_k_dm | `stab_lp.k_dm_min` | at least 1 | 8.855 | ff_cold | core extracted |
+| lp_delta_dm | `stab_lp.delta_dm_max` | at most 1 | 0.8703 | ss_hot | core extracted |
+| lp_k_cm | `stab_lp.k_cm_min` | at least 1 | 3.032 | ss_hot | core extracted |
+| lp_delta_cm | `stab_lp.delta_cm_max` | at most 1 | 0.8583 | ss_hot | core extracted |
+| lp_cm_decay | `stab_lp.cm_decay_db` | at least 20 dB | 130.3 | ss_cold | core extracted |
+| k_cm_downbond | `stab.k_cm_min` | at least 1 | 3.407 | ff_cold vss_bond=0.05n | core extracted |
+| delta_cm_downbond | `stab.delta_cm_max` | at most 1 | 0.8545 | ss_hot vss_bond=0.05n | core extracted |
+| lp_k_cm_downbond | `stab_lp.k_cm_min` | at least 1 | 5.177 | ss_cold vss_bond=0.05n | core extracted |
+| lp_delta_cm_downbond | `stab_lp.delta_cm_max` | at most 1 | 0.8583 | ss_hot vss_bond=0.05n | core extracted |
+| lp_bias_loop_pm | `bias_loop_lp.pm_deg` | at least 45 deg | 77.29 | ff_cold | core extracted |
+| lp_vmax_lv | `pcomp_lp.vmax_lv_v` | at most 1.98 V | 1.723 | tt | core extracted |
+| lp_vmax_hv | `pcomp_lp.vmax_hv_v` | at most 5.5 V | 4.568 | ff_cold | core extracted |
+| main_lp | `main.step_db` | at least 3 dB | 6.937 | ff_cold | core extracted |
 
 | Block | Drawn area (um2) |
 |---|---|
 | pa_driver | 5315 |
 | pa_match | 4497 |
-| pa_output | 10471 |
+| pa_output | 4299 |
 | pa_trap | 1090 |
 | pa_bias | 7634 |
-| core, every drawn block | 29007 |
+| core, every drawn block | 22835 |
 <!-- end of results -->
 
 ### Figures at each corner
 
 <!-- corners: written by doc/results.py -->
-Value of each row at each corner, from the sign-off run of every configuration that .ci/run made on a fresh clone of commit c3b2f3e.
+Value of each row at each corner, from the sign-off run of every configuration that .ci/run made on a fresh clone of commit 2e6a136.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowrc |
 |---|---|---|---|---|---|---|
-| main_tt | at least 12 dB | 21.32 |  |  |  |  |
-| main | at least 12 dB | 21.32 | 17.08 | 20.05 | 23.2 | 18.17 |
-| bias_loop_pm | at least 45 deg | 76.38 | 83.41 | 83.47 | 76.31 | 80.1 |
-| cm_decay | at least 20 dB | 127.3 | 125.6 | 126.5 | 133.6 | 132.2 |
-| gain | at least 12 dB | 21.5 | 17.53 | 20.39 | 23.28 | 18.18 |
-| p1db | at least 6 dBm | 10.06 | 7.274 | 8.461 | 10.27 | 7.728 |
-| pae | at least 15 % | 24.52 | 17.74 | 22.44 | 23.18 | 19.99 |
-| hd3_trap | at least 3 dB | 3.32 |  |  |  |  |
-| k_dm | at least 1 | 11.12 | 18.46 | 16.77 | 6.58 | 8.946 |
-| delta_dm | at most 1 | 0.857 | 0.8698 | 0.866 | 0.8394 | 0.8432 |
-| k_cm | at least 1 | 3.995 | 7.273 | 5.943 | 1.648 | 3.141 |
-| delta_cm | at most 1 | 0.8524 | 0.8663 | 0.8618 | 0.8332 | 0.8391 |
-| vmax_lv | at most 1.98 V | 1.326 | 1.281 | 1.299 | 1.211 | 1.277 |
-| vmax_hv | at most 5.5 V | 2.942 | 2.572 | 2.618 | 3.19 | 2.576 |
-| iq | at most 12 mA | 10.93 |  |  |  |  |
-| imd3 | at most -30 dBc | -28.37 | -36.6 | -32.36 | -28.07 | -38.4 |
-| imd5 | at most -42 dBc | -43.87 | -36.2 | -38.76 | -47.81 | -36.33 |
-| model_p1db | at most 1 dB | 0.1287 | 0.09319 | 0.1331 | 0.3262 | 0.2113 |
-| trim_code | at least 1, at most 6 | 4 | 3 | 3 | 4 | 4 |
-| gm3_offset | at least -25 mV, at most 25 mV | -10.53 | 5.09 | -0.6912 | -12.74 | 1.891 |
-| p1db_margin | at least 7.0 dBm | 10.06 | 7.274 | 8.461 | 10.27 | 7.728 |
-| lp_idd_0dbm | at most 7.0 mA | 7.196 | 8.05 | 7.417 | 6.998 | 7.111 |
-| lp_iq | at most 4.5 mA | 4.385 |  |  |  |  |
-| lp_p1db | at least 0 dBm | 12.24 | 8.905 | 10.31 | 13.47 | 9.711 |
-| lp_k_dm | at least 1 | 17.16 | 30.38 | 26.49 | 8.779 | 14.71 |
-| lp_delta_dm | at most 1 | 0.8577 | 0.8704 | 0.8665 | 0.8403 | 0.8438 |
-| lp_k_cm | at least 1 | 12.11 | 22.61 | 20.07 | 6.219 | 12.01 |
-| lp_delta_cm | at most 1 | 0.8543 | 0.8678 | 0.8634 | 0.8357 | 0.8408 |
-| lp_cm_decay | at least 20 dB | 123.2 | 123.7 | 123 | 124.3 | 126.1 |
-| lp_bias_loop_pm | at least 45 deg | 77.32 | 81.28 | 80.95 | 77.17 | 80.13 |
-| lp_vmax_lv | at most 1.98 V | 1.709 | 1.567 | 1.615 | 1.628 | 1.572 |
-| lp_vmax_hv | at most 5.5 V | 3.657 | 2.638 | 2.802 | 4.483 | 2.821 |
-| main_lp | at least 3 dB | 8.327 | 9.882 | 10.15 | 6.747 | 8.298 |
+| main_tt | at least 12 dB | 21.5 |  |  |  |  |
+| main | at least 12 dB | 21.5 | 17.34 | 20.26 | 23.05 | 18.26 |
+| bias_loop_pm | at least 45 deg | 76.63 | 83.67 | 83.75 | 76.34 | 80.34 |
+| cm_decay | at least 20 dB | 137.1 | 136.7 | 142.5 | 128.4 | 132.1 |
+| gain | at least 12 dB | 21.56 | 17.59 | 20.45 | 23.02 | 18.23 |
+| p1db | at least 6 dBm | 9.965 | 7.718 | 8.713 | 9.752 | 7.742 |
+| pae | at least 15 % | 23.93 | 19.03 | 22.98 | 21.71 | 20.4 |
+| hd3_trap | at least 3 dB | 4.083 |  |  |  |  |
+| k_dm | at least 1 | 11.05 | 18.34 | 16.67 | 6.596 | 8.9 |
+| delta_dm | at most 1 | 0.857 | 0.8698 | 0.866 | 0.8395 | 0.8432 |
+| k_cm | at least 1 | 2.868 | 2.681 | 2.715 | 1.664 | 3.264 |
+| delta_cm | at most 1 | 0.8377 | 0.8546 | 0.8477 | 0.8163 | 0.8266 |
+| vmax_lv | at most 1.98 V | 1.296 | 1.287 | 1.298 | 1.148 | 1.258 |
+| vmax_hv | at most 5.5 V | 2.921 | 2.636 | 2.664 | 3.092 | 2.621 |
+| iq | at most 12 mA | 10.95 |  |  |  |  |
+| imd3 | at most -30 dBc | -29.98 | -33.12 | -31.39 | -29.55 | -35.39 |
+| imd5 | at most -42 dBc | -43.49 | -37.13 | -38.01 | -44.17 | -39.13 |
+| model_p1db | at most 1 dB | 0.2281 | 0.0577 | 0.0965 | 0.3921 | 0.4169 |
+| trim_code | at least 1, at most 6 | 4 | 3 | 3 | 5 | 4 |
+| gm3_offset | at least -25 mV, at most 25 mV | -9.988 | 5.59 | -0.2243 | -15.69 | 2.399 |
+| p1db_margin | at least 7.0 dBm | 9.965 | 7.718 | 8.713 | 9.752 | 7.742 |
+| lp_idd_0dbm | at most 7.0 mA | 7.037 | 7.78 | 7.174 | 6.79 | 6.938 |
+| lp_iq | at most 4.5 mA | 4.391 |  |  |  |  |
+| lp_p1db | at least 0 dBm | 12.18 | 9.174 | 10.43 | 13.62 | 9.719 |
+| lp_k_dm | at least 1 | 17.08 | 30.22 | 26.37 | 8.855 | 14.64 |
+| lp_delta_dm | at most 1 | 0.8577 | 0.8703 | 0.8665 | 0.8404 | 0.8438 |
+| lp_k_cm | at least 1 | 3.248 | 3.032 | 3.042 | 3.49 | 3.756 |
+| lp_delta_cm | at most 1 | 0.8427 | 0.8583 | 0.852 | 0.8227 | 0.8309 |
+| lp_cm_decay | at least 20 dB | 132.5 | 131.2 | 130.3 | 138.6 | 139.6 |
+| k_cm_downbond | at least 1 | 4.87 | 4.393 | 4.521 | 3.407 | 5.715 |
+| delta_cm_downbond | at most 1 | 0.8376 | 0.8545 | 0.8477 | 0.8163 | 0.8266 |
+| lp_k_cm_downbond | at least 1 | 5.619 | 5.178 | 5.177 | 6.167 | 6.804 |
+| lp_delta_cm_downbond | at most 1 | 0.8427 | 0.8583 | 0.852 | 0.8227 | 0.8308 |
+| lp_bias_loop_pm | at least 45 deg | 77.56 | 81.48 | 81.17 | 77.29 | 80.36 |
+| lp_vmax_lv | at most 1.98 V | 1.723 | 1.575 | 1.629 | 1.69 | 1.56 |
+| lp_vmax_hv | at most 5.5 V | 3.744 | 2.692 | 2.778 | 4.568 | 2.833 |
+| main_lp | at least 3 dB | 8.308 | 10.01 | 10.19 | 6.937 | 8.382 |
 <!-- end of corners -->
 
 ### Curves
@@ -224,7 +232,7 @@ The driver, interstage match, output stage, trap and bias block are drawn by kla
 
 ## Limitations
 
-- The low-power mode misses the project's goal of 7.0 mA at 0 dBm out at four of the five corners (table of electrical characteristics). The output pair alone draws about 5 mA there on the board's fixed load line, and the row is marked out of reach with three recorded attempts (`doc/notes/low-power-mode.md`).
+- The low-power mode misses the project's goal of 7.0 mA at 0 dBm out at three of the five corners, tt, ss_hot and ss_cold (table of electrical characteristics). The output pair alone draws about 5 mA there on the board's fixed load line, and the row is marked out of reach with three recorded attempts (`doc/notes/low-power-mode.md`).
 - At the crossing of fast devices, 1.62 V and 85 C the trimmed output gates sit 30.9 mV below the gm3 zero crossing, outside the project's window of 25 mV (`doc/hand_runs.md`). The linearity trim is not built yet.
 - The least P1dB is 7.72 dBm at ss_hot, 1.72 dB over the specification, with the whole core extracted and VSS bonded. The driver's current was doubled to reach it, which costs 3.1 mA of quiescent current at tt. The interstage's tuning capacitors trade P1dB at ss_hot against the low-power stress at fast devices, 1.98 V and 85 C, which reads 1.93 V there against 1.98 V (Runs made outside CI, "Low-power stress on a moved grid"). The output stack is now the larger share of the compression at the slow corners, and wider output cascodes would cost the low-power mode its stress row (`doc/notes/margin.md`).
 - The common-mode K holds above 1 only with VSS down-bonded to the grounded die pad through 0.05 to 0.1 nH in all, as the pin table asks. Its least is 1.66 at ff_cold with 0.1 nH and 3.41 with 0.05 nH, and 3.03 and 5.18 in the low-power mode (the run of the tables above). Longer VSS bonds and the crossings have not been run on this design; on the design before the VSS bond was mended, two 1 mm wires (0.5 nH) read K_cm -6.94 at tt (note "Common mode unstable with VSS bonded").
